@@ -1,0 +1,27 @@
+# Build everything from source: leaf netlists, the d_cosim logic library, the Python checks.
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := sar10_bootstrap sar10_cdac sar10_comparator sar10_srlatch
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists test clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist is checked for its .subckt line.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem --rcfile $(XSCHEM_RC) \
+	  -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $*.spice $*.sch > $(CURDIR)/$(@D)/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: all
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

@@ -1,0 +1,1 @@
+"""Measurements of the lagless_sar10 benches: offset, noise, spectra and DC transfer."""
