@@ -1,0 +1,108 @@
+"""Comparator offset against common mode, by bisection over noiseless decisions."""
+
+import sys
+from pathlib import Path
+
+from sar10_extract import comparator
+from sar10_extract.ngspice import SimulationError, environment
+
+START_RANGE_V = 0.02
+STEPS = 12
+LOCKED_LOW_V = 0.05
+LOCKED_HIGH_V = 0.5
+STOP_NS = 14
+
+
+def bisect_offset(decide, low=-START_RANGE_V, high=START_RANGE_V, steps=STEPS):
+    """Differential input (inp - inn) at which decide() turns from False to True.
+
+    Both ends are decided first, so an offset outside the range raises instead of returning an end.
+    """
+    if steps < 1 or not low < high:
+        raise ValueError("bisection needs low < high and at least one step")
+    if decide(low) or not decide(high):
+        raise SimulationError(f"offset outside {low * 1e3:+.1f} to {high * 1e3:+.1f} mV")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def offset_change(offsets):
+    """Largest minus smallest offset."""
+    values = list(offsets)
+    if not values:
+        raise ValueError("no offsets")
+    return max(values) - min(values)
+
+
+def common_modes():
+    """{label: common mode in V}: the locked ends and every decision common mode."""
+    points = {"0p05": LOCKED_LOW_V, "0p5": LOCKED_HIGH_V}
+    points.update({str(k): cm for k, cm in comparator.decision_common_modes().items()})
+    return points
+
+
+def summarize(offsets):
+    """Figures in mV from {label: offset in V} as common_modes() labels them."""
+    points = common_modes()
+    missing = set(points) - set(offsets)
+    if missing:
+        raise SimulationError("no offset at " + ", ".join(sorted(missing)))
+    locked = [offsets[label] for label, cm in points.items() if LOCKED_LOW_V - 1e-9 <= cm <= LOCKED_HIGH_V + 1e-9]
+    decisions = [offsets[str(k)] for k in range(1, 11)]
+    figures = {"offset_change_mv": offset_change(locked) * 1e3, "offset_change_all_mv": offset_change(decisions) * 1e3}
+    figures.update({f"offset_cm_{label}_mv": offsets[label] * 1e3 for label in points})
+    return figures
+
+
+def measure(env):
+    vdd = float(env["vdd"])
+    deck = comparator.testbench(env, "comparator offset against common mode") + ".end\n"
+    session = comparator.Session(deck, Path(env["dir"]) / "offset", "offset")
+    try:
+        def decider(cm):
+            def decide(differential):
+                text = session.command([
+                    f"alter vinp dc={cm + differential / 2:.9f}",
+                    f"alter vinn dc={cm - differential / 2:.9f}",
+                    f"tran 20p {STOP_NS}n",
+                    f"meas tran level_p find v(outp) at={STOP_NS - 0.5}n",
+                    f"meas tran level_n find v(outn) at={STOP_NS - 0.5}n",
+                    "echo decision_levels $&level_p $&level_n",
+                    "destroy all",
+                ])
+                return comparator.read_decision(text, vdd)
+            return decide
+
+        offsets = {}
+        for label, cm in common_modes().items():
+            if label == "1":
+                continue
+            offsets[label] = bisect_offset(decider(cm))
+        offsets["1"] = offsets["0p5"]
+    finally:
+        session.close()
+    return offsets
+
+
+def main():
+    try:
+        env = environment()
+        offsets = measure(env)
+        figures = summarize(offsets)
+    except SimulationError as error:
+        print(f"comparator_offset: {error}", file=sys.stderr)
+        return 1
+    for label, cm in comparator.decision_common_modes().items():
+        print(f"decision_cm_{label}_v = {cm:.6f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

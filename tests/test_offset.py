@@ -1,0 +1,112 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from sar10_extract import comparator, offset
+from sar10_extract.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+STEP = 2 * offset.START_RANGE_V / 2 ** offset.STEPS
+
+
+def synthetic(threshold):
+    return lambda differential: differential > threshold
+
+
+# BISECTION
+@pytest.mark.parametrize("threshold", [1.234e-3, -0.567e-3, 7.9e-3, -15.2e-3])
+def test_bisection_finds_known_offset(threshold):
+    found = offset.bisect_offset(synthetic(threshold))
+    assert abs(found - threshold) <= STEP / 2 + 1e-12
+    assert (found > 0) == (threshold > 0)
+
+
+def test_bisection_catches_swapped_sign():
+    with pytest.raises(SimulationError):
+        offset.bisect_offset(lambda differential: differential < 1e-3)
+
+
+def test_bisection_rejects_offset_outside_range():
+    with pytest.raises(SimulationError):
+        offset.bisect_offset(synthetic(0.05))
+
+
+def test_bisection_counts_decisions():
+    calls = []
+    offset.bisect_offset(lambda differential: calls.append(differential) or differential > 0)
+    assert len(calls) == offset.STEPS + 2
+
+
+# WORST-CASE PICKS
+def offsets_with_outlier_below_locked_range():
+    values = {label: 0.2e-3 for label in offset.common_modes()}
+    values["0p05"] = 0.5e-3
+    values["3"] = -0.1e-3
+    values["10"] = 2.0e-3
+    return values
+
+
+def test_change_is_the_same_in_both_orders():
+    values = [0.3e-3, -0.2e-3, 0.9e-3, 0.1e-3]
+    assert offset.offset_change(values) == offset.offset_change(values[::-1]) == pytest.approx(1.1e-3)
+
+
+def test_summary_keeps_locked_range_apart():
+    values = offsets_with_outlier_below_locked_range()
+    reversed_values = dict(reversed(list(values.items())))
+    for case in (values, reversed_values):
+        figures = offset.summarize(case)
+        assert figures["offset_change_mv"] == pytest.approx(0.6)
+        assert figures["offset_change_all_mv"] == pytest.approx(2.1)
+        assert figures["offset_cm_10_mv"] == pytest.approx(2.0)
+
+
+def test_summary_needs_every_common_mode():
+    values = offsets_with_outlier_below_locked_range()
+    del values["7"]
+    with pytest.raises(SimulationError):
+        offset.summarize(values)
+
+
+def test_decision_common_modes():
+    modes = comparator.decision_common_modes()
+    assert modes[1] == pytest.approx(0.5)
+    assert modes[2] == pytest.approx(0.5 - 0.25 / 1.02)
+    assert modes[10] == pytest.approx(0.010761, abs=1e-6)
+
+
+# SIMULATOR OUTPUT
+def test_decision_reads_both_polarities():
+    assert comparator.read_decision("decision_levels 1.08 0.0001\n", 1.08) is True
+    assert comparator.read_decision("decision_levels 0.0001 1.08\n", 1.08) is False
+
+
+@pytest.mark.parametrize("name", ["comparator_decision_truncated.log", "comparator_decision_garbled.log",
+                                  "comparator_decision_undecided.log"])
+def test_bad_decision_output_raises(name):
+    with pytest.raises(SimulationError):
+        comparator.read_decision((CASES / name).read_text(), 1.08)
+
+
+def test_missing_decision_raises():
+    with pytest.raises(SimulationError):
+        comparator.read_decision("", 1.2)
+
+
+# FAILING RUNS
+def test_failing_simulation_exits_nonzero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_such_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert offset.main() == 1
+
+
+def test_missing_environment_exits_nonzero(monkeypatch):
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    assert offset.main() == 1
