@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sar10_extract import noise
+from sar10_extract import comparator, noise
 from sar10_extract.ngspice import SimulationError, read_columns
 
 CASES = Path(__file__).parent / "cases"
@@ -53,11 +53,35 @@ def test_bad_spectrum_file_raises(name):
 def test_worse_common_mode_is_reported(monkeypatch, levels):
     by_cm = {0.5: levels[0]}
     monkeypatch.setattr(noise, "integration_time", lambda env, cm: 2e-9 if cm == 0.5 else 1e-9)
-    monkeypatch.setattr(noise, "input_noise", lambda env, cm, bandwidth: by_cm.get(cm, levels[1]))
+    monkeypatch.setattr(noise, "input_noise", lambda env, cm, bandwidth: (by_cm.get(cm, levels[1]), 0.4))
     figures = noise.measure({})
     assert figures["noise_mv"] == pytest.approx(0.42)
     assert figures["noise_cm_high_mv"] == pytest.approx(levels[0] * 1e3)
     assert figures["t_int_cm_low_ns"] == pytest.approx(1.0)
+
+
+def test_band_follows_integration_time(monkeypatch):
+    bands = {}
+
+    def record(env, cm, bandwidth):
+        bands[cm] = bandwidth
+        return 1e-4, 0.4
+
+    monkeypatch.setattr(noise, "integration_time", lambda env, cm: 2e-9 if cm == 0.5 else 0.5e-9)
+    monkeypatch.setattr(noise, "input_noise", record)
+    noise.measure({})
+    assert bands[0.5] == pytest.approx(250e6)
+    assert min(bands.values()) == pytest.approx(250e6) and max(bands.values()) == pytest.approx(1e9)
+
+
+# BENCH TEXT
+def test_outputs_held_only_for_the_noise_point(monkeypatch):
+    monkeypatch.setattr(comparator, "standard_cells", lambda: "cells.spice")
+    env = {"header": "header.spice", "netlist": "netlist.spice"}
+    held = comparator.testbench(env, "held", clock_high=True, outputs_held=True)
+    free = comparator.testbench(env, "free", clock_high=True)
+    assert "xholdp outp vdda vss vss sg13_lv_nmos" in held and "xholdn outn vdda vss vss sg13_lv_nmos" in held
+    assert "xhold" not in free
 
 
 # FAILING RUNS

@@ -8,8 +8,8 @@ T {PMOS-input StrongARM. clkc high evaluates, clkc low resets outp, outn, dp and
 T {clock inverter, sized to flip the tail and resets within one buffer edge} -460 -500 0 0 0.2 0.2 {}
 T {tail 1u/0.5u: limits the pair current at low common mode, wide enough for 1 mV in 8 ns at ss with 0.5 V common mode} 60 -500 0 0 0.2 0.2 {}
 T {pair 8u/0.5u ng=4: large area for beta matching, bulk on vdda so body effect raises |Vt| at low common mode and keeps the pair saturated} 60 -250 0 0 0.2 0.2 {}
-T {latch PMOS 8u/0.5u ng=4: its Vt mismatch is referred to the input by a gain that falls with common mode, so it gets the area} 60 -20 0 0 0.2 0.2 {}
-T {latch NMOS 1u/0.2u: its mismatch enters late in regeneration, so it is kept small for a fast regeneration time constant} 60 200 0 0 0.2 0.2 {}
+T {latch PMOS 8u/0.5u ng=4, bulk on vdda: with the bulk on its own source the gate charge couples dp into outn and flips the decision at this size} 60 -20 0 0 0.2 0.2 {}
+T {latch NMOS 2u/1u: its threshold reaches the input through a gain that falls with common mode, so it gets 10x the first area (3.9 mV sigma pair); longer would miss 8 ns at ss} 60 200 0 0 0.2 0.2 {}
 T {reset NMOS 0.5u/0.13u: pull outputs and integration nodes to vss within the low half cycle} 60 420 0 0 0.2 0.2 {}
 T {integration caps 2.6u x 2.6u cap_cmim (about 10 fF) set the noise bandwidth and integration time} 760 -250 0 0 0.2 0.2 {}
 T {wire loads from a compact common-centroid placement: 1 fF integration nodes and tail, 2 fF outputs and clkb} 760 200 0 0 0.2 0.2 {}
@@ -140,14 +140,14 @@ C {lab_pin.sym} 180 40 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} 220 70 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 220 40 0 1 {name=l28 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 260 0 0 {name=MLATNN
-l=0.2u
-w=1u
+l=1u
+w=2u
 ng=1
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
@@ -157,14 +157,14 @@ C {lab_pin.sym} -120 260 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} -80 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -80 260 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MLATNP
-l=0.2u
-w=1u
+l=1u
+w=2u
 ng=1
 m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"
@@ -245,8 +245,8 @@ C {sg13g2_pr/cap_cmim.sym} 800 -160 0 0 {name=CINTN
 model=cap_cmim
 w=2.6e-6
 l=2.6e-6
-m=1
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 800 -190 0 1 {name=l53 lab=dn}
 C {lab_pin.sym} 800 -130 0 1 {name=l54 lab=vss}
@@ -254,8 +254,8 @@ C {sg13g2_pr/cap_cmim.sym} 950 -160 0 0 {name=CINTP
 model=cap_cmim
 w=2.6e-6
 l=2.6e-6
-m=1
 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 950 -190 0 1 {name=l55 lab=dp}
 C {lab_pin.sym} 950 -130 0 1 {name=l56 lab=vss}

@@ -12,6 +12,7 @@ from sar10_extract.ngspice import ERROR_LINE, SimulationError
 TOP_PLATE_PARASITIC = 0.02
 SOURCE_OHMS = 100
 CLOCK_EDGE_NS = 1.0
+HOLD_WIDTH_UM = 2.0
 
 
 def decision_common_modes(parasitic=TOP_PLATE_PARASITIC):
@@ -26,12 +27,21 @@ def standard_cells():
     return path
 
 
-def testbench(env, title, clock_high=False):
+def testbench(env, title, clock_high=False, outputs_held=False):
     """Comparator with its SR latch and output buffer, clocked through a kit buffer, inputs through resistors.
 
     With clock_high the clock source is held at vdd so the comparator sits in evaluation for .op and .noise.
+    With outputs_held a kit NMOS, gate at vdda, holds each output near vss as during integration.
     """
     clock = "dc {vdd}" if clock_high else f"pulse(0 {{vdd}} {CLOCK_EDGE_NS}n 200p 200p 30n 60n)"
+    hold = ""
+    if outputs_held:
+        hold = f"""
+* OUTPUT HOLD
+* Both outputs stay near vss, so the integration nodes settle where the latch PMOS just conduct.
+xholdp outp vdda vss vss sg13_lv_nmos w={HOLD_WIDTH_UM}u l=0.13u ng=1 as={HOLD_WIDTH_UM * 0.34:.4g}p ad={HOLD_WIDTH_UM * 0.34:.4g}p ps={2 * (HOLD_WIDTH_UM + 0.34):.4g}u pd={2 * (HOLD_WIDTH_UM + 0.34):.4g}u
+xholdn outn vdda vss vss sg13_lv_nmos w={HOLD_WIDTH_UM}u l=0.13u ng=1 as={HOLD_WIDTH_UM * 0.34:.4g}p ad={HOLD_WIDTH_UM * 0.34:.4g}p ps={2 * (HOLD_WIDTH_UM + 0.34):.4g}u pd={2 * (HOLD_WIDTH_UM + 0.34):.4g}u
+"""
     return f"""* {title}
 .include {env['header']}
 .include {env['netlist']}
@@ -56,7 +66,7 @@ rinn sourcen inn {SOURCE_OHMS}
 xdut vdda vss clkc inp inn outp outn sar10_comparator
 xlatch vdda vss outp outn q qb sar10_srlatch
 xqbuf cmp q vdda vss sg13g2_buf_1
-"""
+""" + hold
 
 
 class Session:

@@ -58,15 +58,22 @@ echo t_int = $&t_int
 
 
 def input_noise(env, cm, bandwidth):
-    """Input-referred rms in V over bandwidth, with the clock held in evaluation and both inputs at cm."""
+    """(input-referred rms in V over bandwidth, integration-node level in V) at the end of integration.
+
+    The clock is held in evaluation with both inputs at cm, and both outputs are held low by the bench, so
+    dp and dn rest where the latch PMOS start to conduct instead of at the regeneration point.
+    """
     folder = Path(env["dir"]) / "noise"
     spectrum = folder / f"spectrum_{cm:.4f}.txt"
     stop = max(10 * bandwidth, 1e10)
-    deck = comparator.testbench(env, "comparator input-referred noise", clock_high=True) + f"""
+    deck = comparator.testbench(env, "comparator input-referred noise", clock_high=True, outputs_held=True) + f"""
 .control
 set num_threads=1
 alter vinp dc={cm:.9f}
 alter vinn dc={cm:.9f}
+op
+let v_int = (v(xdut.dp) + v(xdut.dn))/2
+echo v_int = $&v_int
 noise v(xdut.dp, xdut.dn) vinp dec {POINTS_PER_DECADE} {LOW_FREQUENCY_HZ} {stop}
 setplot noise1
 wrdata {spectrum.name} inoise_spectrum
@@ -74,10 +81,11 @@ wrdata {spectrum.name} inoise_spectrum
 .end
 """
     spectrum.unlink(missing_ok=True)
-    run(deck, folder, f"noise_{cm:.4f}", timeout_s=300)
+    text = run(deck, folder, f"noise_{cm:.4f}", timeout_s=300)
+    level = values(text, ["v_int"])["v_int"][-1]
     rows = read_columns(spectrum, 2)
     frequency, density = zip(*rows)
-    return integrated_rms(frequency, density, bandwidth)
+    return integrated_rms(frequency, density, bandwidth), level
 
 
 def measure(env):
@@ -86,7 +94,9 @@ def measure(env):
     for name, cm in cases.items():
         t_int = integration_time(env, cm)
         figures[f"t_int_{name}_ns"] = t_int * 1e9
-        figures[f"noise_{name}_mv"] = input_noise(env, cm, 1 / (2 * t_int)) * 1e3
+        rms, level = input_noise(env, cm, 1 / (2 * t_int))
+        figures[f"noise_{name}_mv"] = rms * 1e3
+        figures[f"v_int_{name}_v"] = level
     figures["noise_mv"] = max(figures["noise_cm_high_mv"], figures["noise_cm_low_mv"])
     return figures
 
@@ -97,7 +107,8 @@ def main():
     except SimulationError as error:
         print(f"comparator_noise: {error}", file=sys.stderr)
         return 1
-    print("noise_note: .noise estimate at the integration point, not a transient noise run")
+    print("noise_note: estimate from .noise at the end of integration (outputs held low), over 1/(2 T_int), "
+          "with T_int from clkc at vdd/2 to the mean output at 0.1 vdd; not a transient noise run")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -2,18 +2,44 @@
 
 ## What we saw
 
-The offset bench with the kit's mismatch (tt, samples 1 and 2) gave an offset change of 0.76 mV and 3.56 mV over 0.05 to 0.5 V, against the specification's 1.0 mV, and 1.03 mV and 4.77 mV over the ten decision common modes. Both samples drift the same way: the offset is nearly flat from 0.5 V to 0.25 V and grows below 0.13 V (sample 2: -0.91 mV at 0.5 V, -2.06 mV at 0.05 V, -2.32 mV at 10.8 mV).
+The offset bench with the kit's mismatch gave, in the first cut, an offset change of 0.76 mV and 3.56 mV over 0.05 to 0.5 V (tt, samples 1 and 2) against the specification's 1.0 mV. The offset is nearly flat from 0.5 V to 0.25 V and moves below 0.13 V.
 
 ## Cause
 
-Deliberate single-device shifts on a plain copy of the circuit showed that the latch PMOS pair dominates. A 5 mV threshold shift on one latch PMOS, referred to the input, read 0.9 mV at 0.5 V but 6.7 mV at 10 mV in the first sizing. Its mismatch is divided by the voltage gain that the input pair builds on the integration nodes before the latch PMOS turns on. At low common mode the tail node sits only one |Vgs| above ground, the integration nodes run into it and the input pair leaves saturation before the latch takes over, so that gain collapses towards one. Current-factor mismatch of the pair (1 % gave 0.1 to 0.3 mV of change) and latch NMOS mismatch (5 mV gave 0.03 to 0.2 mV of change) are minor.
+Single-device threshold shifts of 5 mV on a plain copy of the circuit (tt, no mismatch), referred to the input:
 
-## What helped
+| Device shifted | 0.5 V | 0.25 V | 0.1 V | 0.05 V | 10.8 mV |
+|---|---|---|---|---|---|
+| latch PMOS 8u/0.5u | 0.54 | 1.48 | 3.44 | 4.79 | 6.35 |
+| latch NMOS 1u/0.2u | 0.61 | 0.97 | 1.62 | 2.06 | 2.56 |
+| input pair, 5 mV | 5.00 | 5.00 | 5.00 | 5.00 | 5.00 |
+| input pair, 1 % width | 0.57 | 0.69 | 0.75 | 0.78 | 0.80 |
+| reset devices | below 0.02 at every common mode | | | | |
 
-- Putting the pair's bulk on vdda instead of the tail node. The body effect raises the pair's |Vt| at low common mode, which keeps the tail node, and so the integration nodes' headroom, higher.
-- A weaker tail and about 10 fF on each integration node, so the integration is slower than the turn-on of the latch PMOS.
-- Latch PMOS of 8u/0.5u, which cuts their threshold sigma to about 1.1 mV.
+Weighted by the kit's threshold sigma (2.2 mV um for PMOS, 3.9 mV um for NMOS), the latch NMOS of 0.2 um2 dominated the change, ahead of the latch PMOS. Both enter through the gain that the input pair builds on dp and dn before the latch takes over, and that gain collapses at low common mode.
+
+A transient with 1 mV in shows why. At 0.5 V the pair stays saturated until dp reaches about 0.55 V and dp - dn peaks near 9 mV. At 0.1 V and below, dp runs into the tail node at about Vcm + |Vt| of the pair (0.47 V at tt with the bulk on vdda) and dp - dn falls back to zero within 0.3 ns. The latch PMOS only take over once dp exceeds their own |Vt| plus the output level (about 0.1 V by then), so the outputs regenerate on latch mismatch alone. The two thresholds are close at every corner: the pair's |Vt| with body effect is 0.47 to 0.51 V at tt, and the lowest latch PMOS |Vt| with no body bias is 0.36 V (L = 1u), which leaves about 0.1 V for the output rise and the pair's saturation voltage.
+
+## Attempts
+
+- Latch PMOS bulk on its own source (8u/0.5u and 4u/1u). The decision flipped sign and the bisection could not bracket the offset. With the channel barely on, the gate-to-well and gate-to-source charge of each latch PMOS couples its integration node into the opposite output, and at this size that wrong-way path is stronger than the conduction before the NMOS latch engages.
+- Latch PMOS bulk on its source or on the tail, at 2u/0.25u so that the coupling stays small. The sign is right, but the latch PMOS shift still reads 0.44 to 0.67 mV at 0.5 V and 4.1 to 4.2 mV at 10.8 mV, and the smaller area triples its sigma. No gain.
+- Input pair toward weak inversion (16u/0.25u, 24u/0.18u, 32u/0.13u, tail 1u/1u). A DC sweep of the pair alone shows gm/I nearly flat with common mode at 32u/0.13u (25.5 to 24.3 per volt at tt, 35.5 to 32.6 at ss), but in the transient the pair still leaves saturation before the latch trips at low common mode. The latch PMOS shift read 0.5, 1.7 and 3.8 mV at 0.5, 0.1 and 10.8 mV. Stronger inversion (8u/0.13u, tail 2u/0.5u) raises the ceiling a little and lowers gm/I, and came out worse (0.6 and 6.5 mV).
+- Latch NMOS from 1u/0.2u to 2u/1u, kept in this pass. Its threshold sigma falls from 8.7 to 2.8 mV and its shift now reads 0.62, 1.20 and 1.85 mV at 0.5, 0.1 and 10.8 mV per 5 mV. The decision time at ss rises to 7.72 ns. With 2u/0.5u the shift came out worse (0.79 to 3.13 mV).
+
+## Result
+
+With the 2u/1u latch NMOS the offset bench at tt with 8 samples gave these changes (mV):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 0.05 to 0.5 V | 0.17 | 0.46 | 1.48 | 1.45 | 3.32 | 1.56 | 2.67 | 0.24 |
+| all ten decisions | 0.21 | 0.59 | 1.89 | 1.99 | 4.35 | 2.10 | 3.49 | 0.34 |
+
+Samples 1 and 2 improved from 0.76 and 3.56 mV, but five of eight samples still miss the specification's 1.0 mV, and the limit stays unmet at tt. The ss and ff corners were not run with this sizing.
 
 ## Open
 
-The first cut still misses the limit at tt sample 2. The tail was widened again (1u/0.5u) to hold the decision time at ss under 8 ns, which gave back part of the gain at low common mode. Candidates for the next pass are a larger latch PMOS area with the integration capacitors raised to keep the ratio, a lower latch trip point relative to the pair's saturation limit, or a tail sized per corner by a replica. None of these has been run yet.
+The latch mismatch must reach the input through a gain that holds at 10 mV common mode, and in this StrongARM it cannot while the pair's saturation ceiling and the latch PMOS trip sit within 0.1 V of each other. Sizing alone would need roughly ten times less latch mismatch at the same gain. Two changes look worth a run, and both go beyond this block's sizing:
+- a double-tail comparator, whose pre-amplifier integrates until an NMOS threshold (0.2 V at tt) instead of a PMOS one, which leaves about 0.3 V of headroom at a common mode of 0 V;
+- a switching scheme that holds the comparator's common mode away from ground.
