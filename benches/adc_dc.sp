@@ -4,6 +4,10 @@ adc_dc: whole converter on transistors, eight DC inputs from reset release
 .include ../spice/sar10_logic.spice
 
 .param vref=1.0
+* At -40 C the held top plates and the comparator's zero-bias latch nodes have no DC path, and the operating point is
+* singular. 1 Tohm to ground from every node gives it one and leaks 1 pA at 1 V, about 0.0001 LSB over a hold.
+.option rshunt=1e12
+
 .param period=62.5n
 .param release=332.5n
 * Reset is released in a low clock half, so cycle 0 of the first conversion starts at the next rising edge.
