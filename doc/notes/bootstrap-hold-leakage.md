@@ -20,6 +20,6 @@ With the middle node at vss, the device on vout sees only the top-plate voltage 
 
 ## Status
 
-The hold row misses at ff (0.46 LSB) and passes at tt (0.0024 LSB) and ss (0.0017 LSB). The window opens 10 ns after the falling edge, because a window that opened at 2 ns caught the end of turn-off charge injection at ss (0.038 LSB). The row stays pending. Lower leakage needs the gate below the source in hold, which means a negative gate level from a charge pump or a higher-threshold device. Neither was tried.
+The hold row missed at ff (0.46 LSB) and passed at tt (0.0024 LSB) and ss (0.0017 LSB) with attempt 2. After the switch bulks moved to the middle node in isolated p-wells (done for the voltage across each device, not for leakage), the figures are 0.36, 0.0021 and 0.0017 LSB at ff, tt and ss, and the on-resistance is 172 to 205 ohm at tt, 208 to 266 ohm at ss and 186 to 222 ohm at ff. The window opens 10 ns after the falling edge, because a window that opened at 2 ns caught the end of turn-off charge injection at ss (0.038 LSB). The row stays pending. Lower leakage needs the gate below the source in hold, which means a negative gate level from a charge pump or a higher-threshold device. Neither was tried.
 
 The grounded middle node has a cost when the top is high. The vout device then has the whole top-plate voltage across it, so at ff it leaks in proportion to the held value. This is the likely source of most of the third harmonic that bootstrap_sine reads at ff, where the held value is taken 100 ns into the hold. It was not separated from charge injection by a run.

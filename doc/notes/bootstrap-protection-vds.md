@@ -1,14 +1,26 @@
-# Bootstrap protection device and node dips at the switching edges
+# Bootstrap gate discharge and node dips at the switching edges
 
 ## Design
 
-The gate is discharged through M7 (gate at vdda) and M8. M9 holds the node between them (gd) at vdda while the switch tracks, so in steady tracking M7 sees only vin across it and not vin plus a threshold. The boost capacitor lifts the gate to about vin + 0.85 vdda, which is 2.12 V at ff for vin = 1.0 V.
+The boost capacitor lifts the gate to about vin + 0.85 vdda, which is about 2.1 V at ff for vin = 1.0 V. The gate is discharged through a stack of three NMOS:
+
+| Device | Drain | Gate | Source and bulk | Width |
+|---|---|---|---|---|
+| M7 | g | y | gd1 (own isolated p-well) | 8 um |
+| M10 | gd1 | vdda | gd (own isolated p-well) | 8 um |
+| M8 | gd | sampleb | vss | 2 um |
+
+M9 holds gd at vdda while the switch tracks, so M10 is off and gd1 floats about a threshold below y. At turn-off M8 pulls gd down. M10 conducts with its source near vdda - Vth, and M7, whose gate follows g through M3, conducts as a diode. Each device then carries roughly a threshold, g - vdda, or vdda - Vth.
+
+M5 and M6 are driven by sd, the NOR of sampleb and xdis. At the start of tracking sd rises only after xdis has turned M1 off, so M3 never charges the gate through M1. M11 (gated by g) ties p to x for the whole track phase.
 
 ## Measurement
 
-bootstrap_stress runs the switch pair of bootstrap_sine for three track phases with one side at 0 V and the other at 1.0 V, and swaps the two ends within 1 ns of the rising sample edge at 1250 ns and 2250 ns. For every device of both switches it takes the highest terminal minus the lowest terminal at each time point, so gate-source, gate-drain, drain-source and every terminal to the bulk are covered. overstress_mv is the worst of these over the run, minus vdda.
+bootstrap_stress runs the switch pair of bootstrap_sine for three track phases with one side at 0 V and the other at 1.0 V, and swaps the two ends within 1 ns of the rising sample edge at 1250 ns and 2250 ns. For every MOS and MIM capacitor of both switches it takes the highest terminal minus the lowest at each time point, so gate-source, gate-drain, drain-source and every terminal to the bulk are covered. overstress_mv is the worst span over the run minus vdda. The isolation wells are checked for forward bias instead, because they are well junctions rated far beyond vdda in reverse.
 
-## Figures of the first cut
+## First cut
+
+The first cut had M7 (2 um, gate at vdda) and M8 (2 um) alone, with every NMOS bulk in the substrate.
 
 | Corner | overstress_mv | Worst device |
 |---|---|---|
@@ -16,38 +28,36 @@ bootstrap_stress runs the switch pair of bootstrap_sine for three track phases w
 | ss | 868.2 | M4, gate to bulk |
 | ff | 803.6 | M4, gate to bulk |
 
-The largest spans at ff (vdda = 1.32 V) were:
+Leaving the bulks aside, the largest spans at ff (vdda = 1.32 V) were M7 drain to source at 1.57 V on the falling edge, M1, M5 and M6 at 1.52 to 1.53 V on the rising edge with vin = 0, and the control inverters at up to 1.38 V. The gate-to-bulk part has its own note.
 
-| Device | Span (V) | Terminals | When |
-|---|---|---|---|
-| M4, MSWA, MSWB | 2.12 | gate to bulk | the whole track phase with vin = 1.0 V |
-| M7 | 1.57 | drain to source | falling sample edge |
-| M1 | 1.53 | gate to drain | rising sample edge, vin = 0 |
-| M6, M5 | 1.52 | drain to vdda, gate to source | rising sample edge, vin = 0 |
-| CD, MI2, MI3 | 1.38 | late_n above vdda | falling sample edge |
+- M7 drain to source. M3 stays on through the falling edge because p only rises to vdda while y is still at vin + 0.85 vdda, so M7 discharges the gate together with the top of the boost capacitor, and M8 pulls gd to vss much faster. While M7 conducts with its gate at vdda, gd cannot rise above vdda - Vth, so M7 carries at least vin + 0.85 vdda - vdda + Vth. We estimate this at 1.27 V at tt and 1.34 V at ss for vin = 1.0 V, so no sizing of M8 brings a single protection device within vdda at tt or ss.
+- Bottom-plate dip. M5 pulled p down and M3 turned on within about 50 ps of the rising edge, while xdis still held M1 on. The gate charge was drawn through M1 faster than it could supply it, so x and p fell to -0.21 V at ff.
+- late_n overshoot. The gate of the long pull-down MI2N on sampleb kicked late_n 55 mV above vdda when sampleb rose.
 
-## Causes
+## Attempts
 
-- Gate to bulk. The boosted gate sits 0.85 vdda above vin for the whole track phase, and M4, MSWA and MSWB have their bulks in the substrate at vss. The same node is the drain of M7, so its drain junction to the bulk sees the full level as well. This is a steady state and not an edge, so no edge ordering removes it.
-- M7 drain to source. M3 stays on through the falling edge because p only rises to vdda while y is still at vin + 0.85 vdda, so M7 has to discharge the gate together with the top of the boost capacitor. M8 pulls gd to vss much faster than that. While M7 conducts, gd cannot rise above vdda minus its threshold, so M7 carries at least vin + 0.85 vdda - vdda + Vth. For vin = 1.0 V we estimate this at about 1.27 V at tt and 1.34 V at ss, so slowing gd cannot bring M7 within vdda at tt or ss while its gate is at vdda.
-- Bottom-plate dip. M5 pulls p down and M3 turns on within about 50 ps of the rising edge, while xdis still holds M1 on. The gate charge is drawn through M1 faster than it can supply it, so x and p fall to -0.21 V at ff.
-- late_n overshoot. When sampleb rises, late_n goes 55 mV above vdda before the weak MI2N pulls it down. The likely source is the channel charge of MI2P and the gate coupling of MI2N, which was not separated by a run.
-
-## Attempt
-
-| Change | M7 | M1 | M5, M6 | M3 |
-|---|---|---|---|---|
-| first cut, ff | 1.57 | 1.53 | 1.52 | 1.36 |
-| M3 0.5 um, M8 0.5 um, ff | 1.48 | 1.39 | 1.39 | 1.36 |
-| M3 0.5 um, M8 0.5 um, ss | 1.59 | 1.13 | 1.23 | 1.38 |
-
-The smaller M3 slowed the gate's rise and cut the bottom-plate dip, and the weaker M8 lowered the M7 peak at ff. At ss the gate then fell ahead of y, so M3 itself carried 1.38 V, and M7 still reached 1.59 V. The schematic was returned to the first cut, and bootstrap_sine was not run on the attempt.
+| Change | Result |
+|---|---|
+| M3 0.5 um, M8 0.5 um, single M7 | M7 1.48 V and M1 1.39 V at ff, but M3 1.38 V and M7 1.59 V at ss |
+| stack with M7 on y, M8 1 um, isolated wells | M7 and M10 23 and 32 mV over vdda at ff, 28 and 87 mV over at ss |
+| M8 0.5 um, M10 4 um, NOR-driven M5 and M6 | 50 to 68 mV over at the three corners, but thd_dbc fell to -72.0 dBc at tt (separate note) |
+| short MI2N over a cascode with its gate at vdda | the node under the cascode floated and was kicked to 3.4 V, so the long device went below a short switch instead |
+| M6 gated by sample again | p floated above vdda at the start of tracking, up to 322 mV over at ss |
+| M6 1.5 um | x dip at turn-off 10 to 15 mV worse than with 0.5 um |
 
 ## Status
 
-Not fixed. The row device_stress stays open. We see two changes that would remove the causes rather than move them:
+The stack, the isolated wells, the NOR order at track start and a 2 um M8 (see the note on the slow gate fall) give these figures:
 
-- Place M4, MSWA and MSWB in an isolated p-well (the kit's isolbox) with the bulks tied to x and to tee, and M7 in its own well tied to gd. Gate to bulk then becomes gate to source. This changes the bulk connections of the switch and its body effect, so it is an architecture change and needs the same review as the plan.
-- Take the gate down to x before the discharge path to vss takes over, with a device whose gate is driven from the floating x to y supply, so that M7 only ever sees the gate below vin. Then pull x to vss after the gate has fallen.
+| Corner | overstress_mv | Worst device | thd_dbc | droop_lsb | Ron over 0 to 1 V (ohm) |
+|---|---|---|---|---|---|
+| tt | 134.9 | M5, p to x | -89.0 | 0.0021 | 172 to 205 |
+| ss | 123.5 | M5, p to x | -92.8 | 0.0017 | 208 to 266 |
+| ff | 123.4 | M6, vdda to p | -80.3 | 0.36 | 186 to 222 |
 
-The rising-edge dip can be handled separately, by turning M1 off before M3 turns on (drive M1 from a signal that falls ahead of p) rather than by making M3 weak.
+The first cut read -91.9, -89.6 and -76.9 dBc and 0.0024, 0.0017 and 0.46 LSB. Ron was taken with a short transient of its own (ideal sources, switch in track, 5 mV across it), outside the signoff benches.
+
+M7, M10 and M8 now stay within 30 mV of vdda at tt and ff. The device_stress row stays open for two remaining causes:
+
+- x dip at turn-off. With vin = 0 the fast gate fall drags y down through M3 before p has risen, and once M4 is off the capacitor pulls x and p 0.12 to 0.14 V below vss. M5, M11 and M6 then see vdda plus the dip. A wider M6 made it worse, and gating M6 by sample again let p float above vdda at the start of tracking. Turning M3 off ahead of the discharge, or a clamp on x that acts within 100 mV of vss, is still to be tried.
+- Miller kicks in the control logic. The NOR, the inverters and M8 and M9 see 20 to 56 mV over vdda when their inputs switch, partly because sample itself comes from sg13g2_buf_4 up to 67 mV above vdda at ss. These are edge kicks of a few tens of picoseconds. Keeping them below zero needs slower edges or added load on every control node.
