@@ -94,6 +94,44 @@ def test_missing_decision_raises():
         comparator.read_decision("", 1.2)
 
 
+# SLOW DECISIONS
+def scripted(outputs):
+    stops = []
+
+    def simulate(stop_ns):
+        stops.append(stop_ns)
+        return outputs[len(stops) - 1]
+    return simulate, stops
+
+
+def test_slow_decision_is_rerun_to_the_long_stop():
+    for late, expected in (("decision_levels 1.08 0.0002\n", True), ("decision_levels 0.0002 1.08\n", False)):
+        simulate, stops = scripted([(CASES / "comparator_decision_undecided.log").read_text(), late])
+        assert offset.decide_with_retry(simulate, 1.08) is expected
+        assert stops == [offset.STOP_NS, offset.LONG_STOP_NS]
+
+
+def test_clean_decision_is_not_rerun():
+    simulate, stops = scripted(["decision_levels 0.0002 1.08\n"])
+    assert offset.decide_with_retry(simulate, 1.08) is False
+    assert stops == [offset.STOP_NS]
+
+
+def test_decision_still_open_at_the_long_stop_raises():
+    undecided = (CASES / "comparator_decision_undecided.log").read_text()
+    simulate, stops = scripted([undecided, undecided])
+    with pytest.raises(SimulationError):
+        offset.decide_with_retry(simulate, 1.08)
+    assert len(stops) == 2
+
+
+def test_garbled_output_is_not_rerun():
+    simulate, stops = scripted([(CASES / "comparator_decision_garbled.log").read_text(), "decision_levels 1.08 0\n"])
+    with pytest.raises(SimulationError):
+        offset.decide_with_retry(simulate, 1.08)
+    assert stops == [offset.STOP_NS]
+
+
 # FAILING RUNS
 def test_failing_simulation_exits_nonzero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_such_header.spice"))

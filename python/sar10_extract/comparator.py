@@ -139,6 +139,10 @@ class Session:
         self.log.close()
 
 
+class Undecided(SimulationError):
+    """Both output levels were read, but neither output had won by the time they were taken."""
+
+
 DECISION = re.compile(r"^decision_levels\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
@@ -152,5 +156,5 @@ def read_decision(text, vdd):
     except ValueError:
         raise SimulationError(f"decision_levels {' '.join(found[0])}: not numbers") from None
     if abs(high - low) < vdd / 2:
-        raise SimulationError(f"no decision: outp {high:.3f} V, outn {low:.3f} V")
+        raise Undecided(f"no decision: outp {high:.3f} V, outn {low:.3f} V")
     return high > low

@@ -11,6 +11,7 @@ STEPS = 12
 LOCKED_LOW_V = 0.05
 LOCKED_HIGH_V = 0.5
 STOP_NS = 14
+LONG_STOP_NS = 30
 
 
 def bisect_offset(decide, low=-START_RANGE_V, high=START_RANGE_V, steps=STEPS):
@@ -59,24 +60,36 @@ def summarize(offsets):
     return figures
 
 
+def decide_with_retry(simulate, vdd):
+    """True when outp won. simulate(stop_ns) returns ngspice text for one decision.
+
+    A bisection step can land within microvolts of the offset, where the latch is still resolving at the
+    normal stop. That step is rerun to the long stop, which stays inside the 31 ns the converter allows.
+    """
+    try:
+        return comparator.read_decision(simulate(STOP_NS), vdd)
+    except comparator.Undecided:
+        return comparator.read_decision(simulate(LONG_STOP_NS), vdd)
+
+
 def measure(env):
     vdd = float(env["vdd"])
     deck = comparator.testbench(env, "comparator offset against common mode") + ".end\n"
     session = comparator.Session(deck, Path(env["dir"]) / "offset", "offset")
     try:
+        def simulate(cm, differential, stop_ns):
+            return session.command([
+                f"alter vinp dc={cm + differential / 2:.9f}",
+                f"alter vinn dc={cm - differential / 2:.9f}",
+                f"tran 20p {stop_ns}n",
+                f"meas tran level_p find v(outp) at={stop_ns - 0.5}n",
+                f"meas tran level_n find v(outn) at={stop_ns - 0.5}n",
+                "echo decision_levels $&level_p $&level_n",
+                "destroy all",
+            ])
+
         def decider(cm):
-            def decide(differential):
-                text = session.command([
-                    f"alter vinp dc={cm + differential / 2:.9f}",
-                    f"alter vinn dc={cm - differential / 2:.9f}",
-                    f"tran 20p {STOP_NS}n",
-                    f"meas tran level_p find v(outp) at={STOP_NS - 0.5}n",
-                    f"meas tran level_n find v(outn) at={STOP_NS - 0.5}n",
-                    "echo decision_levels $&level_p $&level_n",
-                    "destroy all",
-                ])
-                return comparator.read_decision(text, vdd)
-            return decide
+            return lambda differential: decide_with_retry(lambda stop_ns: simulate(cm, differential, stop_ns), vdd)
 
         offsets = {}
         for label, cm in common_modes().items():

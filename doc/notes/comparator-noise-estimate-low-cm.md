@@ -28,3 +28,7 @@ With the second-pass sizing (latch NMOS 2u/1u), in mV rms:
 A hand check at tt, 0.5 V and -40 C gives 0.19 mV, from 2 x 4kT(2/3)/gm with gm about 150 uS (12 uA a side, gm/I of 12.6 per volt from a DC sweep of the pair) over 1/(2 T_int). The bench reads 0.39 mV, a factor of two above the hand check. The difference is the latch PMOS noise, flicker noise in the band and the gain lost as the pair nears its saturation limit.
 
 The limit is still missed at low common mode at every corner. At 10.8 mV, dp and dn rest at 0.59 to 0.67 V at the hold point, above the pair's saturation ceiling (about 0.47 V at tt), so the pair gives little gain there. This is the same loss of integration gain that moves the offset (see the note on offset drift at low common mode), and it needs the same design change.
+
+## Third pass
+
+None of the third-pass sizings raised the pair's saturation limit at low common mode (see the note on offset drift at low common mode), so the second-pass sizing stays and the bench gives the same figures as the table above, within 0.01 mV. The worst is 1.41 mV at ff and 125 C, and every corner misses 0.5 mV at 10.8 mV. At 0.5 V the estimate stays at 0.33 to 0.63 mV.

@@ -38,6 +38,33 @@ With the 2u/1u latch NMOS the offset bench at tt with 8 samples gave these chang
 
 Samples 1 and 2 improved from 0.76 and 3.56 mV, but five of eight samples still miss the specification's 1.0 mV, and the limit stays unmet at tt. The ss and ff corners were not run with this sizing.
 
+## Third pass: threshold margin by length and bulk
+
+The kit's PMOS have a reverse short-channel effect, so a short input pair with its bulk on vdda and a long latch PMOS with its bulk off vdda should open a threshold margin between the pair's saturation limit and the latch trip. Each attempt below was checked with a 5 mV threshold shift on one device (tt, no mismatch, bisected in 11 steps) and is given as the input-referred shift in mV at 0.5 V, 0.1 V and 10.8 mV common mode. The second-pass sizing reads 0.52, 3.53 and 6.34 mV for MLATPP on the same setup.
+
+- Pair 16u/0.13u (ng=8), latch PMOS 2u/0.5u, bulk on source, tail or vdda. MLATPP read 0.69, 4.33, 8.68 (source), 0.54, 4.29, 9.54 (tail) and 0.54, 4.03, 9.39 (vdda). A 1u/0.5u latch PMOS on its source read 0.65, 3.60, 6.69. All are worse than the second pass at low common mode.
+- Pair 16u/0.13u, latch PMOS 4u/1u (ng=2) on the tail. 0.88 mV at 0.5 V and 10.5 mV at 0.25 V, and no bracket below 0.25 V even without a shift. On its source the decision had the wrong sign everywhere (see the note on the latch PMOS bulk coupling).
+- Same-size dummy PMOS on each side (gate on the output, source, drain and bulk on that side's integration node) to cancel the gate-to-well coupling. With pair 16u/0.13u and latch PMOS 4u/1u on their sources, MLATPP read -0.09, 1.28 and 2.55, but a 5 mV shift on the latch NMOS (2u/1u) read 4.50 mV at 0.5 V and left the ±20 mV range at 0.1 V and 10.8 mV. A 4u/1u latch NMOS gave MLATPP -0.19, 0.25, 0.74 and the NMOS again 4.22 mV at 0.5 V and out of range below. With the 8u/0.5u pair the NMOS read 5.5 mV at 0.5 V.
+- Dummies with a short latch PMOS (2u/0.13u on its source). The latch NMOS drops out (0.13 and 0.19 mV at 0.5 V and 10.8 mV), but MLATPP reads 0.46 and 6.58, and its threshold sigma of 4.3 mV at this area gives about 5 mV of offset change per device. A 4u/0.5u latch PMOS read 0.30 mV at 0.5 V and out of range at 10.8 mV.
+- Dummies on the second-pass latch (bulk on vdda). MLATPP read 0.28, 4.74 and 9.80.
+- Latch PMOS 16u/1u (ng=8) on vdda, with either pair and a 2u/1u or 4u/1u latch NMOS. No full decision 12.5 ns after the clock at tt.
+- Pair 4u/0.13u (ng=2), second-pass latch. MLATPP 0.56 and 6.87, latch NMOS 0.62 and 2.19 at 0.5 V and 10.8 mV, the same as the second pass.
+
+A transient with 1 mV in at 10.8 mV shows why the short pair gives no margin. The 16u/0.13u pair runs near weak inversion with a tail node of 0.53 to 0.57 V, against 0.60 to 0.65 V for the 8u/0.5u pair, so its higher threshold is spent on a smaller gate overdrive. dp - dn peaks at 5.6 mV 0.5 ns after the clock and collapses once dp reaches about 0.55 V, where the 8u/0.5u pair also collapsed. The latch PMOS threshold does come down by about 0.1 V with the bulk on the source, but every way of using it either couples the outputs the wrong way, lifts them with the tail, or makes the PMOS latch too slow to regenerate before the latch NMOS turn on. In the last case the NMOS decide on an output difference that the collapsed pair no longer feeds. No third-pass sizing beat the second pass, so the schematic keeps the second-pass sizing.
+
+With the second-pass sizing kept, the offset bench with 8 samples gave these changes (mV) at the three corners:
+
+| Corner | Range | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.05 to 0.5 V | 0.17 | 0.46 | 1.48 | 1.45 | 3.32 | 1.56 | 2.67 | 0.24 |
+| tt | all ten decisions | 0.21 | 0.59 | 1.89 | 1.99 | 4.35 | 2.10 | 3.49 | 0.34 |
+| ss | 0.05 to 0.5 V | 0.41 | 0.10 | 0.92 | 1.18 | 2.80 | 0.94 | 2.51 | 0.07 |
+| ss | all ten decisions | 0.59 | 0.17 | 1.19 | 1.82 | 3.96 | 1.36 | 3.54 | 0.13 |
+| ff | 0.05 to 0.5 V | 0.18 | 1.16 | 2.64 | 1.62 | 4.36 | 2.47 | 3.04 | 0.74 |
+| ff | all ten decisions | 0.24 | 1.46 | 3.25 | 2.08 | 5.39 | 3.13 | 3.76 | 0.95 |
+
+The specification's 1.0 mV is missed at every corner (five of eight samples at tt, three at ss, six at ff), and the 0.5 mV design target is missed by six or seven samples at each corner. Sample 5 is the worst everywhere.
+
 ## Open
 
 The latch mismatch must reach the input through a gain that holds at 10 mV common mode, and in this StrongARM it cannot while the pair's saturation ceiling and the latch PMOS trip sit within 0.1 V of each other. Sizing alone would need roughly ten times less latch mismatch at the same gain. Two changes look worth a run, and both go beyond this block's sizing:
