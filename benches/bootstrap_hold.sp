@@ -21,11 +21,22 @@ VIN2 in2_source 0 pwl(0 0.016 505n 0.016 515n 1.0)
 RIN1 in1_source vin1 1k
 RIN2 in2_source vin2 1k
 
+* With the middle node grounded in hold, the vout-side device carries the whole top-plate voltage, so a plate that
+* monotonic switching keeps high for many cycles leaks far more. Two more tops are held at 0.5 V and 1.0 V.
+VIN3 in3_source 0 0.5
+VIN4 in4_source 0 1.0
+RIN3 in3_source vin3 1k
+RIN4 in4_source vin4 1k
+
 * SWITCHES AND THEIR ARRAYS
 X1 vdda 0 sample vin1 top1 sar10_bootstrap
 X2 vdda 0 sample vin2 top2 sar10_bootstrap
+X3 vdda 0 sample vin3 top3 sar10_bootstrap
+X4 vdda 0 sample vin4 top4 sar10_bootstrap
 XD1 top1 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD2 top2 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
+XD3 top3 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
+XD4 top4 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XB8 d8 0 vdda 0 sg13g2_buf_1
 XB7 d7 0 vdda 0 sg13g2_buf_1
 XB6 d6 0 vdda 0 sg13g2_buf_1
@@ -38,36 +49,29 @@ XB0 d0 0 vdda 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(top1) v(top2) v(sample) v(vin1) v(vin2)
+save v(top1) v(top2) v(top3) v(top4) v(sample)
 tran 0.5n 1270n
 
 * CHANGE OVER THE HOLD
 * The window opens 10 ns after the 500 ns falling edge, once the gates are at vss and the
 * middle nodes are grounded, and runs for the whole 750 ns of a hold.
-meas tran top1_start find v(top1) at=510n
-meas tran top1_high max v(top1) from=510n to=1260n
-meas tran top1_low min v(top1) from=510n to=1260n
-meas tran top2_start find v(top2) at=510n
-meas tran top2_high max v(top2) from=510n to=1260n
-meas tran top2_low min v(top2) from=510n to=1260n
-
 let lsb = 2/1024
-let droop_mid = abs(top1_high - top1_start)
-if abs(top1_low - top1_start) > droop_mid
-  let droop_mid = abs(top1_low - top1_start)
+let droop_lsb = 0
+foreach case 1 2 3 4
+  meas tran held find v(top$case) at=510n
+  meas tran high max v(top$case) from=510n to=1260n
+  meas tran low min v(top$case) from=510n to=1260n
+  let droop = abs(high - held)
+  if abs(low - held) > droop
+    let droop = abs(low - held)
+  end
+  let droop = droop / lsb
+  echo top $case held at $&held V moves $&droop LSB
+  if droop > droop_lsb
+    let droop_lsb = droop
+  end
 end
-let droop_high = abs(top2_high - top2_start)
-if abs(top2_low - top2_start) > droop_high
-  let droop_high = abs(top2_low - top2_start)
-end
-let droop_mid_lsb = droop_mid / lsb
-let droop_high_lsb = droop_high / lsb
-let droop_lsb = droop_mid_lsb
-if droop_high_lsb > droop_lsb
-  let droop_lsb = droop_high_lsb
-end
-let top_held_v = top1_start
-print top_held_v droop_mid_lsb droop_high_lsb droop_lsb
+print droop_lsb
 .endc
 
 .end

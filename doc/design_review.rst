@@ -22,8 +22,9 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
      - high
      - The model takes each bit's top-plate step measured in place, with Cp. Cp is held to 2 % of the array. The
        eight DC inputs stay within ±0.9 V.
-     - ``adc_dc`` prints the measured gain and ``gain_error_pct`` (row ``top_plate_gain``). The model and
-       ``model_agreement`` are not built yet.
+     - ``adc_dc`` prints the measured gain and ``gain_error_pct`` (row ``top_plate_gain``). Each bit's step
+       shrinks by C/(C + Cp), so the codes per volt rise by 1 + Cp/C. The model and ``model_agreement`` are not
+       built yet.
    * - R2
      - Decisions 5 to 10 all fall below 0.05 V. An offset that moves 0.8 mV over the locked sweep and 0.5 mV more
        below it gives 0.67 LSB of DNL at codes 511 and 512 before the capacitor error.
@@ -49,21 +50,88 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
        The logic's Icarus reset test is not built yet.
    * - C1
      - At ff and 125 C the off switch on a top plate near 0 V leaks. 20 nA over 250 ns on 3.27 pF is 0.8 LSB at
-       codes 511 and 512, which the eight DC inputs and the model cannot see.
-     - see below
-     - Hold droop budgeted at 0.05 LSB over the 750 ns hold.
-     - ``bootstrap_hold`` (row ``hold_droop``). The model's leakage term is not built yet.
+       codes 511 and 512, which the eight DC inputs and the model cannot see. The case held: a single 8 um switch
+       drooped 5.2 LSB over the hold at ff.
+     - high
+     - Hold droop budgeted at 0.05 LSB over the 750 ns hold. A series pair with its middle node grounded in hold
+       brought it to 0.36 LSB. Lower needs the gate below its source in hold, which was not tried.
+     - ``bootstrap_hold`` (row ``hold_droop``, unmet at ff). The model's leakage term is not built yet.
    * - C2
      - Comparator noise had no common mode. Near ground the pair integrates faster, so noise measured at 0.5 V
-       alone can read low.
-     - see below
+       alone can read low. The case held: the estimate is 2 to 3 times worse at the last decision's common mode.
+     - high
      - The noise bench runs at 0.5 V and at the last decision's common mode, each with its own integration time,
        and reports the worse.
-     - ``comparator_noise``. Noise for each decision common mode in the model is not built yet.
+     - ``comparator_noise`` (row ``noise``, unmet). Noise for each decision common mode in the model is not built
+       yet.
    * - C3
      - The model samples through a static curve, so its SNDR cannot see input-dependent settling of the switch, and
        no test frequency was set.
-     - see below
+     - medium
      - The test tone is set near 490 kHz. The switch's sampled error against input value and slope goes into the
        model.
-     - ``bootstrap_sine`` at 484.4 kHz (coherent). The model's dynamic switch term is not built yet.
+     - ``bootstrap_sine`` at 484.4 kHz, coherent (row ``switch_distortion``, met). The model's dynamic switch term is
+       not built yet.
+   * - D1
+     - Found in design. Near 0 V common mode the PMOS StrongARM's input pair leaves saturation at about
+       Vcm + abs(Vt) = 0.47 V on the integration nodes, where the latch PMOS only begin to conduct. A 5 mV
+       threshold shift on one latch PMOS reads 0.5 mV at the input at 0.5 V but 6.3 mV at 10.8 mV.
+     - high
+     - None found in three sizing passes (pair and latch lengths, bulk connections, cancelling devices). A
+       double-tail comparator, or a switching scheme that keeps the common mode away from ground, would change the
+       plan and needs this review first.
+     - ``comparator_offset`` (rows ``offset_vs_cm`` and ``offset_all_decisions``, unmet at every corner).
+   * - D2
+     - Found in design. The boosted gate, up to 2.1 V at ff, faced the substrate bulk of the switch devices for the
+       whole track phase, 0.84 V over vdda, and the single protection device carried 1.57 V on the falling edge.
+     - high
+     - Devices on boosted nodes sit in isolated p-wells with their bulks on moving nodes, and the gate discharges
+       through a stack of three devices. 124 to 135 mV over vdda remain, from the boost capacitor's bottom plate
+       dipping below vss at turn-off.
+     - ``bootstrap_stress`` (row ``device_stress``, unmet).
+
+Changes to the plan
+-------------------
+
+Two changes were made during design. An independent review of both is reported below.
+
+- The logic drives ``clkc_en`` instead of ``clkc``. The core makes ``clkc`` from the inverted clock with a kit
+  clock gate (``sg13g2_lgcp_1``), whose latch is open while the clock is high, so the enable only moves on rising
+  edges and the gated clock has no glitch.
+- The sampling switch's devices on boosted nodes moved into isolated p-wells (case D2).
+
+The review had the specification, the plan, the first review and a description of both changes. It worked the
+clock gate by arithmetic and ran four short decks on the switch and its array (ff and ss, empty boost capacitor at
+start, hold with a fixed bit pattern at 125 C against 27 C). It did not run the whole converter, the crossing corners
+or any layout check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Clock gate. ``clkc_en`` settles about 0.3 ns after the rising edge while the gate's output is low and is
+       stable for 31 ns before its latch closes, so exactly ten ``clkc`` pulses fall in cycles 4 to 13. No fault.
+     - none
+     - None needed. A release of reset in the high clock half is as deterministic as in the low half.
+     - ``adc_dc`` at tt, ss and ff, and the logic's cosimulation test.
+   * - V2
+     - Hold along a real conversion at ff and 125 C. The grounded middle node puts the whole top-plate voltage on
+       the off device, which leaks 44 to 60 nA at 0.9 to 1.0 V. A mid-scale input drifts +1.18 LSB by decision 10,
+       so codes 511 and 512 go missing. ``bootstrap_hold`` held its tops at 10 mV and read 0.36 LSB.
+     - high
+     - ``bootstrap_hold`` now also holds tops at 0.5 V and 1.0 V (6.86 LSB at ff). A floating middle node cut the
+       worst case to 1.48 LSB. A middle node that follows the top plate, or a gate below vss in hold, is still to
+       try. The model needs leakage along the conversion's trajectory.
+     - ``bootstrap_hold`` (row ``hold_droop``, unmet). The model's leakage term is not built yet.
+   * - V3
+     - Wells. No well junction conducts at ff or ss, at the edges or in start-up from an empty boost capacitor,
+       which reaches full boost in the first track phase after four reset cycles.
+     - none
+     - None needed. LU.b could not be checked before layout.
+     - ``bootstrap_stress`` prints the largest forward bias of the isolation wells.

@@ -160,9 +160,10 @@ C {lab_pin.sym} 1020 170 0 1 {name=l55 lab=tee}
 C {lab_pin.sym} 980 200 0 0 {name=l56 lab=xdis}
 C {lab_pin.sym} 1020 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l58 lab=vss}
-T {Grounds tee in hold, so MSWB
-leaks with almost no Vds. Gated late,
-after both switches are off.} 960 250 0 0 0.2 0.2 {}
+T {Grounds tee in hold. Gated late,
+after both switches are off. MSWB then
+carries the whole top-plate voltage, so
+a high plate leaks at ff (hold note).} 960 250 0 0 0.2 0.2 {}
 T {ISOLATED P-WELLS} 650 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 700 520 0 0 {name=DTEE model=isolbox l=8u w=10u spiceprefix=X}
 C {lab_pin.sym} 700 460 0 1 {name=l59 lab=tee}
