@@ -39,9 +39,10 @@ yet, and the real-number model is not built yet.
 | Switch device voltage over vdda | edges included | 135 | 124 | 123 | mV |
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
-1 + Cp/C. The gain at tt puts the top-plate parasitic at about 1.2 % of the array, inside the 2 % budget. The
-comparator's input capacitance is about 12 fF in reset and rises to 45 fF during evaluation at the lowest common
-mode (a single tt run of the comparator bench).
+1 + Cp/C. The gain at tt puts the top-plate parasitic at about 1.2 % of the array, inside the 2 % budget. Two figures
+come from short runs outside the sign-off benches. The comparator's input capacitance at tt is about 12 fF in reset
+and rises to 45 fF during evaluation at the lowest common mode. The switch's on-resistance over a 0 to 1 V input is
+172 to 205 ohm at tt, 208 to 266 ohm at ss and 186 to 222 ohm at ff.
 
 ![Error after best fit of the eight DC inputs](img/adc_dc_error.png)
 
