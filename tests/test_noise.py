@@ -85,11 +85,5 @@ def test_outputs_held_only_for_the_noise_point(monkeypatch):
 
 
 # FAILING RUNS
-def test_failing_simulation_exits_nonzero(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_such_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_failing_simulation_exits_nonzero(missing_inputs):
     assert noise.main() == 1

@@ -133,13 +133,7 @@ def test_garbled_output_is_not_rerun():
 
 
 # FAILING RUNS
-def test_failing_simulation_exits_nonzero(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "no_such_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "no_such_netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+def test_failing_simulation_exits_nonzero(missing_inputs):
     assert offset.main() == 1
 
 
