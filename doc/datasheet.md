@@ -77,4 +77,5 @@ hold leakage at ff each miss their budget, and together they keep the estimate b
 
 Nothing is drawn yet. The capacitors and isolated wells alone take about 0.024 mm2: 1024 unit capacitors at an
 assumed 3 um pitch (0.009 mm2), 20 pF of vref decoupling in 26 um squares (0.0135 mm2), the boost capacitors, and
-the wells of the switches. The plan's 0.035 mm2 includes routing and the transistors.
+the wells of the switches. The area budget of about 0.035 mm2 (lagless_sar10 architecture, Budgets) includes
+routing and the transistors.
