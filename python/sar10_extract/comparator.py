@@ -7,7 +7,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-from sar10_extract.ngspice import ERROR_LINE, SimulationError
+from sar10_extract.ngspice import SimulationError, first_error
 
 TOP_PLATE_PARASITIC = 0.02
 SOURCE_OHMS = 100
@@ -121,10 +121,9 @@ class Session:
         text = "".join(text)
         self.log.write(text)
         self.log.flush()
-        if found := ERROR_LINE.search(text):
-            line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+        if line := first_error(text):
             self.close()
-            raise SimulationError(f"{self.path}: {line.strip()}")
+            raise SimulationError(f"{self.path}: {line}")
         return text
 
     def close(self):

@@ -46,10 +46,17 @@ def run(deck, folder, name, timeout_s=900):
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
-    if found := ERROR_LINE.search(text):
-        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
-        raise SimulationError(f"{path}: {line.strip()}")
+    if line := first_error(text):
+        raise SimulationError(f"{path}: {line}")
     return text
+
+
+def first_error(text):
+    """The whole first line of ngspice output that makes a run worthless, or an empty string."""
+    found = ERROR_LINE.search(text)
+    if not found:
+        return ""
+    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
 
 
 def values(text, names):
