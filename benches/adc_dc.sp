@@ -62,13 +62,13 @@ xlogic vddd 0 clock_buffered reset_buffered cmp sample_l clkc_en_l
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar10_logic_cosim
 
 .save v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-+ v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source)
++ v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc)
 .tran 0.5n 8.4u
 
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata adc_dc_waves.txt v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source)
+wrdata adc_dc_waves.txt v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc)
 .endc
 .end

@@ -9,9 +9,11 @@ xrstbuf rst_n_buf rst_n vddd vss sg13g2_buf_1
 
 * COMPARATOR CLOCK
 * The clock gate's latch is open while clk is high, so clkc_en may only move on rising edges and clkc has no glitch.
+* Its latch can power up enabled, so reset also blocks the gated clock directly until the latch has cleared.
 xclkinv clk_n clk_buf vddd vss sg13g2_inv_2
 xclkgate clkc_gated clk_n clkc_en_l vddd vss sg13g2_lgcp_1
-xclkcbuf clkc clkc_gated vddd vss sg13g2_buf_4
+xclkcreset clkc_held clkc_gated rst_n_buf vddd vss sg13g2_and2_1
+xclkcbuf clkc clkc_held vddd vss sg13g2_buf_4
 xwclkc clkc vss cparasitic c=12f
 
 * SAMPLING CLOCK

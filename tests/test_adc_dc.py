@@ -40,8 +40,13 @@ def waves(inputs, codes, valid_from=1, i_vdda=-10e-6, i_vref=-2e-6, start=0.4e-6
     sample[time >= start + len(inputs) * PERIOD] = 0
     last = start + len(inputs) * PERIOD
     sample[(time >= last) & (time < last + 4 * step)] = VDD
+    clkc = np.zeros_like(time)
+    for number in range(len(inputs)):
+        for decision in range(10):
+            begin = start + number * PERIOD + (4 + decision + 0.5) * step
+            clkc[(time >= begin) & (time < begin + step / 2)] = VDD
     table = {"time": time, "sample": sample, "valid": valid, "i_vdda": np.full_like(time, i_vdda),
-             "i_vref": np.full_like(time, i_vref), "vinp": vinp, "vinn": vinn}
+             "i_vref": np.full_like(time, i_vref), "vinp": vinp, "vinn": vinn, "clkc": clkc}
     for bit in range(10):
         table[f"code{bit}"] = ((shown >> bit) & 1) * VDD
     return table
@@ -141,7 +146,7 @@ def test_module_fails_on_bad_file(tmp_path, case):
     (tmp_path / adc_dc.WAVES).write_text((CASES / case).read_text())
     done = run_module(tmp_path)
     assert done.returncode != 0
-    assert "expected 17 numbers" in done.stderr
+    assert "expected 18 numbers" in done.stderr
 
 
 def test_module_fails_on_truncated_run(tmp_path):
@@ -150,3 +155,35 @@ def test_module_fails_on_truncated_run(tmp_path):
     lines = (tmp_path / adc_dc.WAVES).read_text().splitlines()
     (tmp_path / adc_dc.WAVES).write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     assert run_module(tmp_path).returncode != 0
+
+
+def test_first_conversion_left_out_of_current():
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
+    first = (table["time"] >= 0.4e-6) & (table["time"] < 0.4e-6 + 0.9 * PERIOD)
+    table["i_vref"][first] = -30e-6
+    figures, _ = adc_dc.measure(table, VDD)
+    assert figures["i_vref_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["i_analog_ua"] == pytest.approx(12.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("idle, running", [(-1e-6, -10e-6), (-10e-6, -1e-6)])
+def test_idle_current_is_read_in_reset(idle, running):
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
+    table["i_vdda"] = np.where(table["time"] < 0.4e-6, idle, running)
+    figures, _ = adc_dc.measure(table, VDD)
+    assert figures["i_idle_vdda_ua"] == pytest.approx(-idle * 1e6, rel=1e-6)
+    assert figures["i_idle_analog_ua"] == pytest.approx(-idle * 1e6 + 2.0, rel=1e-6)
+    assert figures["i_vdda_ua"] == pytest.approx(-running * 1e6, rel=1e-6)
+
+
+def test_idle_window_before_the_record_fails():
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS], start=0.1e-6)
+    with pytest.raises(SimulationError, match="i_idle window"):
+        adc_dc.measure(table, VDD)
+
+
+def test_comparator_clock_in_reset_is_reported():
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
+    assert adc_dc.measure(table, VDD)[0]["clkc_reset_max_v"] == 0
+    table["clkc"][table["time"] < 31.6e-9] = VDD
+    assert adc_dc.measure(table, VDD)[0]["clkc_reset_max_v"] == pytest.approx(VDD)

@@ -13,11 +13,13 @@ CONVERSIONS = 8
 BITS = 10
 FULL_SCALE = 2.0  # volts peak-to-peak differential
 COLUMNS = ["time", "sample", "valid", *(f"code{bit}" for bit in range(BITS - 1, -1, -1)),
-           "i_vdda", "i_vref", "vinp", "vinn"]
+           "i_vdda", "i_vref", "vinp", "vinn", "clkc"]
 READ_DELAY = 10e-9  # after the next track phase starts, code and valid are stable
 INPUT_GUARD = 20e-9
 CYCLES = 16
 DECIDED_CYCLE = 14  # decision 10 is registered at the start of this cycle
+IDLE_WINDOW = 150e-9
+IDLE_GUARD = 30e-9  # the idle window ends this long before the first track phase, inside reset
 
 
 def load(path):
@@ -50,7 +52,8 @@ def average(time, wave, start, stop):
 
 
 def conversions(waves, vdd, count=CONVERSIONS):
-    """(differential input, code) of each conversion, from the track phase that starts it to the one after it."""
+    """(differential input, code) of each conversion, and the start of every track phase from the first to the one
+    after the last conversion."""
     time = waves["time"]
     starts = rising_edges(time, waves["sample"], vdd / 2)
     if len(starts) < count + 1:
@@ -68,7 +71,7 @@ def conversions(waves, vdd, count=CONVERSIONS):
             raise SimulationError(f"conversion {number}: valid is low when its code is read")
         code = sum(logic_level(time, waves[f"code{bit}"], read, vdd, f"code{bit}") << bit for bit in range(BITS))
         found.append((float(np.mean(differential)), code))
-    return found, (starts[0], starts[-1])
+    return found, starts
 
 
 def best_fit(inputs, codes):
@@ -82,15 +85,28 @@ def best_fit(inputs, codes):
     return {"gain": slope / ideal, "offset_lsb": intercept - 2 ** (BITS - 1), "max_error_lsb": float(np.max(np.abs(residual)))}
 
 
+def supply_currents(waves, start, stop, prefix):
+    """Average vdda and vref currents in uA over start to stop, and their sum."""
+    if not waves["time"][0] <= start < stop <= waves["time"][-1]:
+        raise SimulationError(f"{prefix} window {start * 1e9:.1f} to {stop * 1e9:.1f} ns is outside the record")
+    # Sources deliver current out of their positive node, which ngspice counts as negative.
+    vdda = -average(waves["time"], waves["i_vdda"], start, stop) * 1e6
+    vref = -average(waves["time"], waves["i_vref"], start, stop) * 1e6
+    return {f"{prefix}_vdda_ua": vdda, f"{prefix}_vref_ua": vref, f"{prefix}_analog_ua": vdda + vref}
+
+
 def measure(waves, vdd):
-    found, (start, stop) = conversions(waves, vdd)
+    found, starts = conversions(waves, vdd)
     inputs, codes = zip(*found)
     figures = best_fit(inputs, codes)
     figures["gain_error_pct"] = abs(1 - figures["gain"]) * 100
-    # Sources deliver current out of their positive node, which ngspice counts as negative.
-    figures["i_vdda_ua"] = -average(waves["time"], waves["i_vdda"], start, stop) * 1e6
-    figures["i_vref_ua"] = -average(waves["time"], waves["i_vref"], start, stop) * 1e6
-    figures["i_analog_ua"] = figures["i_vdda_ua"] + figures["i_vref_ua"]
+
+    # The first conversion after reset also recharges vref's decoupling, so it is left out of the average.
+    figures.update(supply_currents(waves, starts[1], starts[-1], "i"))
+    first = starts[0]
+    figures.update(supply_currents(waves, first - IDLE_GUARD - IDLE_WINDOW, first - IDLE_GUARD, "i_idle"))
+    in_reset = waves["time"] < first - IDLE_GUARD
+    figures["clkc_reset_max_v"] = float(np.max(waves["clkc"][in_reset]))
     return figures, found
 
 

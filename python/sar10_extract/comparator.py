@@ -7,7 +7,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-from sar10_extract.ngspice import SimulationError, first_error
+from sar10_extract.ngspice import SimulationError, first_error, number
 
 TOP_PLATE_PARASITIC = 0.02
 SOURCE_OHMS = 100
@@ -150,10 +150,7 @@ def read_decision(text, vdd):
     found = DECISION.findall(text)
     if len(found) != 1:
         raise SimulationError(f"expected one decision_levels line, read {len(found)}")
-    try:
-        high, low = (float(word) for word in found[0])
-    except ValueError:
-        raise SimulationError(f"decision_levels {' '.join(found[0])}: not numbers") from None
+    high, low = (number(word, "decision_levels") for word in found[0])
     if abs(high - low) < vdd / 2:
         raise Undecided(f"no decision: outp {high:.3f} V, outn {low:.3f} V")
     return high > low

@@ -12,9 +12,10 @@ class SimulationError(RuntimeError):
 
 
 ERROR_LINE = re.compile(
-    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such vector|unable to open|could not find|too (few|many) parameters|undefined parameter",
-    re.IGNORECASE | re.MULTILINE,
+    r"^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such vector|unable to open|could not find|too (few|many) parameters|undefined parameter|"
+    r"\bfailed!\s*$|is not available or has zero length",
+    re.IGNORECASE,
 )
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -52,24 +53,38 @@ def run(deck, folder, name, timeout_s=900):
 
 
 def first_error(text):
-    """The whole first line of ngspice output that makes a run worthless, or an empty string."""
-    found = ERROR_LINE.search(text)
-    if not found:
-        return ""
-    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+    """The first line of ngspice output that makes a run worthless, stripped, or an empty string."""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            return line.strip()
+    return ""
+
+
+def number(word, name="value"):
+    """A finite float from one printed word. nan, inf, a unit suffix or a cut exponent raise."""
+    word = word.rstrip(",")
+    if not NUMBER.fullmatch(word):
+        raise SimulationError(f"{name} = {word}: not a number")
+    value = float(word)
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} = {word}: not a finite number")
+    return value
 
 
 def values(text, names):
-    """{name: [numbers]} of the lines 'name = number'. A name never printed, or printed as no finite number, raises."""
+    """{name: [numbers]} of the lines 'name = number'.
+
+    A name never printed, printed as no finite number, or printed twice with two values raises, so a list
+    holds one value or repeats of it.
+    """
     wanted = {name.lower(): [] for name in names}
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if match and match[1].lower() in wanted:
-            word = match[2].rstrip(",")
-            number = float(word) if NUMBER.fullmatch(word) else math.nan
-            if not math.isfinite(number):
-                raise SimulationError(f"{match[1]} = {match[2]}: not a finite number")
-            wanted[match[1].lower()].append(number)
+            found = wanted[match[1].lower()]
+            found.append(number(match[2], match[1]))
+            if found[-1] != found[0]:
+                raise SimulationError(f"{match[1]} printed twice, as {found[0]:g} and {found[-1]:g}")
     if missing := [name for name, found in wanted.items() if not found]:
         raise SimulationError("never printed: " + ", ".join(missing))
     return wanted
@@ -80,14 +95,18 @@ def read_columns(path, count):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: missing")
+    text = path.read_text()
+    if not text.strip():
+        raise SimulationError(f"{path}: empty")
+    # wrdata ends every row with a newline, so a file without one was cut inside its last row.
+    if not text.endswith("\n"):
+        raise SimulationError(f"{path}: cut inside its last row")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         if len(words) != count or not all(NUMBER.fullmatch(word) for word in words):
-            raise SimulationError(f"{path}:{number}: expected {count} numbers, read {line.strip()!r}")
-        rows.append([float(word) for word in words])
-    if not rows:
-        raise SimulationError(f"{path}: empty")
+            raise SimulationError(f"{path}:{line_number}: expected {count} numbers, read {line.strip()!r}")
+        rows.append([number(word, f"{path.name}:{line_number}") for word in words])
     return rows
