@@ -6,7 +6,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sar10_bootstrap sar10_cdac sar10_comparator sar10_srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all setup netlists test clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -17,6 +17,10 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem --rcfile $(XSCHEM_RC) \
 	  -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $*.spice $*.sch > $(CURDIR)/$(@D)/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Python packages of the measurements and tests, from PyPI
+setup:
+	$(PYTHON) -m pip install --quiet -r python/requirements.txt
 
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests

@@ -77,15 +77,23 @@ cycles 4 to 13, code and valid update at the rising edge of cycle 14, and the bo
 
 ## Running it
 
+The sign-off tool `signoff` is needed, as installed on the project's machines. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the open list in `signoff/pending`.
 
-The sign-off tool `signoff` is needed, as installed on the project's machines, together with ngspice 45, xschem,
-Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means every failure is on the open list in `signoff/pending`.
+A fresh machine needs these, all found on PATH or at the default paths below:
 
-Convert eight DC inputs at the typical corner and print the codes:
+| What | Where it is taken from |
+|---|---|
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2`; make defaults `PDK_ROOT` to `/opt/pdk` |
+| ngspice 45 with d_cosim | PATH |
+| d_cosim generator (`vlnggen`) | ngspice's own script, `/usr/local/share/ngspice/scripts/vlnggen`; set `VLNGGEN` to move it |
+| Verilator, xschem | PATH |
+| numpy, scipy, pytest | PyPI, installed by `make setup` from `python/requirements.txt` |
+
+Set up, build, and convert eight DC inputs at the typical corner, printing the codes:
 
 ```
-make && signoff sim signoff/sar10.toml adc_dc --corner tt
+make setup all && signoff sim signoff/sar10.toml adc_dc --corner tt
 ```
 
 Run the tests:
@@ -95,7 +103,7 @@ make test
 ```
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in
-`signoff/`. numpy, scipy and pytest come from PyPI.
+`signoff/`.
 
 ## Benches
 
