@@ -11,3 +11,5 @@ In reset the sampling switches are open and the comparator is in reset, so both 
 ## Fix
 
 The bench sets `.option rshunt=1e12`, a 1 Tohm path from every node to ground. It leaks 1 pA at 1 V, which moves a held top plate by about 0.0001 LSB over a 750 ns hold. With it the ss run converts all eight inputs (0.50 LSB after best fit). The option is in the converter bench only, so the block benches still show a node that floats by mistake.
+
+The figures in this note come from the single runs made while the bench was mended, before later changes to the comparator and the switch, so they differ from the results table in the README, which comes from the CI run that it names.
