@@ -155,8 +155,9 @@ pin qb metal3 [expr {[lindex $qb_x 0] - 0.1}] [expr {[lindex $y_inner 2] - 0.1}]
 select top cell
 drc on
 drc catchup
-set errors [drc count total]
-puts "magic drc $topcell: $errors"
+foreach {why boxes} [drc listall why] {
+    puts "magic drc: [llength $boxes] x $why"
+}
 file mkdir $out
 gds write $out/$topcell.gds
 puts "wrote $out/$topcell.gds"

@@ -12,7 +12,6 @@ T {latch PMOS 8u/0.5u ng=4, bulk on vdda: with the bulk on its own source the ga
 T {latch NMOS 2u/1u: its threshold reaches the input through a gain that falls with common mode, so it gets 10x the first area (3.9 mV sigma pair); longer would miss 8 ns at ss} 60 200 0 0 0.2 0.2 {}
 T {reset NMOS 0.5u/0.13u: pull outputs and integration nodes to vss within the low half cycle} 60 420 0 0 0.2 0.2 {}
 T {integration caps 2.6u x 2.6u cap_cmim (about 10 fF) set the noise bandwidth and integration time} 760 -250 0 0 0.2 0.2 {}
-T {wire loads from a compact common-centroid placement: 1 fF integration nodes and tail, 2 fF outputs and clkb} 760 200 0 0 0.2 0.2 {}
 C {iopin.sym} -440 -440 0 1 {name=p1 lab=vdda}
 C {iopin.sym} -440 -400 0 1 {name=p2 lab=vss}
 C {ipin.sym} -440 -360 0 0 {name=p3 lab=clkc}
@@ -259,45 +258,3 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 950 -190 0 1 {name=l55 lab=dp}
 C {lab_pin.sym} 950 -130 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 280 0 0 {name=CWDN
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 250 0 1 {name=l57 lab=dn}
-C {lab_pin.sym} 800 310 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 280 0 0 {name=CWDP
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {lab_pin.sym} 900 250 0 1 {name=l59 lab=dp}
-C {lab_pin.sym} 900 310 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 280 0 0 {name=CWOUTN
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 250 0 1 {name=l61 lab=outn}
-C {lab_pin.sym} 1000 310 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 280 0 0 {name=CWOUTP
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1100 250 0 1 {name=l63 lab=outp}
-C {lab_pin.sym} 1100 310 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 280 0 0 {name=CWTAIL
-model=cparasitic
-C=1f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 250 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} 1200 310 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 280 0 0 {name=CWCLKB
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 250 0 1 {name=l67 lab=clkb}
-C {lab_pin.sym} 1300 310 0 1 {name=l68 lab=vss}

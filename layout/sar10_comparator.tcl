@@ -1,0 +1,290 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sar10_comparator.tcl
+# Writes build/gds/sar10_comparator.gds.
+
+# DEVICE TABLE
+# Each unit is a separate one-finger device. Nets are terminal a (always away from
+# the gate contact), gate, terminal b, and where b leaves: g toward the gate side,
+# f toward the far side.
+set groups {
+    tail   sg13_lv_pmos 1.0 0.5  {vdda clkb tail}  f
+    clkp   sg13_lv_pmos 2.0 0.13 {vdda clkc clkb}  g
+    inp    sg13_lv_pmos 2.0 0.5  {tail inp dn}     g
+    inn    sg13_lv_pmos 2.0 0.5  {tail inn dp}     g
+    latpn  sg13_lv_pmos 2.0 0.5  {dn outp outn}    g
+    latpp  sg13_lv_pmos 2.0 0.5  {dp outn outp}    g
+    latnn  sg13_lv_nmos 2.0 1.0  {vss outp outn}   g
+    latnp  sg13_lv_nmos 2.0 1.0  {vss outn outp}   g
+    rstdn  sg13_lv_nmos 0.5 0.13 {vss clkb dn}     f
+    rstdp  sg13_lv_nmos 0.5 0.13 {vss clkb dp}     f
+    rston  sg13_lv_nmos 0.5 0.13 {vss clkb outn}   f
+    rstop  sg13_lv_nmos 0.5 0.13 {vss clkb outp}   f
+    clkn   sg13_lv_nmos 1.0 0.13 {vss clkc clkb}   g
+}
+set cap_size 2.6                 ;# integration capacitors, cap_cmim square
+
+# FLOOR PLAN
+# Rows and routing channels from top to bottom. A row gives its gate side (+1 up,
+# -1 down), pitch, its hands (1: terminal a on the left in the left half and on
+# the right in the right half, -1: the reverse, 0: on the left throughout) and its
+# slots: a group, d:GROUP for a dummy of that size tied off, a tie, or - for none.
+# The input pair and the latch PMOS are common-centroid (ABBA BAAB) between dummies,
+# so that the mirror image of every dn wire is a dp wire. The latch PMOS take the
+# opposite hands to the pair, which puts each latch source under its pair drain on
+# one Metal2 line. A channel lists its Metal3 tracks from top to bottom: - leaves a
+# track free, A|B puts two nets that never overlap on one track, and NET:N is one
+# more track of NET.
+set floor {
+    channel top      {clkc clkb}
+    row clock 1 1.6 0 {ntap - clkp - - - tail - - - - ntap}
+    channel tail_up   {vdda tail}
+    channel tail_down {vdda tail}
+    row pair -1 1.6 1 {ntap d:inp inp inn inn inp inn inp inp inn d:inp ntap}
+    channel middle   {inp inn - - dn - - dp - - vdda}
+    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn latpp latpn latpn latpp d:latpn ntap}
+    channel out_up   {outn - - outp}
+    channel reset_up {outn|outp - dn|dp - vss}
+    row reset -1 1.2 1 {clkn ptap rstdn rston rstop rstdp ptap -}
+    channel clocks   {clkb clkc}
+    channel out_down {- - outp - - outn}
+    row latchn 1 2.2 1 {ptap d:latnn latnn latnp d:latnn ptap}
+    channel ground   {vss}
+}
+
+# SPINES
+# Metal4 joins of one net's tracks: x, then channel/track from top to bottom. The
+# dn and dp spines, and outn and outp, are mirror images of each other.
+set spines {
+    -10.0 {top/clkb clocks/clkb}
+    -10.6 {top/clkc clocks/clkc}
+    -9.2  {tail_up/vdda tail_down/vdda middle/vdda}
+    9.2   {tail_up/vdda tail_down/vdda middle/vdda}
+    0.4   {tail_up/tail tail_down/tail}
+    -1.0  {middle/dn reset_up/dn}
+    1.0   {middle/dp reset_up/dp}
+    -2.2  {out_up/outn reset_up/outn out_down/outn}
+    2.2   {out_up/outp reset_up/outp out_down/outp}
+    -4.6  {reset_up/vss ground/vss}
+    4.6   {reset_up/vss ground/vss}
+}
+
+# Pairs of nets whose tracks in one channel are drawn over one common span, so that
+# both sides of the comparator see the same wire.
+set balanced {dn dp inp inn outn outp}
+
+set here [file dirname [file normalize [info script]]]
+source $here/sar10_procs.tcl
+set topcell sar10_comparator
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "$here/../build/gds"}]
+
+drc off
+cellname create $topcell
+load $topcell
+
+foreach {name type w l nets leave} $groups {
+    dict set group $name [dict create type $type w $w l $l nets $nets leave $leave]
+}
+
+# TRACK POSITIONS
+# Gate-side tracks start 0.93 from the Activ edge, far-side tracks 0.6 from the
+# widest device, and one channel's tracks stay 0.6 clear of the next channel's.
+set track_pitch 0.41
+set last 0.0
+set previous ""
+set floor_items $floor
+while {[llength $floor_items] > 0} {
+    set floor_items [lassign $floor_items kind name]
+    if {$kind eq "channel"} {
+        set floor_items [lassign $floor_items labels]
+        if {$previous eq ""} {
+            set y 0.0
+        } elseif {[dict exists $row_info $previous]} {
+            set info [dict get $row_info $previous]
+            set clear [expr {[dict get $info side] > 0 ? 0.6 : 0.93}]
+            set y [expr {[dict get $info bottom] - $clear}]
+            dict set row_info $previous below $name
+        } else {
+            set y [expr {$last - 0.6}]
+        }
+        foreach entry $labels {
+            foreach label [split $entry |] {
+                if {$label ne "-"} {
+                    dict set track_y $name $label $y
+                }
+            }
+            set last $y
+            set y [expr {$y - $track_pitch}]
+        }
+    } else {
+        set floor_items [lassign $floor_items side pitch mirror slots]
+        set width 0.0
+        foreach slot $slots {
+            set key [string map {d: ""} $slot]
+            if {[dict exists $group $key]} {
+                set width [expr {max($width, [dict get $group $key w])}]
+            }
+        }
+        set clear [expr {$side > 0 ? 0.93 : 0.6}]
+        set top [expr {$last - $clear}]
+        set bottom [expr {$top - $width}]
+        dict set row_info $name [dict create side $side pitch $pitch mirror $mirror \
+            slots $slots top $top bottom $bottom edge [expr {$side > 0 ? $top : $bottom}] \
+            above $previous]
+    }
+    set previous $name
+}
+
+proc track_y {channel label} {
+    global track_y
+    if {![dict exists $track_y $channel $label]} {
+        error "no track $label in $channel"
+    }
+    return [dict get $track_y $channel $label]
+}
+
+# Connect a pad at (x, y) to a track of a channel.
+proc connect {channel label x y} {
+    global ends
+    stub $x $y [track_y $channel $label]
+    dict lappend ends $channel/$label $x
+}
+
+# DEVICES
+set ends [dict create]
+set count 0
+dict for {row info} $row_info {
+    dict with info {}
+    set toward [expr {$side > 0 ? $above : $below}]
+    set away [expr {$side > 0 ? $below : $above}]
+    set number [llength $slots]
+    set middle [expr {($number - 1) / 2.0}]
+    for {set k 0} {$k < $number} {incr k} {
+        set slot [lindex $slots $k]
+        set x [expr {($k - $middle) * $pitch}]
+        set hand [expr {$mirror == 0 ? 1 : ($k > $middle ? -$mirror : $mirror)}]
+        if {$slot eq "-"} {
+            continue
+        }
+        if {$slot eq "ntap" || $slot eq "ptap"} {
+            set rail [expr {$slot eq "ntap" ? "vdda" : "vss"}]
+            set y [expr {($top + $bottom) / 2.0}]
+            tie $slot $x $y [expr {max(0.36, $top - $bottom - 0.14)}]
+            connect $away $rail $x $y
+            continue
+        }
+        set dummy [string match d:* $slot]
+        set key [string map {d: ""} $slot]
+        set spec [dict get $group $key]
+        set type [dict get $spec type]
+        incr count
+        set device [mos [expr {$dummy ? "DUMMY" : "M"}]${count}_$key $type \
+            [dict get $spec w] [dict get $spec l] $x $edge $side $hand]
+        set xa [dict get $device xa]
+        if {$dummy} {
+            # dummy: gate and both terminals on the rail of its well
+            set rail [expr {$type eq "sg13_lv_pmos" ? "vdda" : "vss"}]
+            jumper $xa [dict get $device yg] [dict get $device ya]
+            connect $away $rail $xa [dict get $device ya]
+            connect $away $rail [dict get $device xb] [bvia $device -1]
+            continue
+        }
+        lassign [dict get $spec nets] net_a net_gate net_b
+        connect $away $net_a $xa [dict get $device ya]
+        connect $toward $net_gate $xa [dict get $device yg]
+        if {[dict get $spec leave] eq "g"} {
+            connect $toward $net_b [dict get $device xb] [bvia $device 1]
+        } else {
+            connect $away $net_b [dict get $device xb] [bvia $device -1]
+        }
+    }
+}
+
+# NWELL
+# One well over the three PMOS rows and their ties.
+set well_top [expr {[dict get $row_info clock top] + 0.6}]
+set well_bottom [expr {[dict get $row_info latchp bottom] - 0.4}]
+rect nwell -9.45 $well_bottom 9.45 $well_top
+
+# SPINES
+foreach {x places} $spines {
+    set ys {}
+    foreach place $places {
+        lassign [split $place /] channel label
+        set y [track_y $channel $label]
+        via3 $x $y
+        lappend ys $y
+        dict lappend ends $place $x
+    }
+    spine $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# INTEGRATION CAPACITORS
+# Both MIMs sit over the input pair, mirrored. The top plate leaves on TopMetal1 to a
+# via stack on its node's track below the pair, the bottom plates share a Metal5 bar
+# taken down to vss on a Metal4 spine in the middle.
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size doports 0]
+load $topcell
+set plate [expr {$cap_size / 2.0 + 0.6}]
+foreach {net x} {dn -3.6 dp 3.6} {
+    set y_via [track_y middle $net]
+    set y_cap [expr {$y_via + $plate + 1.0}]
+    box values 0 0 0 0
+    getcell $cap_cell child 0 0 parent $x $y_cap
+    identify C_$net
+    rect metal6 [expr {$x - 0.82}] [expr {$y_via - 0.63}] [expr {$x + 0.82}] $y_cap
+    rect via5 [expr {$x - 0.31}] [expr {$y_via - 0.31}] [expr {$x + 0.31}] [expr {$y_via + 0.31}]
+    via4 $x $y_via
+    via3 $x $y_via
+    rect metal4 [expr {$x - 0.2}] [expr {$y_via - 0.2}] [expr {$x + 0.2}] [expr {$y_via + 0.2}]
+    dict lappend ends middle/$net $x
+}
+set y_bar [expr {[track_y middle dn] + $plate + 1.0}]
+rect metal5 -3.6 [expr {$y_bar - 0.3}] 3.6 [expr {$y_bar + 0.3}]
+via4 0 $y_bar
+set y_vss [track_y reset_up vss]
+spine 0 $y_bar $y_vss
+via3 0 $y_vss
+dict lappend ends reset_up/vss 0
+
+# TRACKS
+dict for {key xs} $ends {
+    lassign [split $key /] channel label
+    set y [track_y $channel $label]
+    set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    dict set extents $channel $label $extent
+}
+dict for {channel labels} $extents {
+    foreach {first second} $balanced {
+        if {[dict exists $labels $first] && [dict exists $labels $second]
+                && [track_y $channel $first] != [track_y $channel $second]} {
+            set union [concat [dict get $labels $first] [dict get $labels $second]]
+            set extent [list [tcl::mathfunc::min {*}$union] [tcl::mathfunc::max {*}$union]]
+            dict set labels $first $extent
+            dict set labels $second $extent
+        }
+    }
+    dict for {label extent} $labels {
+        track [track_y $channel $label] {*}$extent
+    }
+}
+
+# PORTS
+set index 0
+foreach {net channel} {vdda tail_up vss ground clkc top inp middle inn middle
+        outp out_up outn out_up} {
+    set y [track_y $channel $net]
+    set x [lindex [dict get $ends $channel/$net] 0]
+    pin $net metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] [incr index]
+}
+
+# CHECK AND WRITE
+select top cell
+drc on
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "magic drc: [llength $boxes] x $why"
+    if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
+}
+file mkdir $out
+gds write $out/$topcell.gds
+puts "wrote $out/$topcell.gds"
+quit -noprompt

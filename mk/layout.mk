@@ -1,0 +1,30 @@
+# DRAWN CELLS
+# Magic stays at its prompt after a script error, so it reads /dev/null to quit, and
+# the GDS is removed first so that a failed run leaves none behind.
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := sar10_comparator sar10_srlatch
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: layout rules images
+all: layout
+test: rules
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/sar10_procs.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@grep -q '^wrote .*$*.gds' $(@D)/$*.log && test -f $@ || { cat $(@D)/$*.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
+
+# OWN RULE CHECKS
+rules: $(LAYOUTS)
+	PYTHONPATH=python $(PYTHON) -m sar10_layout.latchup $(LAYOUTS)
+	PYTHONPATH=python $(PYTHON) -m sar10_layout.wide_space $(LAYOUTS)
+
+# README PICTURES
+images: $(LAYOUTS)
+	@mkdir -p doc/img
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png || exit 1; \
+	done
