@@ -30,23 +30,28 @@ set cap_size 2.6                 ;# integration capacitors, cap_cmim square
 # The input pair and the latch PMOS are common-centroid (ABBA BAAB) between dummies,
 # so that the mirror image of every dn wire is a dp wire. The latch PMOS take the
 # opposite hands to the pair, which puts each latch source under its pair drain on
-# one Metal2 line. A channel lists its Metal3 tracks from top to bottom: - leaves a
-# track free, A|B puts two nets that never overlap on one track, and NET:N is one
-# more track of NET.
+# one Metal2 line.
+#
+# A channel lists its Metal3 tracks from top to bottom: - leaves a track free, A|B
+# puts two nets that never overlap on one track, and A~B takes two tracks that swap
+# halves at x = 0 (A above on the left, below on the right), so that the two nets
+# of a differential pair see the same neighbours. A crosses over on Metal4 and B on
+# Metal5, so every pair is swapped twice, once each way round. The middle column of
+# rows that reach such a channel stays free for the crossover.
 set floor {
     channel top      {clkc clkb}
     row clock 1 1.6 0 {ntap - clkp - - - tail - - - - ntap}
     channel tail_up   {vdda tail}
     channel tail_down {vdda tail}
-    row pair -1 1.6 1 {ntap d:inp inp inn inn inp inn inp inp inn d:inp ntap}
-    channel middle   {inp inn - - dn - - dp - - vdda}
-    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn latpp latpn latpn latpp d:latpn ntap}
-    channel out_up   {outn - - outp}
-    channel reset_up {outn|outp - dn|dp - vss}
-    row reset -1 1.2 1 {clkn ptap rstdn rston rstop rstdp ptap -}
+    row pair -1 1.6 1 {ntap d:inp inp inn inn inp - inn inp inp inn d:inp ntap}
+    channel middle   {inp~inn - - dn~dp - - vdda}
+    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn - latpp latpn latpn latpp d:latpn ntap}
+    channel out_up   {outn~outp}
+    channel reset_up {- outn|outp - dp~dn - vss}
+    row reset -1 1.2 1 {clkn ptap rstdn rston - rstop rstdp ptap -}
     channel clocks   {clkb clkc}
-    channel out_down {- - outp - - outn}
-    row latchn 1 2.2 1 {ptap d:latnn latnn latnp d:latnn ptap}
+    channel out_down {- - outp~outn}
+    row latchn 1 2.2 1 {ptap d:latnn latnn - latnp d:latnn ptap}
     channel ground   {vss}
 }
 
@@ -54,8 +59,8 @@ set floor {
 # Metal4 joins of one net's tracks: x, then channel/track from top to bottom. The
 # dn and dp spines, and outn and outp, are mirror images of each other.
 set spines {
-    -10.0 {top/clkb clocks/clkb}
-    -10.6 {top/clkc clocks/clkc}
+    -10.8 {top/clkb clocks/clkb}
+    -11.4 {top/clkc clocks/clkc}
     -9.2  {tail_up/vdda tail_down/vdda middle/vdda}
     9.2   {tail_up/vdda tail_down/vdda middle/vdda}
     0.4   {tail_up/tail tail_down/tail}
@@ -66,10 +71,6 @@ set spines {
     -4.6  {reset_up/vss ground/vss}
     4.6   {reset_up/vss ground/vss}
 }
-
-# Pairs of nets whose tracks in one channel are drawn over one common span, so that
-# both sides of the comparator see the same wire.
-set balanced {dn dp inp inn outn outp}
 
 set here [file dirname [file normalize [info script]]]
 source $here/sar10_procs.tcl
@@ -90,6 +91,8 @@ foreach {name type w l nets leave} $groups {
 set track_pitch 0.41
 set last 0.0
 set previous ""
+set track_y [dict create]
+set swaps [dict create]
 set floor_items $floor
 while {[llength $floor_items] > 0} {
     set floor_items [lassign $floor_items kind name]
@@ -106,6 +109,15 @@ while {[llength $floor_items] > 0} {
             set y [expr {$last - 0.6}]
         }
         foreach entry $labels {
+            if {[string match *~* $entry]} {
+                lassign [split $entry ~] first second
+                set lower [expr {$y - 2 * $track_pitch}]
+                dict set swaps $name $first [list $y $lower]
+                dict set swaps $name $second [list $lower $y]
+                set last $lower
+                set y [expr {$lower - $track_pitch}]
+                continue
+            }
             foreach label [split $entry |] {
                 if {$label ne "-"} {
                     dict set track_y $name $label $y
@@ -133,8 +145,12 @@ while {[llength $floor_items] > 0} {
     set previous $name
 }
 
-proc track_y {channel label} {
-    global track_y
+# Track of a net in a channel at x; a swapped pair's nets change track at x = 0.
+proc track_y {channel label x} {
+    global track_y swaps
+    if {[dict exists $swaps $channel $label]} {
+        return [lindex [dict get $swaps $channel $label] [expr {$x < 0 ? 0 : 1}]]
+    }
     if {![dict exists $track_y $channel $label]} {
         error "no track $label in $channel"
     }
@@ -144,13 +160,14 @@ proc track_y {channel label} {
 # Connect a pad at (x, y) to a track of a channel.
 proc connect {channel label x y} {
     global ends
-    stub $x $y [track_y $channel $label]
+    stub $x $y [track_y $channel $label $x]
     dict lappend ends $channel/$label $x
 }
 
 # DEVICES
 set ends [dict create]
 set count 0
+set well_half 0.0
 dict for {row info} $row_info {
     dict with info {}
     set toward [expr {$side > 0 ? $above : $below}]
@@ -169,6 +186,9 @@ dict for {row info} $row_info {
             set y [expr {($top + $bottom) / 2.0}]
             tie $slot $x $y [expr {max(0.36, $top - $bottom - 0.14)}]
             connect $away $rail $x $y
+            if {$slot eq "ntap"} {
+                set well_half [expr {max($well_half, abs($x) + 0.6)}]
+            }
             continue
         }
         set dummy [string match d:* $slot]
@@ -202,14 +222,14 @@ dict for {row info} $row_info {
 # One well over the three PMOS rows and their ties.
 set well_top [expr {[dict get $row_info clock top] + 0.6}]
 set well_bottom [expr {[dict get $row_info latchp bottom] - 0.4}]
-rect nwell -9.45 $well_bottom 9.45 $well_top
+rect nwell -$well_half $well_bottom $well_half $well_top
 
 # SPINES
 foreach {x places} $spines {
     set ys {}
     foreach place $places {
         lassign [split $place /] channel label
-        set y [track_y $channel $label]
+        set y [track_y $channel $label $x]
         via3 $x $y
         lappend ys $y
         dict lappend ends $place $x
@@ -220,13 +240,13 @@ foreach {x places} $spines {
 # INTEGRATION CAPACITORS
 # Both MIMs sit over the input pair, mirrored. The top plate leaves on TopMetal1 to a
 # via stack on its node's track below the pair, the bottom plates share a Metal5 bar
-# taken down to vss on a Metal4 spine in the middle.
+# taken down to vss on two Metal4 spines at its ends, clear of the MIM.
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size doports 0]
 load $topcell
 set plate [expr {$cap_size / 2.0 + 0.6}]
+set y_cap [expr {[track_y middle dn -1] + $plate + 1.0}]
 foreach {net x} {dn -3.6 dp 3.6} {
-    set y_via [track_y middle $net]
-    set y_cap [expr {$y_via + $plate + 1.0}]
+    set y_via [track_y middle $net $x]
     box values 0 0 0 0
     getcell $cap_cell child 0 0 parent $x $y_cap
     identify C_$net
@@ -237,33 +257,49 @@ foreach {net x} {dn -3.6 dp 3.6} {
     rect metal4 [expr {$x - 0.2}] [expr {$y_via - 0.2}] [expr {$x + 0.2}] [expr {$y_via + 0.2}]
     dict lappend ends middle/$net $x
 }
-set y_bar [expr {[track_y middle dn] + $plate + 1.0}]
-rect metal5 -3.6 [expr {$y_bar - 0.3}] 3.6 [expr {$y_bar + 0.3}]
-via4 0 $y_bar
-set y_vss [track_y reset_up vss]
-spine 0 $y_bar $y_vss
-via3 0 $y_vss
-dict lappend ends reset_up/vss 0
+set bar [expr {3.6 + $plate + 0.3}]
+rect metal5 [expr {-$bar - 0.2}] [expr {$y_cap - 0.3}] [expr {$bar + 0.2}] [expr {$y_cap + 0.3}]
+set y_vss [track_y reset_up vss 0]
+foreach x [list -$bar $bar] {
+    via4 $x $y_cap
+    spine $x $y_cap $y_vss
+    via3 $x $y_vss
+    dict lappend ends reset_up/vss $x
+}
 
 # TRACKS
+# A swapped pair runs over one span on both tracks. Its crossover takes the first
+# net over on Metal4 and the second on Metal5.
+set cross 0.5
 dict for {key xs} $ends {
     lassign [split $key /] channel label
-    set y [track_y $channel $label]
-    set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    dict set extents $channel $label $extent
-}
-dict for {channel labels} $extents {
-    foreach {first second} $balanced {
-        if {[dict exists $labels $first] && [dict exists $labels $second]
-                && [track_y $channel $first] != [track_y $channel $second]} {
-            set union [concat [dict get $labels $first] [dict get $labels $second]]
-            set extent [list [tcl::mathfunc::min {*}$union] [tcl::mathfunc::max {*}$union]]
-            dict set labels $first $extent
-            dict set labels $second $extent
-        }
+    if {[dict exists $swaps $channel $label]} {
+        dict lappend swap_ends $channel {*}[lmap x $xs {expr {abs($x)}}]
+        continue
     }
-    dict for {label extent} $labels {
-        track [track_y $channel $label] {*}$extent
+    track [track_y $channel $label 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+dict for {channel pairs} $swaps {
+    set reach [tcl::mathfunc::max {*}[dict get $swap_ends $channel]]
+    set labels [dict keys $pairs]
+    foreach {first second} $labels {
+        lassign [dict get $pairs $first] upper lower
+        foreach y [list $upper $lower] {
+            track $y -$reach -$cross
+            track $y $cross $reach
+        }
+        via3 -$cross $upper
+        via3 $cross $lower
+        rect metal4 [expr {-$cross - 0.145}] [expr {$upper - 0.1}] 0.1 [expr {$upper + 0.1}]
+        rect metal4 -0.1 [expr {$lower - 0.1}] 0.1 [expr {$upper + 0.1}]
+        rect metal4 -0.1 [expr {$lower - 0.1}] [expr {$cross + 0.145}] [expr {$lower + 0.1}]
+        foreach {x y} [list -$cross $lower $cross $upper] {
+            via3 $x $y
+            via4 $x $y
+            rect metal4 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+        }
+        rect metal5 [expr {-$cross - 0.145}] [expr {$lower - 0.145}] [expr {-$cross + 0.145}] [expr {$upper + 0.145}]
+        rect metal5 [expr {-$cross - 0.145}] [expr {$upper - 0.145}] [expr {$cross + 0.145}] [expr {$upper + 0.145}]
     }
 }
 
@@ -271,8 +307,8 @@ dict for {channel labels} $extents {
 set index 0
 foreach {net channel} {vdda tail_up vss ground clkc top inp middle inn middle
         outp out_up outn out_up} {
-    set y [track_y $channel $net]
     set x [lindex [dict get $ends $channel/$net] 0]
+    set y [track_y $channel $net $x]
     pin $net metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] [incr index]
 }
 
