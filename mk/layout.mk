@@ -6,9 +6,9 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := sar10_comparator sar10_srlatch
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: layout rules images
+.PHONY: layout rules symmetry images
 all: layout
-test: rules
+test: rules symmetry
 layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl layout/sar10_procs.tcl
@@ -21,6 +21,11 @@ build/gds/%.gds: layout/%.tcl layout/sar10_procs.tcl
 rules: $(LAYOUTS)
 	PYTHONPATH=python $(PYTHON) -m sar10_layout.latchup $(LAYOUTS)
 	PYTHONPATH=python $(PYTHON) -m sar10_layout.wide_space $(LAYOUTS)
+
+# EXTRACTED BALANCE
+symmetry: build/gds/sar10_comparator.gds build/netlist/sar10_comparator.spice
+	signoff extract signoff/sar10_comparator.toml sar10_comparator
+	PYTHONPATH=python $(PYTHON) -m sar10_layout.symmetry build/extracted/sar10_comparator.spice
 
 # README PICTURES
 images: $(LAYOUTS)
