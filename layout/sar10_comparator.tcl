@@ -43,11 +43,11 @@ set floor {
     row clock 1 1.6 0 {ntap - clkp - - - tail - - - - ntap}
     channel tail_up   {vdda tail}
     channel tail_down {vdda tail}
-    row pair -1 1.6 1 {ntap d:inp inp inn inn inp - inn inp inp inn d:inp ntap}
+    row pair -1 1.6 1 {ntap d:inp inp inn inn inp - - - inn inp inp inn d:inp ntap}
     channel middle   {inp~inn - - dn~dp - - vdda}
-    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn - latpp latpn latpn latpp d:latpn ntap}
+    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp d:latpn ntap}
     channel out_up   {outn~outp}
-    channel reset_up {- outn|outp - dp~dn - vss}
+    channel reset_up {- outn|outp - dn|dp - vss}
     row reset -1 1.2 1 {clkn ptap rstdn rston - rstop rstdp ptap -}
     channel clocks   {clkb clkc}
     channel out_down {- - outp~outn}
@@ -64,8 +64,8 @@ set spines {
     -9.2  {tail_up/vdda tail_down/vdda middle/vdda}
     9.2   {tail_up/vdda tail_down/vdda middle/vdda}
     0.4   {tail_up/tail tail_down/tail}
-    -1.0  {middle/dn reset_up/dn}
-    1.0   {middle/dp reset_up/dp}
+    -3.0  {middle/dn reset_up/dn}
+    3.0   {middle/dp reset_up/dp}
     -2.2  {out_up/outn reset_up/outn out_down/outn}
     2.2   {out_up/outp reset_up/outp out_down/outp}
     -4.6  {reset_up/vss ground/vss}
