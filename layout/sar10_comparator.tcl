@@ -2,33 +2,44 @@
 # Writes build/gds/sar10_comparator.gds.
 
 # DEVICE TABLE
-# Each unit is a separate one-finger device. Nets are terminal a (always away from
-# the gate contact), gate, terminal b, and where b leaves: g toward the gate side,
-# f toward the far side.
+# Each unit is a separate one-finger device, so that each draws its own mismatch.
+# Columns: sizes (um), units in the layout, nets of terminal a (always away from the
+# gate contact), gate and terminal b, and where b leaves: g toward the gate side, f
+# toward the far side. The d groups are the dummies, gate off and both terminals on
+# the common net of their row, as in the schematic. Each latch NMOS row has two
+# dummies where the schematic has two in all, which LVS accepts because it drops
+# shorted dummies.
 set groups {
-    tail   sg13_lv_pmos 1.0 0.5  {vdda clkb tail}  f
-    clkp   sg13_lv_pmos 2.0 0.13 {vdda clkc clkb}  g
-    inp    sg13_lv_pmos 2.0 0.5  {tail inp dn}     g
-    inn    sg13_lv_pmos 2.0 0.5  {tail inn dp}     g
-    latpn  sg13_lv_pmos 2.0 0.5  {dn outp outn}    g
-    latpp  sg13_lv_pmos 2.0 0.5  {dp outn outp}    g
-    latnn  sg13_lv_nmos 2.0 1.0  {vss outp outn}   g
-    latnp  sg13_lv_nmos 2.0 1.0  {vss outn outp}   g
-    rstdn  sg13_lv_nmos 0.5 0.13 {vss clkb dn}     f
-    rstdp  sg13_lv_nmos 0.5 0.13 {vss clkb dp}     f
-    rston  sg13_lv_nmos 0.5 0.13 {vss clkb outn}   f
-    rstop  sg13_lv_nmos 0.5 0.13 {vss clkb outp}   f
-    clkn   sg13_lv_nmos 1.0 0.13 {vss clkc clkb}   g
+    clkp   sg13_lv_pmos 2.0 0.13 3  {vdda clkc clkb}  g
+    tail   sg13_lv_pmos 2.0 0.5  8  {vdda clkb tail}  f
+    inp    sg13_lv_pmos 2.0 0.5  8  {tail inp dn}     g
+    inn    sg13_lv_pmos 2.0 0.5  8  {tail inn dp}     g
+    dpair  sg13_lv_pmos 2.0 0.5  2  {tail vdda tail}  f
+    latpn  sg13_lv_pmos 2.0 0.5  8  {dn outp outn}    g
+    latpp  sg13_lv_pmos 2.0 0.5  8  {dp outn outp}    g
+    dlatpn sg13_lv_pmos 2.0 0.5  1  {dn vdda dn}      f
+    dlatpp sg13_lv_pmos 2.0 0.5  1  {dp vdda dp}      f
+    latnn  sg13_lv_nmos 1.0 1.0  8  {vss outp outn}   g
+    latnp  sg13_lv_nmos 1.0 1.0  8  {vss outn outp}   g
+    dlatn  sg13_lv_nmos 1.0 1.0  4  {vss vss vss}     f
+    rstdn  sg13_lv_nmos 1.0 0.13 1  {vss clkb dn}     f
+    rstdp  sg13_lv_nmos 1.0 0.13 1  {vss clkb dp}     f
+    rston  sg13_lv_nmos 1.0 0.13 1  {vss clkb outn}   f
+    rstop  sg13_lv_nmos 1.0 0.13 1  {vss clkb outp}   f
+    clkn   sg13_lv_nmos 1.0 0.13 3  {vss clkc clkb}   g
 }
 set cap_size 2.6                 ;# integration capacitors, cap_cmim square
+set cap_units 8                  ;# a side, in two rows of four
+set cap_pitch 4.4
 
 # FLOOR PLAN
 # Rows and routing channels from top to bottom. A row gives its gate side (+1 up,
 # -1 down), pitch, its hands (1: terminal a on the left in the left half and on
 # the right in the right half, -1: the reverse, 0: on the left throughout) and its
-# slots: a group, d:GROUP for a dummy of that size tied off, a tie, or - for none.
-# The input pair and the latch PMOS are common-centroid (ABBA BAAB) between dummies,
-# so that the mirror image of every dn wire is a dp wire. The latch PMOS take the
+# slots: a group, d:GROUP for a dummy, a tie, or - for none. The input pair, the
+# latch PMOS and the latch NMOS are common-centroid (ABBAABBA BAABBAAB), so that the
+# mirror image of every dn wire is a dp wire and every outn wire an outp wire; the
+# two latch NMOS rows are the reverse of each other. The latch PMOS take the
 # opposite hands to the pair, which puts each latch source under its pair drain on
 # one Metal2 line.
 #
@@ -36,41 +47,49 @@ set cap_size 2.6                 ;# integration capacitors, cap_cmim square
 # puts two nets that never overlap on one track, and A~B takes two tracks that swap
 # halves at x = 0 (A above on the left, below on the right), so that the two nets
 # of a differential pair see the same neighbours. A crosses over on Metal4 and B on
-# Metal5, so every pair is swapped twice, once each way round. The middle column of
-# rows that reach such a channel stays free for the crossover.
+# Metal5, and each pair is swapped an even number of times, as often each way round.
+# The middle three slots of rows that reach such a channel stay free for the
+# crossover. Clock tracks next to the outputs run over the whole width.
 set floor {
-    channel top      {clkc clkb}
-    row clock 1 1.6 0 {ntap - clkp - - - tail - - - - ntap}
-    channel tail_up   {vdda tail}
-    channel tail_down {vdda tail}
-    row pair -1 1.6 1 {ntap d:inp inp inn inn inp - - - inn inp inp inn d:inp ntap}
-    channel middle   {inp~inn - - dn~dp - - vdda}
-    row latchp -1 1.6 -1 {ntap d:latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp d:latpn ntap}
-    channel out_up   {outn~outp}
-    channel reset_up {- outn|outp - dn|dp - vss}
-    row reset -1 1.2 1 {clkn ptap rstdn rston - rstop rstdp ptap -}
-    channel clocks   {clkb clkc}
-    channel out_down {- - outp~outn}
-    row latchn 1 2.2 1 {ptap d:latnn latnn - latnp d:latnn ptap}
-    channel ground   {vss}
+    channel top        {clkc clkb}
+    row clock 1 1.4 1  {ntap clkp clkp clkp - - - tail tail tail tail - tail tail tail tail - - - - - - ntap}
+    channel tail_up    {vdda tail}
+    channel tail_down  {vdda tail}
+    row pair -1 1.4 1  {ntap d:dpair inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn d:dpair ntap}
+    channel middle     {vdda - inp~inn - - dn~dp}
+    row latchp -1 1.4 -1 {ntap d:dlatpn latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpp ntap}
+    channel out_up     {vdda outn~outp}
+    channel reset_up   {- outp~outn - dn|dp - vss}
+    row reset -1 1.2 1 {clkn clkn clkn ptap - rstdn rston - - - rstop rstdp - ptap - - -}
+    channel clocks     {clkb clkc}
+    channel out_down   {vss outn~outp}
+    row latchna 1 1.9 1 {ptap d:dlatn latnn latnp latnp latnn - - - latnp latnn latnn latnp d:dlatn ptap}
+    channel ground_a   {vss}
+    channel out_down_b {outp~outn}
+    row latchnb 1 1.9 1 {ptap d:dlatn latnp latnn latnn latnp - - - latnn latnp latnp latnn d:dlatn ptap}
+    channel ground     {vss}
 }
 
 # SPINES
 # Metal4 joins of one net's tracks: x, then channel/track from top to bottom. The
-# dn and dp spines, and outn and outp, are mirror images of each other.
+# dn and dp spines, and outn and outp, are mirror images of each other, and stay
+# clear of the crossovers at x = 0.
 set spines {
-    -10.8 {top/clkb clocks/clkb}
-    -11.4 {top/clkc clocks/clkc}
-    -9.2  {tail_up/vdda tail_down/vdda middle/vdda}
-    9.2   {tail_up/vdda tail_down/vdda middle/vdda}
-    0.4   {tail_up/tail tail_down/tail}
-    -3.0  {middle/dn reset_up/dn}
-    3.0   {middle/dp reset_up/dp}
-    -2.2  {out_up/outn reset_up/outn out_down/outn}
-    2.2   {out_up/outp reset_up/outp out_down/outp}
-    -4.6  {reset_up/vss ground/vss}
-    4.6   {reset_up/vss ground/vss}
+    -19.4 {top/clkb clocks/clkb}
+    -20.0 {top/clkc clocks/clkc}
+    -16.6 {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda}
+    16.6  {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda}
+    0.0   {tail_up/tail tail_down/tail}
+    -5.0  {middle/dn reset_up/dn}
+    5.0   {middle/dp reset_up/dp}
+    -3.0  {out_up/outn reset_up/outn out_down/outn out_down_b/outn}
+    3.0   {out_up/outp reset_up/outp out_down/outp out_down_b/outp}
+    -8.0  {reset_up/vss out_down/vss ground_a/vss ground/vss}
+    8.0   {reset_up/vss out_down/vss ground_a/vss ground/vss}
 }
+
+# Tracks drawn over the whole width, the same on both sides of x = 0.
+set centred {clocks/clkb clocks/clkc out_down/vss}
 
 set here [file dirname [file normalize [info script]]]
 source $here/sar10_procs.tcl
@@ -81,8 +100,32 @@ drc off
 cellname create $topcell
 load $topcell
 
-foreach {name type w l nets leave} $groups {
-    dict set group $name [dict create type $type w $w l $l nets $nets leave $leave]
+foreach {name type w l units nets leave} $groups {
+    dict set group $name [dict create type $type w $w l $l units $units nets $nets leave $leave]
+}
+
+# Every group must appear in the rows exactly as often as the table says.
+set placed [dict create]
+set items $floor
+while {[llength $items] > 0} {
+    set items [lassign $items kind name]
+    if {$kind eq "channel"} {
+        set items [lrange $items 1 end]
+        continue
+    }
+    set items [lassign $items side pitch mirror slots]
+    foreach slot $slots {
+        set key [string map {d: ""} $slot]
+        if {[dict exists $group $key]} {
+            dict incr placed $key
+        }
+    }
+}
+dict for {name spec} $group {
+    set count [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+    if {$count != [dict get $spec units]} {
+        error "group $name: [dict get $spec units] units in the table, $count in the rows"
+    }
 }
 
 # TRACK POSITIONS
@@ -199,17 +242,14 @@ dict for {row info} $row_info {
         set device [mos [expr {$dummy ? "DUMMY" : "M"}]${count}_$key $type \
             [dict get $spec w] [dict get $spec l] $x $edge $side $hand]
         set xa [dict get $device xa]
-        if {$dummy} {
-            # dummy: gate and both terminals on the rail of its well
-            set rail [expr {$type eq "sg13_lv_pmos" ? "vdda" : "vss"}]
-            jumper $xa [dict get $device yg] [dict get $device ya]
-            connect $away $rail $xa [dict get $device ya]
-            connect $away $rail [dict get $device xb] [bvia $device -1]
-            continue
-        }
         lassign [dict get $spec nets] net_a net_gate net_b
         connect $away $net_a $xa [dict get $device ya]
-        connect $toward $net_gate $xa [dict get $device yg]
+        if {$net_gate eq $net_a} {
+            # gate tied to terminal a over the device
+            jumper $xa [dict get $device yg] [dict get $device ya]
+        } else {
+            connect $toward $net_gate $xa [dict get $device yg]
+        }
         if {[dict get $spec leave] eq "g"} {
             connect $toward $net_b [dict get $device xb] [bvia $device 1]
         } else {
@@ -238,33 +278,53 @@ foreach {x places} $spines {
 }
 
 # INTEGRATION CAPACITORS
-# Both MIMs sit over the input pair, mirrored. The top plate leaves on TopMetal1 to a
-# via stack on its node's track below the pair, the bottom plates share a Metal5 bar
-# taken down to vss on two Metal4 spines at its ends, clear of the MIM.
+# Each side's units sit in two rows of four over its half of the input pair and the
+# latch PMOS, the dn side on the left. The rows straddle the upper dn~dp track: a
+# TopMetal1 bar joins the top plates of a row, a TopMetal1 strip joins the two rows
+# over the second column and drops through TopVia1 to the track between them. The
+# bottom plates of a row are one Metal5 plane, taken down to vss on a Metal4 spine
+# between the third and fourth columns, clear of every MIM. Magic's own rules refuse
+# any Via4 on a bottom plate (MIM.i in its report), the kit's deck accepts it there.
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size doports 0]
 load $topcell
 set plate [expr {$cap_size / 2.0 + 0.6}]
-set y_cap [expr {[track_y middle dn -1] + $plate + 1.0}]
-foreach {net x} {dn -3.6 dp 3.6} {
-    set y_via [track_y middle $net $x]
-    box values 0 0 0 0
-    getcell $cap_cell child 0 0 parent $x $y_cap
-    identify C_$net
-    rect metal6 [expr {$x - 0.82}] [expr {$y_via - 0.63}] [expr {$x + 0.82}] $y_cap
-    rect via5 [expr {$x - 0.31}] [expr {$y_via - 0.31}] [expr {$x + 0.31}] [expr {$y_via + 0.31}]
-    via4 $x $y_via
-    via3 $x $y_via
-    rect metal4 [expr {$x - 0.2}] [expr {$y_via - 0.2}] [expr {$x + 0.2}] [expr {$y_via + 0.2}]
-    dict lappend ends middle/$net $x
-}
-set bar [expr {3.6 + $plate + 0.3}]
-rect metal5 [expr {-$bar - 0.2}] [expr {$y_cap - 0.3}] [expr {$bar + 0.2}] [expr {$y_cap + 0.3}]
+set columns [expr {$cap_units / 2}]
 set y_vss [track_y reset_up vss 0]
-foreach x [list -$bar $bar] {
-    via4 $x $y_cap
-    spine $x $y_cap $y_vss
-    via3 $x $y_vss
-    dict lappend ends reset_up/vss $x
+set index 0
+foreach {net sign} {dn -1 dp 1} {
+    set y_via [track_y middle $net $sign]
+    set rows_y [list [expr {$y_via + 0.8 + $plate}] [expr {$y_via - 0.8 - $plate}]]
+    set first [expr {$sign * (1.6 + $plate)}]
+    set last [expr {$sign * (1.6 + $plate + ($columns - 1) * $cap_pitch)}]
+    foreach y $rows_y {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$sign * (1.6 + $plate + $column * $cap_pitch)}]
+            box values 0 0 0 0
+            getcell $cap_cell child 0 0 parent $x $y
+            identify C[incr index]_$net
+        }
+        rect metal5 [expr {min($first, $last) - $plate}] [expr {$y - $plate}] \
+            [expr {max($first, $last) + $plate}] [expr {$y + $plate}]
+        rect metal6 [expr {min($first, $last)}] [expr {$y - 0.82}] [expr {max($first, $last)}] [expr {$y + 0.82}]
+    }
+
+    # top plates down to the track
+    set x_via [expr {$sign * (1.6 + $plate + $cap_pitch)}]
+    rect metal6 [expr {$x_via - 0.82}] [lindex $rows_y 1] [expr {$x_via + 0.82}] [lindex $rows_y 0]
+    rect via5 [expr {$x_via - 0.31}] [expr {$y_via - 0.31}] [expr {$x_via + 0.31}] [expr {$y_via + 0.31}]
+    via4 $x_via $y_via
+    via3 $x_via $y_via
+    rect metal4 [expr {$x_via - 0.2}] [expr {$y_via - 0.2}] [expr {$x_via + 0.2}] [expr {$y_via + 0.2}]
+    dict lappend ends middle/$net $x_via
+
+    # bottom plates to vss
+    set x_vss [expr {$sign * (1.6 + $plate + ($columns - 1.5) * $cap_pitch)}]
+    foreach y $rows_y {
+        via4 $x_vss $y
+    }
+    spine $x_vss [lindex $rows_y 0] $y_vss
+    via3 $x_vss $y_vss
+    dict lappend ends reset_up/vss $x_vss
 }
 
 # TRACKS
@@ -276,6 +336,10 @@ dict for {key xs} $ends {
     if {[dict exists $swaps $channel $label]} {
         dict lappend swap_ends $channel {*}[lmap x $xs {expr {abs($x)}}]
         continue
+    }
+    if {$key in $centred} {
+        set reach [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+        lappend xs -$reach $reach
     }
     track [track_y $channel $label 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }

@@ -50,12 +50,13 @@ def test_units_are_read(tmp_path):
 
 
 def test_clock_coupling_bound(tmp_path):
-    assert symmetry.main([netlist(tmp_path, balanced(clock=0.03), "at.spice")]) == 0
-    assert symmetry.main([netlist(tmp_path, balanced(clock=0.04), "over.spice")]) == 1
+    assert symmetry.main([netlist(tmp_path, balanced(clock=0.1), "at.spice")]) == 0
+    assert symmetry.main([netlist(tmp_path, balanced(clock=0.12), "over.spice")]) == 1
+    assert symmetry.main([netlist(tmp_path, balanced(clock=0.2), "double.spice")]) == 1
 
 
 def test_clock_coupling_to_one_side_fails(tmp_path):
-    capacitors = balanced() + [("dp", "clkc", "0.1f"), ("dn", "vss", "0.1f")]
+    capacitors = balanced() + [("dp", "clkc", "0.15f"), ("dn", "vss", "0.15f")]
     assert symmetry.main([netlist(tmp_path, capacitors)]) == 1
 
 

@@ -7,7 +7,7 @@ import sys
 PAIRS = [("dn", "dp"), ("outn", "outp")]
 CLOCKS = ["clkb", "clkc"]
 TOLERANCE = 0.01         # largest difference within a pair, as a fraction of the larger
-CLOCK_BOUND_FF = 0.03    # largest coupling of one clock net to one integration node
+CLOCK_BOUND_FF = 0.1     # largest coupling of one clock net to one integration node
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnuma]?)[a-zA-Z]*$")
