@@ -132,6 +132,7 @@ dict for {name spec} $group {
 # Gate-side tracks start 0.93 from the Activ edge, far-side tracks 0.6 from the
 # widest device, and one channel's tracks stay 0.6 clear of the next channel's.
 set track_pitch 0.41
+set swap_gap 2                   ;# pitches between the two tracks of a swapped pair
 set last 0.0
 set previous ""
 set track_y [dict create]
@@ -154,7 +155,7 @@ while {[llength $floor_items] > 0} {
         foreach entry $labels {
             if {[string match *~* $entry]} {
                 lassign [split $entry ~] first second
-                set lower [expr {$y - 2 * $track_pitch}]
+                set lower [expr {$y - $swap_gap * $track_pitch}]
                 dict set swaps $name $first [list $y $lower]
                 dict set swaps $name $second [list $lower $y]
                 set last $lower

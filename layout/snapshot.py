@@ -2,7 +2,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 layer_file = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -19,5 +18,5 @@ view.load_layout(gds, True)  # noqa: F821
 view.load_layer_props(layer_file)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 900)  # noqa: F821
+view.save_image(png, 640, 640)  # noqa: F821
 print(f"wrote {png}")  # noqa: F821

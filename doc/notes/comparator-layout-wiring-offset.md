@@ -1,0 +1,25 @@
+# Drawn comparator decides the wrong way at low common mode
+
+## What we saw
+
+The first drawn comparator (the earlier schematic, 8u/0.5u pair with ng=4) passed DRC and LVS, but on its extracted netlist the decision bench at ss and -40 C gave 10.96 ns for one polarity and 12.12 ns for the other at 0.5 V common mode, against 7.29 ns for both on the schematic, and at the low common-mode end one polarity never decided correctly within the 60 ns window. The layout had added a systematic offset that 1 mV of input could not overcome near ground.
+
+## Cause
+
+Two things, both in the wiring.
+
+- Every integration node and output carried about 20 fF of wire, most of it Metal3 tracks run beside supply shields at minimum space over the whole row.
+- The wiring was not balanced. Each net of a differential pair sat on its own track, with different neighbours above and below, and the first pattern (ABBA ABBA with every unit the same way round) put the dn stubs where the dp stubs were not.
+
+The decisive term was found by editing the extracted netlist of the decision bench and running it again in ngspice at tt. With all wire capacitors removed, both polarities decided in 3.58 ns at both common modes. With the wire capacitors averaged with their mirror images (dn with dp, outn with outp, inp with inn) the two polarities agreed again. Averaging all of them but one, the coupling from dn to outp against dp to outn (1.031 and 0.979 fF), brought the wrong decision back. A difference of 0.05 fF between those two couplings is enough, because the integration nodes rise by several hundred millivolts and push that charge differentially onto the outputs before the latch has gain.
+
+## Fix
+
+- The common-centroid pattern was changed to one whose mirror image swaps the sides (ABBAABBA BAABBAAB), with the right half of each row mirrored, so that every dn wire has a dp wire as its mirror image and every outn wire an outp wire.
+- The two tracks of a differential pair swap halves at the middle of the cell, so both nets see the same neighbours. The crossover takes one net over on Metal4 and the other on Metal5, and the outputs cross over four times, twice each way round, so that neither net collects more of one layer.
+- The dn and dp spines were moved 3 um clear of the output crossovers, and a vss track shields the output tracks from the clock tracks under the reset row, whose clock tracks now run over the whole width.
+- The shields beside dn and dp were removed and the tracks spaced instead.
+
+After this the extracted dn and dp wiring differ by 0.3 % and outn and outp by 0.05 %, and every mirrored coupling pair agrees within 0.03 fF apart from the inputs' coupling to vss. The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
+
+For the unit-device comparator the decision bench on the extracted netlists then gave 7.92 ns at ss and -40 C and 6.71 ns at 125 C, with both polarities within 0.03 ns of each other at each common mode. This is met, but with 0.08 ns to spare, and the wiring (25 fF on each integration node and 35 fF on each output) is the largest part of what the layout adds.
