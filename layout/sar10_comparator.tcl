@@ -38,10 +38,11 @@ set cap_pitch 4.4
 # the right in the right half, -1: the reverse, 0: on the left throughout) and its
 # slots: a group, d:GROUP for a dummy, a tie, or - for none. The input pair, the
 # latch PMOS and the latch NMOS are common-centroid (ABBAABBA BAABBAAB), so that the
-# mirror image of every dn wire is a dp wire and every outn wire an outp wire; the
-# two latch NMOS rows are the reverse of each other. The latch PMOS take the
-# opposite hands to the pair, which puts each latch source under its pair drain on
-# one Metal2 line.
+# mirror image of every dn wire is a dp wire and every outn wire an outp wire. The
+# latch PMOS take the opposite hands to the pair, which puts each latch source under
+# its pair drain on one Metal2 line, and the two latch NMOS rows face each other the
+# same way, with one the reverse of the other, so that each gate meets the drain of
+# the same net below it.
 #
 # A channel lists its Metal3 tracks from top to bottom: - leaves a track free, A|B
 # puts two nets that never overlap on one track, and A~B takes two tracks that swap
@@ -49,7 +50,8 @@ set cap_pitch 4.4
 # of a differential pair see the same neighbours. A crosses over on Metal4 and B on
 # Metal5, and each pair is swapped an even number of times, as often each way round.
 # The middle three slots of rows that reach such a channel stay free for the
-# crossover. Clock tracks next to the outputs run over the whole width.
+# crossover. Clock tracks run over the whole width, with a vss track between them
+# and the latch NMOS.
 set floor {
     channel top        {clkc clkb}
     row clock 1 1.4 1  {ntap clkp clkp clkp - - - tail tail tail tail - tail tail tail tail - - - - - - ntap}
@@ -59,13 +61,11 @@ set floor {
     channel middle     {vdda - inp~inn - - dn~dp}
     row latchp -1 1.4 -1 {ntap d:dlatpn latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpp ntap}
     channel out_up     {vdda outn~outp}
-    channel reset_up   {- outp~outn - dn|dp - vss}
+    channel reset_up   {- outn|outp - dn|dp - vss}
     row reset -1 1.2 1 {clkn clkn clkn ptap - rstdn rston - - - rstop rstdp - ptap - - -}
-    channel clocks     {clkb clkc}
-    channel out_down   {vss outn~outp}
-    row latchna 1 1.9 1 {ptap d:dlatn latnn latnp latnp latnn - - - latnp latnn latnn latnp d:dlatn ptap}
-    channel ground_a   {vss}
-    channel out_down_b {outp~outn}
+    channel clocks     {clkb clkc - vss}
+    row latchna -1 1.9 -1 {ptap d:dlatn latnn latnp latnp latnn - - - latnp latnn latnn latnp d:dlatn ptap}
+    channel out_down   {outp~outn}
     row latchnb 1 1.9 1 {ptap d:dlatn latnp latnn latnn latnp - - - latnn latnp latnp latnn d:dlatn ptap}
     channel ground     {vss}
 }
@@ -82,19 +82,19 @@ set spines {
     0.0   {tail_up/tail tail_down/tail}
     -5.0  {middle/dn reset_up/dn}
     5.0   {middle/dp reset_up/dp}
-    -3.0  {out_up/outn reset_up/outn out_down/outn out_down_b/outn}
-    3.0   {out_up/outp reset_up/outp out_down/outp out_down_b/outp}
-    -8.0  {reset_up/vss out_down/vss ground_a/vss ground/vss}
-    8.0   {reset_up/vss out_down/vss ground_a/vss ground/vss}
+    -3.0  {out_up/outn reset_up/outn out_down/outn}
+    3.0   {out_up/outp reset_up/outp out_down/outp}
+    -8.0  {reset_up/vss clocks/vss ground/vss}
+    8.0   {reset_up/vss clocks/vss ground/vss}
 }
 
 # Tracks drawn over the whole width, the same on both sides of x = 0.
-set centred {clocks/clkb clocks/clkc out_down/vss}
+set centred {clocks/clkb clocks/clkc clocks/vss}
 
 set here [file dirname [file normalize [info script]]]
 source $here/sar10_procs.tcl
 set topcell sar10_comparator
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "$here/../build/gds"}]
+set out [file normalize $here/../build/gds]
 
 drc off
 cellname create $topcell

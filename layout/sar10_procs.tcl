@@ -1,8 +1,7 @@
-# Drawing helpers shared by the comparator and SR latch scripts. Units are microns.
 # Every MOS is a one-finger device from the kit's generator with its gate contact on
-# one side. Terminal "a" is the strip under the gate via and always leaves away from
-# the gate, "b" may leave either way. Metal2 runs vertical, Metal3 horizontal and
-# Metal4 vertical again.
+# one side. Terminal a is the strip under the gate via and always leaves away from
+# the gate, b may leave either way. Metal2 runs vertical, Metal3 horizontal and
+# Metal4 vertical again, in microns throughout.
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -71,6 +70,8 @@ proc mos {name type w l x edge side hand} {
     load $::topcell
     set far [expr {$edge - $side * $w}]
     set centre [expr {($edge + $far) / 2.0}]
+    # the generator draws the channel 0.095 below the cell origin, offset by its
+    # one-sided gate contact
     box values 0 0 0 0
     if {$side > 0} {
         getcell $cell child 0 0 parent $x [expr {$centre + 0.095}]

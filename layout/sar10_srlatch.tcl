@@ -5,7 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/sar10_procs.tcl
 set topcell sar10_srlatch
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "$here/../build/gds"}]
+set out [file normalize $here/../build/gds]
 
 drc off
 cellname create $topcell
@@ -157,6 +157,7 @@ drc on
 drc catchup
 foreach {why boxes} [drc listall why] {
     puts "magic drc: [llength $boxes] x $why"
+    if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
 }
 file mkdir $out
 gds write $out/$topcell.gds
