@@ -16,10 +16,10 @@ The decisive term was found by editing the extracted netlist of the decision ben
 ## Fix
 
 - The common-centroid pattern was changed to one whose mirror image swaps the sides (ABBAABBA BAABBAAB), with the right half of each row mirrored, so that every dn wire has a dp wire as its mirror image and every outn wire an outp wire.
-- The two tracks of a differential pair swap halves at the middle of the cell, so both nets see the same neighbours. The crossover takes one net over on Metal4 and the other on Metal5, and the outputs cross over four times, twice each way round, so that neither net collects more of one layer.
-- The dn and dp spines were moved 3 um clear of the output crossovers, and a vss track shields the output tracks from the clock tracks under the reset row, whose clock tracks now run over the whole width.
+- The two tracks of a differential pair swap halves at the middle of the cell, so both nets see the same neighbours. The crossover takes one net over on Metal4 and the other on Metal5, and the outputs cross over twice, once each way round, so that neither net collects more of one layer.
+- The dn and dp spines were moved 3 um clear of the output crossovers. The clock tracks under the reset row run over the whole width, with a vss track between them and the latch NMOS.
 - The shields beside dn and dp were removed and the tracks spaced instead.
 
 After this the extracted dn and dp wiring differ by 0.3 % and outn and outp by 0.05 %, and every mirrored coupling pair agrees within 0.03 fF apart from the inputs' coupling to vss. The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
 
-For the unit-device comparator the decision bench on the extracted netlists then gave 7.92 ns at ss and -40 C and 6.71 ns at 125 C, with both polarities within 0.03 ns of each other at each common mode. This is met, but with 0.08 ns to spare, and the wiring (25 fF on each integration node and 35 fF on each output) is the largest part of what the layout adds.
+For the unit-device comparator the decision bench on the extracted netlists then gave 7.80 ns at ss and -40 C and 6.58 ns at 125 C, with both polarities within 0.03 ns of each other at each common mode, against 6.58 ns and 5.65 ns for the schematic without wire loads. This is met with 0.2 ns to spare, after the two latch NMOS rows were made to share one output channel, and the wiring (25 fF on each integration node and 29 fF on each output) is the largest part of what the layout adds.
