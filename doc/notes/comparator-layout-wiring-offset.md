@@ -20,6 +20,6 @@ The decisive term was found by editing the extracted netlist of the decision ben
 - The dn and dp spines were moved 3 um clear of the output crossovers. The clock tracks under the reset row run over the whole width, with a vss track between them and the latch NMOS.
 - The shields beside dn and dp were removed and the tracks spaced instead.
 
-After this the extracted dn and dp wiring differ by 0.3 % and outn and outp by 0.05 %, and every mirrored coupling pair agrees within 0.03 fF apart from the inputs' coupling to vss. The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
+After this the extracted dn and dp wiring differ by 0.3 % and outn and outp by 0.02 %, and every mirrored coupling pair agrees within 0.05 fF apart from the inputs' coupling to vss (0.1 fF). The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
 
 For the unit-device comparator the decision bench on the extracted netlists then gave 7.80 ns at ss and -40 C and 6.58 ns at 125 C, with both polarities within 0.03 ns of each other at each common mode, against 6.58 ns and 5.65 ns for the schematic without wire loads. This is met with 0.2 ns to spare, after the two latch NMOS rows were made to share one output channel, and the wiring (25 fF on each integration node and 29 fF on each output) is the largest part of what the layout adds.
