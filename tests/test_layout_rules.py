@@ -164,3 +164,20 @@ def test_layer_map_reads_kit_numbers(layers):
     assert layers["pSD.drawing"] == (14, 0)
     with pytest.raises(LayoutError):
         read_layer_map(default_layer_map(), ["Metal9.drawing"])
+
+
+@pytest.mark.parametrize("side", ["above", "below", "left", "right"])
+def test_wide_space_every_side(tmp_path, layers, side):
+    # a 0.5 um Metal2 square of 3 um with a neighbour 0.22 um away over 2 um
+    neighbour = {"above": (0.5, 3.22, 2.5, 3.42), "below": (0.5, -0.42, 2.5, -0.22),
+                 "left": (-0.42, 0.5, -0.22, 2.5), "right": (3.22, 0.5, 3.42, 2.5)}[side]
+    shapes = [("Metal2.drawing", 0, 0, 3, 3), ("Metal2.drawing", *neighbour)]
+    assert wide_space.main([write(tmp_path, layers, shapes)]) == 1
+
+
+@pytest.mark.parametrize("corner, fails", [(13.0, False), (15.0, True)])
+def test_latchup_distance_is_euclidean(tmp_path, layers, corner, fails):
+    # the far corner of the N+ square lies (corner, corner) from the tie's corner:
+    # 18.4 um and 21.2 um, both inside a square reach of 20 um
+    shapes = ptap(0, 0) + [("Activ.drawing", corner, corner, corner + 1, corner + 1)]
+    assert latchup.main([write(tmp_path, layers, shapes)]) == (1 if fails else 0)
