@@ -6,22 +6,23 @@
 # Columns: sizes (um), units in the layout, nets of terminal a (always away from the
 # gate contact), gate and terminal b, and where b leaves: g toward the gate side, f
 # toward the far side. The d groups are the dummies, gate off and both terminals on
-# the common net of their row, as in the schematic. Each latch NMOS row has two
-# dummies where the schematic has two in all, which LVS accepts because it drops
-# shorted dummies.
+# the common net of their row, as in the schematic. The second latch PMOS row and
+# every latch NMOS row close with dummies that the schematic does not have, all
+# terminals on the rail, which LVS drops.
 set groups {
     clkp   sg13_lv_pmos 2.0 0.13 3  {vdda clkc clkb}  g
-    tail   sg13_lv_pmos 2.0 0.5  8  {vdda clkb tail}  f
-    inp    sg13_lv_pmos 2.0 0.5  8  {tail inp dn}     g
-    inn    sg13_lv_pmos 2.0 0.5  8  {tail inn dp}     g
+    tail   sg13_lv_pmos 2.0 0.5  10 {vdda clkb tail}  f
+    inp    sg13_lv_pmos 2.0 0.5  10 {tail inp dn}     g
+    inn    sg13_lv_pmos 2.0 0.5  10 {tail inn dp}     g
     dpair  sg13_lv_pmos 2.0 0.5  2  {tail vdda tail}  f
-    latpn  sg13_lv_pmos 2.0 0.5  8  {dn outp outn}    g
-    latpp  sg13_lv_pmos 2.0 0.5  8  {dp outn outp}    g
+    latpn  sg13_lv_pmos 2.0 0.5  16 {dn outp outn}    g
+    latpp  sg13_lv_pmos 2.0 0.5  16 {dp outn outp}    g
     dlatpn sg13_lv_pmos 2.0 0.5  1  {dn vdda dn}      f
     dlatpp sg13_lv_pmos 2.0 0.5  1  {dp vdda dp}      f
-    latnn  sg13_lv_nmos 1.0 1.0  8  {vss outp outn}   g
-    latnp  sg13_lv_nmos 1.0 1.0  8  {vss outn outp}   g
-    dlatn  sg13_lv_nmos 1.0 1.0  4  {vss vss vss}     f
+    dlatpv sg13_lv_pmos 2.0 0.5  2  {vdda vdda vdda}  f
+    latnn  sg13_lv_nmos 1.0 1.0  16 {vss outp outn}   g
+    latnp  sg13_lv_nmos 1.0 1.0  16 {vss outn outp}   g
+    dlatn  sg13_lv_nmos 1.0 1.0  8  {vss vss vss}     f
     rstdn  sg13_lv_nmos 1.0 0.13 1  {vss clkb dn}     f
     rstdp  sg13_lv_nmos 1.0 0.13 1  {vss clkb dp}     f
     rston  sg13_lv_nmos 1.0 0.13 1  {vss clkb outn}   f
@@ -36,13 +37,18 @@ set cap_pitch 4.4
 # Rows and routing channels from top to bottom. A row gives its gate side (+1 up,
 # -1 down), pitch, its hands (1: terminal a on the left in the left half and on
 # the right in the right half, -1: the reverse, 0: on the left throughout) and its
-# slots: a group, d:GROUP for a dummy, a tie, or - for none. The input pair, the
-# latch PMOS and the latch NMOS are common-centroid (ABBAABBA BAABBAAB), so that the
-# mirror image of every dn wire is a dp wire and every outn wire an outp wire. The
-# latch PMOS take the opposite hands to the pair, which puts each latch source under
-# its pair drain on one Metal2 line, and the two latch NMOS rows face each other the
-# same way, with one the reverse of the other, so that each gate meets the drain of
-# the same net below it.
+# slots: a group, d:GROUP for a dummy, a tie, or - for none.
+#
+# Each half of a matched row is the mirror image of the other half with the sides
+# exchanged, so that the mirror image of every dn wire is a dp wire and every outn
+# wire an outp wire. The latch rows (ABBAABBA BAABBAAB) are common-centroid. The
+# pair has ten units a side, for which no such row is exactly common-centroid: its
+# pattern (ABABBAABBA ...) puts the centroids 0.14 um apart along the row. The
+# first latch PMOS row takes the opposite hands to the pair, which puts each latch
+# source under the pair drain of its side on one Metal2 line. Rows that share a
+# channel from both sides (the latch PMOS, and the latch NMOS in pairs) face each
+# other with opposite hands and exchanged sides, so that each gate meets the drain
+# of the same net across the channel and the pair of rows is common-centroid too.
 #
 # A channel lists its Metal3 tracks from top to bottom: - leaves a track free, A|B
 # puts two nets that never overlap on one track, and A~B takes two tracks that swap
@@ -54,20 +60,26 @@ set cap_pitch 4.4
 # and the latch NMOS.
 set floor {
     channel top        {clkc clkb}
-    row clock 1 1.4 1  {ntap clkp clkp clkp - - - tail tail tail tail - tail tail tail tail - - - - - - ntap}
+    row clock 1 1.4 1  {ntap clkp clkp clkp - - - - tail tail tail tail tail - tail tail tail tail tail - - - - - - - ntap}
     channel tail_up    {vdda tail}
     channel tail_down  {vdda tail}
-    row pair -1 1.4 1  {ntap d:dpair inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn d:dpair ntap}
+    row pair -1 1.4 1  {ntap d:dpair inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn d:dpair ntap}
     channel middle     {vdda - inp~inn - - dn~dp}
-    row latchp -1 1.4 -1 {ntap d:dlatpn latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpp ntap}
+    row latchpa -1 1.4 -1 {ntap - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - ntap}
     channel out_up     {vdda outn~outp}
-    channel reset_up   {- outn|outp - dn|dp - vss}
+    row latchpb 1 1.4 1 {ntap - - d:dlatpv latpp latpn latpn latpp latpp latpn latpn latpp - - - latpn latpp latpp latpn latpn latpp latpp latpn d:dlatpv - - ntap}
+    channel lower_d    {dp~dn - vdda}
+    channel reset_up   {- outp~outn - dn|dp - vss}
     row reset -1 1.2 1 {clkn clkn clkn ptap - rstdn rston - - - rstop rstdp - ptap - - -}
     channel clocks     {clkb clkc - vss}
     row latchna -1 1.9 -1 {ptap d:dlatn latnn latnp latnp latnn - - - latnp latnn latnn latnp d:dlatn ptap}
-    channel out_down   {outp~outn}
+    channel out_down   {outn~outp}
     row latchnb 1 1.9 1 {ptap d:dlatn latnp latnn latnn latnp - - - latnn latnp latnp latnn d:dlatn ptap}
     channel ground     {vss}
+    row latchnc -1 1.9 -1 {ptap d:dlatn latnn latnp latnp latnn - - - latnp latnn latnn latnp d:dlatn ptap}
+    channel out_down2  {outp~outn}
+    row latchnd 1 1.9 1 {ptap d:dlatn latnp latnn latnn latnp - - - latnn latnp latnp latnn d:dlatn ptap}
+    channel ground2    {vss}
 }
 
 # SPINES
@@ -77,15 +89,15 @@ set floor {
 set spines {
     -19.4 {top/clkb clocks/clkb}
     -20.0 {top/clkc clocks/clkc}
-    -16.6 {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda}
-    16.6  {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda}
+    -16.6 {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda lower_d/vdda}
+    16.6  {tail_up/vdda tail_down/vdda middle/vdda out_up/vdda lower_d/vdda}
     0.0   {tail_up/tail tail_down/tail}
-    -5.0  {middle/dn reset_up/dn}
-    5.0   {middle/dp reset_up/dp}
-    -3.0  {out_up/outn reset_up/outn out_down/outn}
-    3.0   {out_up/outp reset_up/outp out_down/outp}
-    -8.0  {reset_up/vss clocks/vss ground/vss}
-    8.0   {reset_up/vss clocks/vss ground/vss}
+    -5.0  {middle/dn lower_d/dn reset_up/dn}
+    5.0   {middle/dp lower_d/dp reset_up/dp}
+    -3.0  {out_up/outn reset_up/outn out_down/outn out_down2/outn}
+    3.0   {out_up/outp reset_up/outp out_down/outp out_down2/outp}
+    -8.0  {reset_up/vss clocks/vss ground/vss ground2/vss}
+    8.0   {reset_up/vss clocks/vss ground/vss ground2/vss}
 }
 
 # Tracks drawn over the whole width, the same on both sides of x = 0.
@@ -262,7 +274,7 @@ dict for {row info} $row_info {
 # NWELL
 # One well over the three PMOS rows and their ties.
 set well_top [expr {[dict get $row_info clock top] + 0.6}]
-set well_bottom [expr {[dict get $row_info latchp bottom] - 0.4}]
+set well_bottom [expr {[dict get $row_info latchpb bottom] - 0.4}]
 rect nwell -$well_half $well_bottom $well_half $well_top
 
 # SPINES
