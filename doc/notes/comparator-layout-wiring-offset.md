@@ -20,6 +20,10 @@ The decisive term was found by editing the extracted netlist of the decision ben
 - The dn and dp spines were moved 3 um clear of the output crossovers. The clock tracks under the reset row run over the whole width, with a vss track between them and the latch NMOS.
 - The shields beside dn and dp were removed and the tracks spaced instead.
 
-After this the extracted dn and dp wiring differ by 0.3 % and outn and outp by 0.02 %, and every mirrored coupling pair agrees within 0.05 fF apart from the inputs' coupling to vss (0.1 fF). The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
+With the present sizes the extracted dn and dp wiring agree within 0.01 % and outn and outp within 0.05 %, and every mirrored coupling pair agrees within 0.05 fF apart from the inputs' coupling to vss (0.1 fF). The own balance check (make symmetry) holds these figures to 1 % and the clock coupling to each integration node to 0.1 fF.
 
-For the unit-device comparator the decision bench on the extracted netlists then gave 7.80 ns at ss and -40 C and 6.58 ns at 125 C, with both polarities within 0.03 ns of each other at each common mode, against 6.58 ns and 5.65 ns for the schematic without wire loads. This is met with 0.2 ns to spare, after the two latch NMOS rows were made to share one output channel, and the wiring (25 fF on each integration node and 29 fF on each output) is the largest part of what the layout adds.
+For the first unit-device comparator (8 units a side) the decision bench on the extracted netlists then gave 7.80 ns at ss and -40 C, against 6.58 ns for its schematic without wire loads, with both polarities within 0.03 ns of each other at each common mode.
+
+## Still open
+
+The present sizes (pair 10, latch PMOS and NMOS 16 units a side) give 8.34 ns at ss and -40 C on the extracted netlists (7.46 ns at 125 C) against the limit of 8 ns, and 7.03 ns on the schematic without wire loads. The two polarities still agree within 0.03 ns, so the miss is speed, not balance. The layout adds 37 fF of wiring to each integration node and 52 fF to each output, 31 fF to tail and 26 fF to clkb, where the schematic had estimated 3 to 5 fF. The largest single term is 21 fF between outn and outp, most of it the interleaved Metal2 lines of the common-centroid latch columns, which run at 0.52 um pitch through the shared output channels. Wider row pitches (1.6 um for the PMOS rows, 2.1 um for the latch NMOS) gained only 0.05 ns for 13 % more area, and a wider gap between the two tracks of each swapped output pair gained nothing, so neither was kept.
