@@ -135,3 +135,60 @@ or any layout check.
      - none
      - None needed. LU.b could not be checked before layout.
      - ``bootstrap_stress`` prints the largest forward bias of the isolation wells.
+
+Review of the first landing
+---------------------------
+
+A later review read the first landing as a designer reads it at a design review, with four measurements beside it
+(a diagnosis of the comparator, a uniform scaling of it by 8 and 16, a run of the README on a fresh machine, and cases
+for the extraction package that its authors had not seen). Its findings and what came of each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The latch PMOS threshold sets the comparator's offset change. Below 0.05 V the pair leaves saturation before
+       the latch PMOS conduct, so a latch PMOS threshold refers about 10 times more strongly at 10.8 mV than at
+       0.5 V. A uniform scale by 8 and 16 brought the worst of 8 samples only from 3.32 to 1.86 and 1.69 mV,
+       because the kit draws length mismatch once per instance.
+     - high
+     - L1_FIX
+     - L1_COVER
+   * - L2
+     - The noise bench held the integration nodes with its own devices, whose level moved with the design, so four
+       times the integration capacitance with four times the tail read higher instead of lower.
+     - high
+     - L2_FIX
+     - L2_COVER
+   * - L3
+     - In the converter the kick during the first nanosecond of evaluation runs from +0.56 to -0.56 LSB with the
+       input, and three of 80 decisions went against the settled residue. The kickback bench held two equal plates
+       and read after reset (0.0017 LSB).
+     - medium
+     - L3_FIX
+     - L3_COVER
+   * - L4
+     - The extraction package missed an ngspice error line after a blank line (a failed meas), took nan and inf in
+       the decision reader, kept the last of a figure printed twice, and passed files cut inside their last number.
+     - medium
+     - One strict reader (``sar10_extract.ngspice``) for error lines, numbers and column files, used by every bench
+       script. An error line is matched line by line, a number must be finite and whole, a figure printed twice
+       with two values raises, and a column file must end with its newline.
+     - pytest cases for each input (``tests/test_ngspice.py``), including a real ngspice run with a failed meas.
+   * - L5
+     - The analog current averaged over the first conversion, in which vref takes charge back (4.25 against
+       4.62 uA). clkc was high for 31.6 ns while rst_n was low, because the clock gate's latch starts enabled. The
+       README had no set-up step for a fresh machine.
+     - low
+     - The current is averaged over conversions 2 to 8, and the idle current in reset is read from the same
+       transient. An AND with the buffered reset after the clock gate holds clkc low from the first instant of
+       reset. The README gives the set-up and where the kit, the d_cosim generator and the Python packages come
+       from (``make setup``).
+     - ``adc_dc`` prints ``i_analog_ua``, ``i_idle_analog_ua`` and ``clkc_reset_max_v`` (row ``reset_clock``, at
+       every corner). pytest cases for the current windows.
