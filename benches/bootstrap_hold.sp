@@ -21,22 +21,29 @@ VIN2 in2_source 0 pwl(0 0.016 505n 0.016 515n 1.0)
 RIN1 in1_source vin1 1k
 RIN2 in2_source vin2 1k
 
-* With the middle node grounded in hold, the vout-side device carries the whole top-plate voltage, so a plate that
-* monotonic switching keeps high for many cycles leaks far more. Two more tops are held at 0.5 V and 1.0 V.
+* Monotonic switching keeps one plate high for many cycles, and a high plate puts the most voltage across the
+* vout-side device. Two more tops are held at 0.5 V and 1.0 V.
 VIN3 in3_source 0 0.5
 VIN4 in4_source 0 1.0
 RIN3 in3_source vin3 1k
 RIN4 in4_source vin4 1k
+
+* An input that rises after the switch opens leaks into a middle node that is not held hard, and lifts it
+* towards the top, which flatters a low top. A fifth top is held at 10 mV with its input left at 16 mV.
+VIN5 in5_source 0 0.016
+RIN5 in5_source vin5 1k
 
 * SWITCHES AND THEIR ARRAYS
 X1 vdda 0 sample vin1 top1 sar10_bootstrap
 X2 vdda 0 sample vin2 top2 sar10_bootstrap
 X3 vdda 0 sample vin3 top3 sar10_bootstrap
 X4 vdda 0 sample vin4 top4 sar10_bootstrap
+X5 vdda 0 sample vin5 top5 sar10_bootstrap
 XD1 top1 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD2 top2 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD3 top3 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD4 top4 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
+XD5 top5 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XB8 d8 0 vdda 0 sg13g2_buf_1
 XB7 d7 0 vdda 0 sg13g2_buf_1
 XB6 d6 0 vdda 0 sg13g2_buf_1
@@ -49,15 +56,15 @@ XB0 d0 0 vdda 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(top1) v(top2) v(top3) v(top4) v(sample)
+save v(top1) v(top2) v(top3) v(top4) v(top5) v(sample)
 tran 0.5n 1270n
 
 * CHANGE OVER THE HOLD
 * The window opens 10 ns after the 500 ns falling edge, once the gates are at vss and the
-* middle nodes are grounded, and runs for the whole 750 ns of a hold.
+* middle nodes have left the input, and runs for the whole 750 ns of a hold.
 let lsb = 2/1024
 let droop_lsb = 0
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   meas tran held find v(top$case) at=510n
   meas tran high max v(top$case) from=510n to=1260n
   meas tran low min v(top$case) from=510n to=1260n

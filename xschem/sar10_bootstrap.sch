@@ -57,15 +57,17 @@ C {lab_pin.sym} 380 -300 0 0 {name=l16 lab=sd}
 C {lab_pin.sym} 420 -330 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 420 -300 0 1 {name=l18 lab=vdda}
 T {holds M3 off in hold} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l19 lab=vin}
 C {lab_pin.sym} -20 0 0 0 {name=l20 lab=g}
 C {lab_pin.sym} 20 30 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 20 0 0 1 {name=l22 lab=x}
-T {lifts x to vin, in its own
-isolated p-well tied to x} -40 60 0 0 0.2 0.2 {}
+T {lifts x to vin, in its own isolated
+p-well tied to x. 4 um, because at 2 um
+x fell 0.1 V below vss at track start
+while g was still low} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M5 l=0.5u w=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -116,12 +118,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=M8 l=0.13u w=2u ng=1 model=sg13
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 670 0 1 {name=l39 lab=gd}
-C {lab_pin.sym} 380 700 0 0 {name=l40 lab=sampleb}
+C {lab_pin.sym} 380 700 0 0 {name=l40 lab=dis}
 C {lab_pin.sym} 420 730 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l42 lab=vss}
 T {Kept at 2 um for a fast gate fall. At 0.5 um
 g fell in 0.8 ns at ss and the sine test
-lost 20 dB of THD at tt.} 360 750 0 0 0.2 0.2 {}
+lost 20 dB of THD at tt. Driven by dis, one
+gate after sd, so sd is already low when
+the fall drags x below vss.} 360 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M9 l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -132,38 +136,54 @@ C {lab_pin.sym} 620 -300 0 1 {name=l46 lab=vdda}
 T {Holds gd at vdda in track, so M10
 is off and sees only gd1 - vdda.} 560 -410 0 0 0.2 0.2 {}
 T {SWITCH} 650 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSWA l=0.13u w=8u ng=4 model=sg13_lv_nmos spiceprefix=X
-as=2.12p ad=1.52p ps=14.12u pd=9.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSWA l=0.13u w=12u ng=6 model=sg13_lv_nmos spiceprefix=X
+as=2.88p ad=2.28p ps=18.88u pd=14.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 1 {name=l47 lab=vin}
 C {lab_pin.sym} 780 0 0 0 {name=l48 lab=g}
 C {lab_pin.sym} 820 30 0 1 {name=l49 lab=tee}
 C {lab_pin.sym} 820 0 0 1 {name=l50 lab=tee}
-T {Two in series, so tee can be grounded
-in hold. 8 um each keeps the pair under
-500 ohm at ss over 0..1 V. A 12 um MSWA
-lowered Ron but cost 2.5 dB of THD at ff.
-Both in one isolated p-well tied to tee,
-so the boosted gate never sees the substrate.} 760 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MSWB l=0.13u w=8u ng=4 model=sg13_lv_nmos spiceprefix=X
-as=2.12p ad=1.52p ps=14.12u pd=9.52u
+T {Two in series with a middle node tee that
+follows the top plate in hold. MSWB leaks
+in proportion to its width, so it is 4 um and
+MSWA 12 um, which keeps the pair below 400 ohm
+at ss over 0..1 V. Both in one isolated p-well
+tied to tee, so the boosted gate never sees
+the substrate.} 760 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MSWB l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 170 0 1 {name=l51 lab=vout}
 C {lab_pin.sym} 780 200 0 0 {name=l52 lab=g}
 C {lab_pin.sym} 820 230 0 1 {name=l53 lab=tee}
 C {lab_pin.sym} 820 200 0 1 {name=l54 lab=tee}
 T {inner strips on vout} 760 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MT l=6u w=0.15u ng=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 170 0 1 {name=l55 lab=tee}
 C {lab_pin.sym} 980 200 0 0 {name=l56 lab=xdis}
 C {lab_pin.sym} 1020 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l58 lab=vss}
-T {Grounds tee in hold. Gated late,
-after both switches are off. MSWB then
-carries the whole top-plate voltage, so
-a high plate leaks at ff (hold note).} 960 250 0 0 0.2 0.2 {}
+T {Weak sink for the follower, gated late,
+after both switches are off. It takes the
+leakage of MSWA from vin (about 50 nA at ff)
+and keeps tee near vss under a low top.
+A 0.15/3 um sink with 54 fF on tee gave
+-75.5 dBc in the sine test at ff.} 960 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MF l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 170 0 1 {name=l121 lab=vdda}
+C {lab_pin.sym} 1180 200 0 0 {name=l122 lab=vout}
+C {lab_pin.sym} 1220 230 0 1 {name=l123 lab=tee}
+C {lab_pin.sym} 1220 200 0 1 {name=l124 lab=vss}
+T {Follower from the top plate. In hold tee
+sits a threshold below a high top, so MSWB
+has its gate well below its source. It is
+off in track, where tee equals vout. Its
+drain at vdda faces tee 0.15 V below vss
+for 1 to 4 ns after turn-off (stress note).} 1160 250 0 0 0.2 0.2 {}
 T {ISOLATED P-WELLS} 650 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 700 520 0 0 {name=DTEE model=isolbox l=8u w=10u spiceprefix=X}
 C {lab_pin.sym} 700 460 0 1 {name=l59 lab=tee}
@@ -175,14 +195,17 @@ C {lab_pin.sym} 800 520 0 1 {name=l63 lab=vdda}
 C {lab_pin.sym} 800 580 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/isolbox.sym} 900 520 0 0 {name=DGD1 model=isolbox l=4u w=6u spiceprefix=X}
 C {lab_pin.sym} 900 460 0 1 {name=l65 lab=gd1}
-C {lab_pin.sym} 900 520 0 1 {name=l66 lab=y}
+C {lab_pin.sym} 900 520 0 1 {name=l66 lab=g}
 C {lab_pin.sym} 900 580 0 1 {name=l67 lab=vss}
 C {sg13g2_pr/isolbox.sym} 1000 520 0 0 {name=DGD model=isolbox l=4u w=6u spiceprefix=X}
 C {lab_pin.sym} 1000 460 0 1 {name=l68 lab=gd}
 C {lab_pin.sym} 1000 520 0 1 {name=l69 lab=vdda}
 C {lab_pin.sym} 1000 580 0 1 {name=l70 lab=vss}
 T {isolbox around MSWA and MSWB, around
-M4 and M11, around M7 and around M10} 660 620 0 0 0.2 0.2 {}
+M4 and M11, around M7 and around M10.
+The n-well around M7 sits on g, not y, so
+the fall of gd1 at turn-off no longer
+couples into y and the boost capacitor.} 660 620 0 0 0.2 0.2 {}
 T {CONTROL INVERTERS} 800 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MI1P l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -278,6 +301,38 @@ sd rises only after xdis has turned M1 off,
 so M3 never charges g through M1 and x
 stays above vss. sd falls one gate after
 sampleb at turn-off.} 1660 30 0 0 0.2 0.2 {}
+T {DISCHARGE ORDER} 1600 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 300 0 0 {name=MD1P l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 330 0 1 {name=l131 lab=dis_mid}
+C {lab_pin.sym} 1680 300 0 0 {name=l132 lab=sample}
+C {lab_pin.sym} 1720 270 0 1 {name=l133 lab=vdda}
+C {lab_pin.sym} 1720 300 0 1 {name=l134 lab=vdda}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 420 0 0 {name=MD2P l=0.13u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 450 0 1 {name=l135 lab=dis}
+C {lab_pin.sym} 1680 420 0 0 {name=l136 lab=sd}
+C {lab_pin.sym} 1720 390 0 1 {name=l137 lab=dis_mid}
+C {lab_pin.sym} 1720 420 0 1 {name=l138 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 570 0 0 {name=MD1N l=0.13u w=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1720 540 0 1 {name=l139 lab=dis}
+C {lab_pin.sym} 1680 570 0 0 {name=l140 lab=sample}
+C {lab_pin.sym} 1720 600 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1720 570 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 570 0 0 {name=MD2N l=0.13u w=0.3u ng=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 540 0 1 {name=l143 lab=dis}
+C {lab_pin.sym} 1880 570 0 0 {name=l144 lab=sd}
+C {lab_pin.sym} 1920 600 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1920 570 0 1 {name=l146 lab=vss}
+T {NOR of sample and sd drives M8.
+dis rises one gate after sd has fallen at
+turn-off and falls at once when sample rises.} 1660 630 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1450 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=CPG model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l117 lab=g}

@@ -61,3 +61,39 @@ M7, M10 and M8 now stay within 30 mV of vdda at tt and ff. The device_stress row
 
 - x dip at turn-off. With vin = 0 the fast gate fall drags y down through M3 before p has risen, and once M4 is off the capacitor pulls x and p 0.12 to 0.14 V below vss. M5, M11 and M6 then see vdda plus the dip. A wider M6 made it worse, and gating M6 by sample again let p float above vdda at the start of tracking. Turning M3 off ahead of the discharge, or a clamp on x that acts within 100 mV of vss, is still to be tried.
 - Miller kicks in the control logic. The NOR, the inverters and M8 and M9 see 20 to 56 mV over vdda when their inputs switch, partly because sample itself comes from sg13g2_buf_4 up to 67 mV above vdda at ss. These are edge kicks of a few tens of picoseconds. Keeping them below zero needs slower edges or added load on every control node.
+
+## Second pass on the bottom-plate dip
+
+A closer look at the turn-off with vin = 0 at tt showed three things. The fall of gd1 coupled into y through the gate of M7 and the n-well of DGD1, which sat on y. The input node itself dipped by 60 to 90 mV, because the gate charge of the switches and the displacement current of the boost capacitor are drawn through the 1 kohm source, so x followed vin below vss even with M4 fully on. And sd was still high while x dipped, which put vdda plus the dip across M5.
+
+| Change, on top of the one before | overstress_mv at tt | Worst device |
+|---|---|---|
+| design of the status table above | 134.9 | M5 |
+| n-well of DGD1 on g instead of y | 105.3 | M6 |
+| M8 driven by dis, a NOR of sample and sd, so sd is low before the gate falls | 93.9 | M6 |
+| early clamp M12 (1 um, gate dis) from x to vss | 92.6 | M6, now at the first track start |
+| M4 4 um | 60.1 | M6 |
+
+M4 alone at 4 and 8 um gave 91.4 and 87.1 mV, because the falling-edge dip comes from vin, and a 1 um M5 gave 71.7 mV. These runs used scratch copies of the subcircuit in the bench decks, run by ngspice with the corner headers of signoff sim.
+
+The clamp costs distortion, because it draws current from vin through M4 while the gate is still high. At 1 um HD3 at ff fell from -79.0 to -67.7 dBc. At 0.3 um, with the grounded middle node and the 8 um pair, `signoff sim signoff/sar10.toml bootstrap_sine --corner tt` read -72.73 dBc, and the same design without M12 read -82.15 dBc (HD3, scratch run), so M12 is left out. That design read 58.7, 77.5 and 57.4 mV at tt, ss and ff with M12 in. Driving M8 from dis costs some distortion as well: with M12 in and M8 back on sampleb, HD3 at tt read -86.0 dBc.
+
+## The follower on the middle node
+
+The follower of the hold note brought a new cause. After turn-off the channel charge of both switches takes tee 0.15 V below vss until MT pulls it back, while the drain of MF sits at vdda. With the follower the bench lists MF, and the worst device moved to it (147.2 mV at tt with a 1 um M12). Three ways round it were tried:
+
+- A cap on tee. 150 fF brought the design to 67.6 mV at tt (with a 0.3 um M12), and 54 fF to 103.6, 84.8 and 107.5 mV at tt, ss and ff, but a cap slows the settling of tee in hold and costs hold droop or distortion (hold note, attempt 8).
+- MF's drain fed from vdda through a diode-connected NMOS. That node floated and was pumped to 1.43 V in track (229 mV over).
+- MF's drain on a delayed copy of xdis. MF then conducted from tee to its own drain in track, and the top sampled at 1.0 V read 0.869 V.
+
+## Status of the second pass
+
+The design has the n-well of DGD1 on g, M8 on dis, M4 at 4 um and the follower without a cap on tee. Figures from `signoff sim signoff/sar10.toml BENCH --corner CORNER`:
+
+| Corner | overstress_mv | Worst device | thd_dbc | droop_lsb | settle_error_lsb |
+|---|---|---|---|---|---|
+| tt | 158.6 | MF | -81.22 | 0.0037 | 0.0003 |
+| ss | 146.3 | MF | -82.5 | 0.021 | 0.0001 |
+| ff | 136.2 | MF | -79.09 | 0.206 | 0.029 |
+
+Against the status table above, device stress is worse by 11 to 23 mV, all of it on MF during the dip of tee, while the hold droop at ff fell from 6.86 to 0.206 LSB and cdac_settle at ff from 0.17 to 0.029 LSB. Without the follower the same changes give 57 to 78 mV (with M12), so the follower is the largest remaining cause. The next causes are the Miller kicks of the control logic, 40 to 56 mV over vdda on the NOR gates, M8 and M9 and the control inverters, partly because sample itself comes from sg13g2_buf_4 above vdda. Keeping tee above vss through turn-off without a device at vdda on it is the open step.
