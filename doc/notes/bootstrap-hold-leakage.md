@@ -60,18 +60,26 @@ Attempt 6 added to attempt 7 a 3.5 x 3.5 um cap_cmim from g to the inverted, del
 |---|---|---|---|
 | 6, g kicked below vss | 0.031 | no result | 10.4 |
 
-The ss run stopped at its operating point, as did every run with the n-well around M7 on g (the kicked g forward-biases that well). A floating g cannot hold a negative level, because M3 leaks into it from y at vdda and M8 conducts in reverse once its drain is below its gate. Holding g at a negative rail instead puts vdda plus the rail across M2, M3 and M7, whose other terminals sit at vdda or y in hold, and across M10 and M8, whose gates are at vdda. The limit on device stress therefore rules out a negative gate on the shared gate node. A split gate for MSWB alone would still carry the top plate at 1.0 V against its negative level, which the stress limit allows only up to vdda - 1.0 V (80 mV at ss), while the low-top case at ff needs about 0.1 V. This route was not pursued further.
+The runs at tt and ff needed a nodeset on g to find their operating point, and the ss run stopped at its operating point even with it. Every run with the n-well around M7 on g stopped at the kick, because the kicked g forward-biases that well. A floating g cannot hold a negative level, because M3 leaks into it from y at vdda and M8 conducts in reverse once its drain is below its gate. Holding g at a negative rail instead puts vdda plus the rail across M2, M3 and M7, whose other terminals sit at vdda or y in hold, and across M10 and M8, whose gates are at vdda. The limit on device stress therefore rules out a negative gate on the shared gate node. A split gate for MSWB alone would still carry the top plate at 1.0 V against its negative level, which the stress limit allows only up to vdda - 1.0 V (80 mV at ss), while the low-top case at ff needs about 0.1 V. This route was not pursued further.
 
 ## Attempt 8
 
-Attempt 8 added three changes to attempt 7 to bring down the stress on MF (stress note). A 6 x 6 um cap_cmim (54 fF) on tee halved the dip of tee below vss at turn-off. MT went to 0.15/3 um, because with the cap and the 0.15/6 um sink tee was still moving 60 ns into the hold at ss, and the top followed through the drain junction of MSWB (0.050 LSB at ss, and 0.082 LSB with a 150 fF cap). MF went to 2 um in the well of the switch pair, because with MF at 1 um and its bulk on vss thd_dbc read -75.46 dBc at ff.
+Attempt 8 was made on all the stress changes, including M12 at 0.3 um, and added three changes to attempt 7 to bring down the stress on MF (stress note). A 6 x 6 um cap_cmim (54 fF) on tee halved the dip of tee below vss at turn-off. MT went to 0.15/3 um, because with the cap and the 0.15/6 um sink tee was still moving 60 ns into the hold at ss, and the top followed through the drain junction of MSWB (0.050 LSB at ss, and 0.082 LSB with a 150 fF cap). MF went to 2 um in the well of the switch pair, because with MF at 1 um and its bulk on vss thd_dbc read -75.46 dBc at ff.
 
 | Attempt | tt | ss | ff |
 |---|---|---|---|
 | 8 | 0.0061 | 0.030 | 0.242 |
 
-With `signoff sim benches/crossings.toml bootstrap_hold` it read 0.020 at ss_cold_high, 0.263 at ff_hot_low, 0.028 at ss_bcs and 0.208 at ff_wcs, and cdac_settle read 0.030 LSB at ff. thd_dbc read -76.74 dBc at ff but -75.56 dBc at tt, so attempt 8 was not kept. The same run of the stress changes without the follower read -72.73 dBc at tt, and -82.15 dBc with the early clamp M12 removed, so most of that loss came from M12 (stress note), not from the follower.
+With `signoff sim benches/crossings.toml bootstrap_hold` it read 0.020 at ss_cold_high, 0.263 at ff_hot_low, 0.028 at ss_bcs and 0.208 at ff_wcs, and cdac_settle read 0.030 LSB at ff. thd_dbc read -76.74 dBc at ff but -75.56 dBc at tt, so attempt 8 was not kept. The stress changes alone, with the grounded middle node and the 8 um pair, read -72.73 dBc at tt with M12 and -82.15 dBc (HD3, scratch run) without it, so most of that loss came from M12 (stress note), not from the follower.
 
 ## Design
 
-The design is attempt 7 (MF 1 um with its drain on vdda and its bulk on vss, MT 0.15/6 um, switches 12 and 4 um, no cap on tee) on top of the stress changes without M12. Its figures are in the status table of the stress note. The hold row is met at tt and ss and missed at ff. The remaining leakage is that of MSWB with a top near 10 mV, vss on its gate and tee within a few millivolts of vss, which a follower with a threshold of offset cannot remove, and a gate below vss is ruled out by the stress limit (see above).
+The design is attempt 7 (MF 1 um with its drain on vdda and its bulk on vss, MT 0.15/6 um, switches 12 and 4 um, no cap on tee) on top of the stress changes without M12. Figures from `signoff sim signoff/sar10.toml bootstrap_hold --corner CORNER`:
+
+| Corner | droop_lsb |
+|---|---|
+| tt | 0.0037 |
+| ss | 0.021 |
+| ff | 0.206 |
+
+At ff the five tops moved by 0.077, 0.011, 0.013, 0.019 and 0.206 LSB, so the worst is the top at 10 mV with its input left at 16 mV. The on-resistance is 240 to 295 ohm at tt, 301 to 394 ohm at ss and 253 to 314 ohm at ff over 0 to 1.0 V (short transient of its own, ideal sources, 5 mV across the switch). The other figures are in the status table of the stress note. The hold row is met at tt and ss and missed at ff. The remaining leakage is that of MSWB with a top near 10 mV, vss on its gate and tee within a few millivolts of vss, which a follower with a threshold of offset cannot remove, and a gate below vss is ruled out by the stress limit (see above).

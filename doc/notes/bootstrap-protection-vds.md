@@ -74,9 +74,9 @@ A closer look at the turn-off with vin = 0 at tt showed three things. The fall o
 | early clamp M12 (1 um, gate dis) from x to vss | 92.6 | M6, now at the first track start |
 | M4 4 um | 60.1 | M6 |
 
-M4 alone at 4 and 8 um gave 91.4 and 87.1 mV, because the falling-edge dip comes from vin, and a 1 um M5 gave 71.7 mV. These runs used scratch copies of the subcircuit in the bench decks, run by ngspice with the corner headers of signoff sim.
+With the n-well change alone, M4 at 4 and 8 um gave 91.4 and 87.1 mV, because the falling-edge dip comes from vin. In place of the wider M4, M5 at 1 um length gave 71.7 mV. These runs used scratch copies of the subcircuit in the bench decks, run by ngspice with the corner headers of signoff sim.
 
-The clamp costs distortion, because it draws current from vin through M4 while the gate is still high. At 1 um HD3 at ff fell from -79.0 to -67.7 dBc. At 0.3 um, with the grounded middle node and the 8 um pair, `signoff sim signoff/sar10.toml bootstrap_sine --corner tt` read -72.73 dBc, and the same design without M12 read -82.15 dBc (HD3, scratch run), so M12 is left out. That design read 58.7, 77.5 and 57.4 mV at tt, ss and ff with M12 in. Driving M8 from dis costs some distortion as well: with M12 in and M8 back on sampleb, HD3 at tt read -86.0 dBc.
+The clamp costs distortion, because it draws current from vin through M4 while the gate is still high. At 1 um it took HD3 at ff from -79.0 to -67.7 dBc in the follower design of the time. At 0.3 um, with the grounded middle node and the 8 um pair, `signoff sim signoff/sar10.toml bootstrap_sine --corner tt` read -72.73 dBc, and the same design without M12 read -82.15 dBc (HD3, scratch run), so M12 is left out. That design read 58.7, 77.5 and 57.4 mV at tt, ss and ff with M12 in. Driving M8 from dis costs some distortion as well: with M12 in and M8 back on sampleb, HD3 at tt read -86.0 dBc.
 
 ## The follower on the middle node
 
@@ -96,4 +96,4 @@ The design has the n-well of DGD1 on g, M8 on dis, M4 at 4 um and the follower w
 | ss | 146.3 | MF | -82.5 | 0.021 | 0.0001 |
 | ff | 136.2 | MF | -79.09 | 0.206 | 0.029 |
 
-Against the status table above, device stress is worse by 11 to 23 mV, all of it on MF during the dip of tee, while the hold droop at ff fell from 6.86 to 0.206 LSB and cdac_settle at ff from 0.17 to 0.029 LSB. Without the follower the same changes give 57 to 78 mV (with M12), so the follower is the largest remaining cause. The next causes are the Miller kicks of the control logic, 40 to 56 mV over vdda on the NOR gates, M8 and M9 and the control inverters, partly because sample itself comes from sg13g2_buf_4 above vdda. Keeping tee above vss through turn-off without a device at vdda on it is the open step.
+Against the status table above, device stress is worse by 13 to 24 mV, all of it on MF during the dip of tee, while the hold droop at ff fell from 6.86 to 0.206 LSB and cdac_settle at ff from 0.17 to 0.029 LSB. Without the follower the same changes give 57 to 78 mV with M12 and 85.3 mV at tt without it (scratch run, 12 and 4 um pair), so the follower is the largest remaining cause. The next causes are the Miller kicks of the control logic, about 40 to 56 mV over vdda at tt on the NOR gates, M8 and M9 and the control inverters, partly because sample itself comes from sg13g2_buf_4 above vdda. Keeping tee above vss through turn-off without a device at vdda on it is the open step.
