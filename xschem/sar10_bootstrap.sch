@@ -183,7 +183,7 @@ sits a threshold below a high top, so MSWB
 has its gate well below its source. It is
 off in track, where tee equals vout. Its
 drain at vdda faces tee 0.15 V below vss
-for 1 to 4 ns after turn-off (stress note).} 1160 250 0 0 0.2 0.2 {}
+for a few ns after turn-off (stress note).} 1160 250 0 0 0.2 0.2 {}
 T {ISOLATED P-WELLS} 650 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 700 520 0 0 {name=DTEE model=isolbox l=8u w=10u spiceprefix=X}
 C {lab_pin.sym} 700 460 0 1 {name=l59 lab=tee}
@@ -245,8 +245,8 @@ C {lab_pin.sym} 980 0 0 0 {name=l88 lab=vdda}
 C {lab_pin.sym} 1020 30 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l90 lab=vss}
 T {Weak pull-down into CD delays the rise of xdis by
-1 to 4 ns over the corners, so x and tee are pulled
-to vss only after g has fallen. The long device sits
+1 to 4 ns over the corners, so x is pulled to vss
+and the sink on tee starts only after g has fallen. The long device sits
 below a short switch with its gate at vdda, because
 its gate on sampleb kicked late_n 55 mV above vdda.} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CD model=cap_cmim w=5e-6 l=5e-6 spiceprefix=X

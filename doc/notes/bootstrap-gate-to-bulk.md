@@ -12,10 +12,10 @@ The NMOS devices on the boosted nodes sit in isolated p-wells (the kit's isolbox
 |---|---|---|---|
 | DTEE | MSWA, MSWB | tee | vdda |
 | DX | M4, M11 | x | vdda |
-| DGD1 | M7 | gd1 | y |
+| DGD1 | M7 | gd1 | g |
 | DGD | M10 | gd | vdda |
 
-Gate to bulk is then gate to source or close to it. The n-well of DGD1 sits on y because gd1 rises above vdda in track, as the n-wells of M2 and M3 already did. With the bulks of the switch pair on tee their threshold no longer rises with vin.
+Gate to bulk is then gate to source or close to it. The n-well of DGD1 first sat on y, because gd1 rises above vdda in track, as the n-wells of M2 and M3 already did. It now sits on g, which is equal to y in track and stays above gd1 through turn-off, so the fall of gd1 no longer couples into y (note on the protection device). With the bulks of the switch pair on tee their threshold no longer rises with vin.
 
 ## Cost
 
