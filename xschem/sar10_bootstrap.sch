@@ -184,6 +184,15 @@ has its gate well below its source. It is
 off in track, where tee equals vout. Its
 drain at vdda faces tee 0.15 V below vss
 for a few ns after turn-off (stress note).} 1160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CT model=cap_cmim w=5e-6 l=5e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {lab_pin.sym} 1400 170 0 0 {name=l125 lab=tee}
+C {lab_pin.sym} 1400 230 0 0 {name=l126 lab=vss}
+T {About 37 fF. It shares the channel charge
+that both switches dump on tee at turn-off,
+which cuts the dip under MF. Larger caps
+slowed tee in hold at ss, and the top
+followed through MSWB's drain junction.} 1330 250 0 0 0.2 0.2 {}
 T {ISOLATED P-WELLS} 650 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/isolbox.sym} 700 520 0 0 {name=DTEE model=isolbox l=8u w=10u spiceprefix=X}
 C {lab_pin.sym} 700 460 0 1 {name=l59 lab=tee}
