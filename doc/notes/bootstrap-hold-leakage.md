@@ -72,14 +72,14 @@ Attempt 8 was made on all the stress changes, including M12 at 0.3 um, and added
 
 With `signoff sim benches/crossings.toml bootstrap_hold` it read 0.020 at ss_cold_high, 0.263 at ff_hot_low, 0.028 at ss_bcs and 0.208 at ff_wcs, and cdac_settle read 0.030 LSB at ff. thd_dbc read -76.74 dBc at ff but -75.56 dBc at tt, so attempt 8 was not kept. The stress changes alone, with the grounded middle node and the 8 um pair, read -72.73 dBc at tt with M12 and -82.15 dBc (HD3, scratch run) without it, so most of that loss came from M12 (stress note), not from the follower.
 
-## Design
+## Attempt 9 and the design
 
-The design is attempt 7 (MF 1 um with its drain on vdda and its bulk on vss, MT 0.15/6 um, switches 12 and 4 um, no cap on tee) on top of the stress changes without M12. Figures from `signoff sim signoff/sar10.toml bootstrap_hold --corner CORNER`:
+The design is attempt 9: attempt 7 (MF 1 um with its drain on vdda and its bulk on vss, MT 0.15/6 um, switches 12 and 4 um) on top of the stress changes without M12, with a 5 x 5 um cap_cmim (about 37 fF) on tee. The cap cuts the dip of tee under MF, and it is small enough that the slower settling of tee keeps the hold row met at ss. Without the cap (attempt 7 on the same base) the figures were 0.0037, 0.021 and 0.206 LSB at tt, ss and ff, with thd_dbc at -81.22, -82.5 and -79.09 dBc, but 158.6 mV of stress at tt. Figures of the design from `signoff sim signoff/sar10.toml bootstrap_hold --corner CORNER`:
 
 | Corner | droop_lsb |
 |---|---|
-| tt | 0.0037 |
-| ss | 0.021 |
-| ff | 0.206 |
+| tt | 0.020 |
+| ss | 0.041 |
+| ff | 0.218 |
 
-At ff the five tops moved by 0.077, 0.011, 0.013, 0.019 and 0.206 LSB, so the worst is the top at 10 mV with its input left at 16 mV. The on-resistance is 240 to 295 ohm at tt, 301 to 394 ohm at ss and 253 to 314 ohm at ff over 0 to 1.0 V (short transient of its own, ideal sources, 5 mV across the switch). The other figures are in the status table of the stress note. The hold row is met at tt and ss and missed at ff. The remaining leakage is that of MSWB with a top near 10 mV, vss on its gate and tee within a few millivolts of vss, which a follower with a threshold of offset cannot remove, and a gate below vss is ruled out by the stress limit (see above).
+At ff the five tops moved by 0.089, 0.021, 0.018, 0.018 and 0.218 LSB, so the worst is the top at 10 mV with its input left at 16 mV. At ss the worst is the top at 1.0 V (0.041 LSB), which follows tee through the drain junction of MSWB while the sink brings tee down from vin. The on-resistance is 240 to 295 ohm at tt, 301 to 394 ohm at ss and 253 to 314 ohm at ff over 0 to 1.0 V (short transient of its own, ideal sources, 5 mV across the switch). The other figures are in the status table of the stress note. The hold row is met at tt and ss and missed at ff. The remaining leakage is that of MSWB with a top near 10 mV, vss on its gate and tee within a few millivolts of vss, which a follower with a threshold of offset cannot remove, and a gate below vss is ruled out by the stress limit (see above).

@@ -82,18 +82,18 @@ The clamp costs distortion, because it draws current from vin through M4 while t
 
 The follower of the hold note brought a new cause. After turn-off the channel charge of both switches takes tee 0.15 V below vss until MT pulls it back, while the drain of MF sits at vdda. With the follower the bench lists MF, and the worst device moved to it (147.2 mV at tt with a 1 um M12). Three ways round it were tried:
 
-- A cap on tee. 150 fF brought the design to 67.6 mV at tt (with a 0.3 um M12), and 54 fF to 103.6, 84.8 and 107.5 mV at tt, ss and ff, but a cap slows the settling of tee in hold and costs hold droop or distortion (hold note, attempt 8).
+- A cap on tee. 150 fF brought the design to 67.6 mV at tt (with a 0.3 um M12), and 54 fF to 103.6, 84.8 and 107.5 mV at tt, ss and ff, but a cap slows the settling of tee in hold and costs hold droop or distortion (hold note, attempt 8). The design uses about 37 fF.
 - MF's drain fed from vdda through a diode-connected NMOS. That node floated and was pumped to 1.43 V in track (229 mV over).
 - MF's drain on a delayed copy of xdis. MF then conducted from tee to its own drain in track, and the top sampled at 1.0 V read 0.869 V.
 
 ## Status of the second pass
 
-The design has the n-well of DGD1 on g, M8 on dis, M4 at 4 um and the follower without a cap on tee. Figures from `signoff sim signoff/sar10.toml BENCH --corner CORNER`:
+The design has the n-well of DGD1 on g, M8 on dis, M4 at 4 um and the follower with about 37 fF on tee. Figures from `signoff sim signoff/sar10.toml BENCH --corner CORNER`:
 
 | Corner | overstress_mv | Worst device | thd_dbc | droop_lsb | settle_error_lsb |
 |---|---|---|---|---|---|
-| tt | 158.6 | MF | -81.22 | 0.0037 | 0.0003 |
-| ss | 146.3 | MF | -82.5 | 0.021 | 0.0001 |
-| ff | 136.2 | MF | -79.09 | 0.206 | 0.029 |
+| tt | 119.6 | MF | -83.45 | 0.020 | 0.0014 |
+| ss | 105.3 | M11 | -83.64 | 0.041 | 0.0012 |
+| ff | 118.3 | MF | -80.86 | 0.218 | 0.029 |
 
-Against the status table above, device stress is worse by 13 to 24 mV, all of it on MF during the dip of tee, while the hold droop at ff fell from 6.86 to 0.206 LSB and cdac_settle at ff from 0.17 to 0.029 LSB. Without the follower the same changes give 57 to 78 mV with M12 and 85.3 mV at tt without it (scratch run, 12 and 4 um pair), so the follower is the largest remaining cause. The next causes are the Miller kicks of the control logic, about 40 to 56 mV over vdda at tt on the NOR gates, M8 and M9 and the control inverters, partly because sample itself comes from sg13g2_buf_4 above vdda. Keeping tee above vss through turn-off without a device at vdda on it is the open step.
+Against the status table above, device stress is lower by 15, 18 and 5 mV at tt, ss and ff, while the hold droop at ff fell from 6.86 to 0.218 LSB and cdac_settle at ff from 0.17 to 0.029 LSB. MF is the worst device at tt and ff, during the dip of tee under its drain at vdda, and M11 at ss, where x still dips at the edges. Without the follower the same changes give 57 to 78 mV with M12 and 85.3 mV at tt without it (scratch run, 12 and 4 um pair), so the follower is the largest remaining cause. The next causes are the Miller kicks of the control logic, about 40 to 56 mV over vdda at tt on the NOR gates, M8 and M9 and the control inverters, partly because sample itself comes from sg13g2_buf_4 above vdda. Keeping tee above vss through turn-off without a device at vdda on it is the open step.
