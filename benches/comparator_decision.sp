@@ -1,74 +1,95 @@
-* comparator_decision: 1 mV at both common-mode ends and both polarities, SR latch load
+* comparator_decision: 1 mV at both common-mode ends and both polarities, sampled arrays, SR latch load
 
-* Decision time is measured from clkc rising through vdd/2 to the winning comparator output
-* rising through vdd/2. A wrong decision leaves that crossing missing and voids the run.
+* Each side is a 3.27 pF cap_cmim, the size of one DAC array, sampled through the real switch
+* (sar10_bootstrap) from a source behind 1 kohm, as in the kickback bench, so the kick of the
+* evaluation acts on the input as it does in the converter. Decision time runs from clkc rising
+* through vdd/2 to the winning output rising through vdd/2. A wrong decision leaves that crossing
+* missing and voids the run.
 
 .param cm_high=0.5
 .param cm_low={0.5 - 0.5*(1 - 2**(-9))/1.02}
 .param vin=1m
 
+* The switch's charge injection takes about 6 mV off a top sampled near 0 V, so the low common-mode
+* sources sit that much higher. The held levels are printed.
+.param inject=6m
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vss vss 0 0
 
-* CLOCK
-* One evaluation from 2 ns, held long enough that a slow decision is still timed. The kit
-* buffer shapes the edge as in the core.
-vclk clkin 0 pulse(0 {vdd} 2n 200p 200p 50n 100n)
+* SAMPLE AND CLOCK
+* Hold to 250 ns so the boost capacitors charge, track to 500 ns, then one evaluation in the low
+* half of the next cycle, held long enough that a slow decision is still timed.
+vsample sample_source 0 pulse(0 {vdd} 250n 0.5n 0.5n 249.5n 2u)
+rsample sample_source sample_in 100
+xsamplebuf sample sample_in vdda vss sg13g2_buf_4
+vclk clkin 0 pulse(0 {vdd} 531.25n 200p 200p 40n 2u)
 xclkbuf clkc clkin vdda vss sg13g2_buf_4
 cclk clkc vss 5f
 
-* INPUTS
+* CASES
 * Each case has its own comparator so every decision starts from the same reset.
-vhp_p hp_p 0 {cm_high + vin/2}
-vhp_n hp_n 0 {cm_high - vin/2}
-vhn_p hn_p 0 {cm_high - vin/2}
-vhn_n hn_n 0 {cm_high + vin/2}
-vlp_p lp_p 0 {cm_low + vin/2}
-vlp_n lp_n 0 {cm_low - vin/2}
-vln_p ln_p 0 {cm_low - vin/2}
-vln_n ln_n 0 {cm_low + vin/2}
-rhp_p hp_p inp_hp 100
-rhp_n hp_n inn_hp 100
-rhn_p hn_p inp_hn 100
-rhn_n hn_n inn_hn 100
-rlp_p lp_p inp_lp 100
-rlp_n lp_n inn_lp 100
-rln_p ln_p inp_ln 100
-rln_n ln_n inn_ln 100
+vp_hp s_hp_p 0 {cm_high + vin/2}
+vn_hp s_hp_n 0 {cm_high - vin/2}
+vp_hn s_hn_p 0 {cm_high - vin/2}
+vn_hn s_hn_n 0 {cm_high + vin/2}
+vp_lp s_lp_p 0 {cm_low + inject + vin/2}
+vn_lp s_lp_n 0 {cm_low + inject - vin/2}
+vp_ln s_ln_p 0 {cm_low + inject - vin/2}
+vn_ln s_ln_n 0 {cm_low + inject + vin/2}
 
-* DEVICES UNDER TEST
-xhp vdda vss clkc inp_hp inn_hp outp_hp outn_hp sar10_comparator
-xhn vdda vss clkc inp_hn inn_hn outp_hn outn_hn sar10_comparator
-xlp vdda vss clkc inp_lp inn_lp outp_lp outn_lp sar10_comparator
-xln vdda vss clkc inp_ln inn_ln outp_ln outn_ln sar10_comparator
+.subckt decisioncase sp sn topp topn outp outn vdda vss sample clkc
+rp sp inp 1k
+rn sn inn 1k
+xswp vdda vss sample inp topp sar10_bootstrap
+xswn vdda vss sample inn topn sar10_bootstrap
+xarrayp topp vss cap_cmim w=46.7u l=46.7u
+xarrayn topn vss cap_cmim w=46.7u l=46.7u
+* A held top has no DC path, and the operating point at -40 C fails without one. 1 Gohm to its
+* own source gives it one and moves the held level by less than 1 uV in the run.
+rdcp sp topp 1g
+rdcn sn topn 1g
+xcmp vdda vss clkc topp topn outp outn sar10_comparator
+xlatch vdda vss outp outn q qb sar10_srlatch
+xqbuf cmp q vdda vss sg13g2_buf_1
+.ends
 
-* SR LATCH LOADS
-xlathp vdda vss outp_hp outn_hp q_hp qb_hp sar10_srlatch
-xlathn vdda vss outp_hn outn_hn q_hn qb_hn sar10_srlatch
-xlatlp vdda vss outp_lp outn_lp q_lp qb_lp sar10_srlatch
-xlatln vdda vss outp_ln outn_ln q_ln qb_ln sar10_srlatch
-xqbufhp cmp_hp q_hp vdda vss sg13g2_buf_1
-xqbufhn cmp_hn q_hn vdda vss sg13g2_buf_1
-xqbuflp cmp_lp q_lp vdda vss sg13g2_buf_1
-xqbufln cmp_ln q_ln vdda vss sg13g2_buf_1
+xhp s_hp_p s_hp_n topp_hp topn_hp outp_hp outn_hp vdda vss sample clkc decisioncase
+xhn s_hn_p s_hn_n topp_hn topn_hn outp_hn outn_hn vdda vss sample clkc decisioncase
+xlp s_lp_p s_lp_n topp_lp topn_lp outp_lp outn_lp vdda vss sample clkc decisioncase
+xln s_ln_p s_ln_n topp_ln topn_ln outp_ln outn_ln vdda vss sample clkc decisioncase
 
 .control
 set num_threads=1
-tran 5p 60n
+save v(clkc) v(vdda) v(topp_hp) v(topn_hp) v(outp_hp) v(outn_hp) v(topp_hn) v(topn_hn) v(outp_hn) v(outn_hn) v(topp_lp) v(topn_lp) v(outp_lp) v(outn_lp) v(topp_ln) v(topn_ln) v(outp_ln) v(outn_ln)
+tran 20p 570n 0 0.2n
 
 * MEASUREMENTS
 let half = v(vdda)[0]/2
 meas tran tclk when v(clkc)=half rise=1
+let tbase = tclk - 0.3e-9
+meas tran held_hp find v(topp_hp) at=$&tbase
+meas tran held_lp find v(topp_lp) at=$&tbase
+let held_diff = v(topp_hp) - v(topn_hp)
+meas tran held_in_high find held_diff at=$&tbase
+let held_diff = v(topp_lp) - v(topn_lp)
+meas tran held_in_low find held_diff at=$&tbase
 meas tran thp when v(outp_hp)=half rise=1
 meas tran thn when v(outn_hn)=half rise=1
 meas tran tlp when v(outp_lp)=half rise=1
 meas tran tln when v(outn_ln)=half rise=1
+let held_cm_low_mv = held_lp*1e3
+let held_in_high_mv = held_in_high*1e3
+let held_in_low_mv = held_in_low*1e3
 let t_cm_high_pos_ns = (thp - tclk)*1e9
 let t_cm_high_neg_ns = (thn - tclk)*1e9
 let t_cm_low_pos_ns = (tlp - tclk)*1e9
 let t_cm_low_neg_ns = (tln - tclk)*1e9
 let t_decision_ns = max(max(t_cm_high_pos_ns, t_cm_high_neg_ns), max(t_cm_low_pos_ns, t_cm_low_neg_ns))
+echo held_cm_low_mv = $&held_cm_low_mv
+echo held_in_high_mv = $&held_in_high_mv
+echo held_in_low_mv = $&held_in_low_mv
 echo t_cm_high_pos_ns = $&t_cm_high_pos_ns
 echo t_cm_high_neg_ns = $&t_cm_high_neg_ns
 echo t_cm_low_pos_ns = $&t_cm_low_pos_ns

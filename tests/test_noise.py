@@ -48,40 +48,83 @@ def test_bad_spectrum_file_raises(name):
         read_columns(CASES / name, 2)
 
 
+# ESTIMATE
+def test_constant_rate_integrator_returns_the_band():
+    assert noise.estimate(2e-9, 8.0, [4e9] * 4, [0.3e-3] * 4) == pytest.approx(0.3e-3, rel=1e-9)
+
+
+def test_gain_lost_before_the_latch_raises_the_estimate():
+    kept = noise.estimate(2e-9, 8.0, [4e9] * 4, [0.3e-3] * 4)
+    lost = noise.estimate(2e-9, 4.0, [4e9] * 4, [0.3e-3] * 4)
+    assert lost == pytest.approx(2 * kept, rel=1e-9)
+
+
+def test_instants_weigh_by_their_rate():
+    # all the gain is built in the first half, so only its noise counts, over the whole window
+    found = noise.estimate(2e-9, 8.0, [8e9, 8e9, 0, 0], [0.2e-3, 0.2e-3, 5e-3, 5e-3])
+    assert found == pytest.approx(0.2e-3 * math.sqrt(2), rel=1e-9)
+
+
+@pytest.mark.parametrize("window, gain_end, rates, bands", [
+    (2e-9, -3.0, [1e9], [1e-4]),
+    (2e-9, 3.0, [1e9, 1e9], [1e-4]),
+    (2e-9, 3.0, [], []),
+    (0.0, 3.0, [1e9], [1e-4]),
+    (2e-9, 3.0, [math.nan], [1e-4]),
+])
+def test_bad_estimate_inputs_raise(window, gain_end, rates, bands):
+    with pytest.raises(SimulationError):
+        noise.estimate(window, gain_end, rates, bands)
+
+
+# WINDOW
+def test_crossing_is_interpolated():
+    assert noise.rising_crossing([0, 1e-9, 2e-9], [0.0, 0.2, 1.0], 0.6) == pytest.approx(1.5e-9)
+
+
+def test_missing_crossing_raises():
+    with pytest.raises(SimulationError):
+        noise.rising_crossing([0, 1e-9, 2e-9], [0.0, 0.2, 0.1], 0.6)
+
+
+def test_window_runs_from_clock_to_output_rise():
+    time = np.linspace(0, 10e-9, 1001)
+    trace = {"time": time, "v(clkc)": np.where(time > 1e-9, 1.2, 0.0),
+             "v(outp)": np.clip((time - 3e-9) * 1e9, 0, 1.2), "v(outn)": np.clip((time - 3e-9) * 0.5e9, 0, 1.2)}
+    start, end = noise.integration_window(trace, 1.2)
+    assert start == pytest.approx(1e-9, abs=1e-11)
+    assert end == pytest.approx(3e-9 + 0.12 / 0.75e9, abs=2e-11)
+
+
 # WORST-CASE PICK
 @pytest.mark.parametrize("levels", [(0.31e-3, 0.42e-3), (0.42e-3, 0.31e-3)])
 def test_worse_common_mode_is_reported(monkeypatch, levels):
-    by_cm = {0.5: levels[0]}
-    monkeypatch.setattr(noise, "integration_time", lambda env, cm: 2e-9 if cm == 0.5 else 1e-9)
-    monkeypatch.setattr(noise, "input_noise", lambda env, cm, bandwidth: (by_cm.get(cm, levels[1]), 0.4))
+    def found(env, cm, tag):
+        rms = levels[0] if cm == 0.5 else levels[1]
+        return {"noise": rms, "window": 2e-9 if cm == 0.5 else 1e-9, "gain_end": 5.0, "gain_peak": 6.0,
+                "band_first": rms, "band_last": rms}
+    monkeypatch.setattr(noise, "input_noise", found)
     figures = noise.measure({})
     assert figures["noise_mv"] == pytest.approx(0.42)
     assert figures["noise_cm_high_mv"] == pytest.approx(levels[0] * 1e3)
     assert figures["t_int_cm_low_ns"] == pytest.approx(1.0)
 
 
-def test_band_follows_integration_time(monkeypatch):
-    bands = {}
-
-    def record(env, cm, bandwidth):
-        bands[cm] = bandwidth
-        return 1e-4, 0.4
-
-    monkeypatch.setattr(noise, "integration_time", lambda env, cm: 2e-9 if cm == 0.5 else 0.5e-9)
-    monkeypatch.setattr(noise, "input_noise", record)
-    noise.measure({})
-    assert bands[0.5] == pytest.approx(250e6)
-    assert min(bands.values()) == pytest.approx(250e6) and max(bands.values()) == pytest.approx(1e9)
-
-
 # BENCH TEXT
-def test_outputs_held_only_for_the_noise_point(monkeypatch):
+def test_probe_copy_brings_out_the_integration_nodes(monkeypatch):
     monkeypatch.setattr(comparator, "standard_cells", lambda: "cells.spice")
+    text = ".subckt sar10_comparator vdda vss clkc inp inn outp outn\nXM1 dp inn tail vdda sg13_lv_pmos\n.ends\n"
+    probed = comparator.probe_netlist(text)
+    assert ".subckt sar10_comparator_probe vdda vss clkc inp inn outp outn dp dn" in probed
+    assert "XM1 dp inn tail vdda sg13_lv_pmos" in probed
     env = {"header": "header.spice", "netlist": "netlist.spice"}
-    held = comparator.testbench(env, "held", clock_high=True, outputs_held=True)
-    free = comparator.testbench(env, "free", clock_high=True)
-    assert "xholdp outp vdda vss vss sg13_lv_nmos" in held and "xholdn outn vdda vss vss sg13_lv_nmos" in held
-    assert "xhold" not in free
+    assert "outn dp dn sar10_comparator_probe" in comparator.testbench(env, "probe", clock_high=True, probe=True)
+    assert "sar10_comparator_probe" not in comparator.testbench(env, "plain")
+
+
+def test_probe_copy_needs_the_comparator():
+    with pytest.raises(SimulationError):
+        comparator.probe_netlist(".subckt sar10_srlatch vdda vss s r q qb\n.ends\n")
 
 
 # FAILING RUNS

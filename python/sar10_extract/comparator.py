@@ -12,7 +12,6 @@ from sar10_extract.ngspice import SimulationError, first_error
 TOP_PLATE_PARASITIC = 0.02
 SOURCE_OHMS = 100
 CLOCK_EDGE_NS = 1.0
-HOLD_WIDTH_UM = 2.0
 
 
 def decision_common_modes(parasitic=TOP_PLATE_PARASITIC):
@@ -27,21 +26,34 @@ def standard_cells():
     return path
 
 
-def testbench(env, title, clock_high=False, outputs_held=False):
+def probe_netlist(text):
+    """A copy of the netlist whose comparator also brings dp and dn out, as sar10_comparator_probe.
+
+    Top-level elements cannot reach a node inside a subcircuit, so the noise point biases the
+    integration nodes through these two extra ports. The devices are untouched.
+    """
+    lines = []
+    found = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "sar10_comparator"]:
+            found += 1
+            line = " ".join([".subckt", "sar10_comparator_probe"] + words[2:] + ["dp", "dn"])
+        lines.append(line)
+    if found != 1:
+        raise SimulationError(f"expected one sar10_comparator subcircuit, read {found}")
+    return "\n".join(lines) + "\n"
+
+
+def testbench(env, title, clock_high=False, probe=False):
     """Comparator with its SR latch and output buffer, clocked through a kit buffer, inputs through resistors.
 
     With clock_high the clock source is held at vdd so the comparator sits in evaluation for .op and .noise.
-    With outputs_held a kit NMOS, gate at vdda, holds each output near vss as during integration.
+    With probe the comparator is the copy from probe_netlist(), with dp and dn on nodes of the same name.
     """
     clock = "dc {vdd}" if clock_high else f"pulse(0 {{vdd}} {CLOCK_EDGE_NS}n 200p 200p 30n 60n)"
-    hold = ""
-    if outputs_held:
-        hold = f"""
-* OUTPUT HOLD
-* Both outputs stay near vss, so the integration nodes settle where the latch PMOS just conduct.
-xholdp outp vdda vss vss sg13_lv_nmos w={HOLD_WIDTH_UM}u l=0.13u ng=1 as={HOLD_WIDTH_UM * 0.34:.4g}p ad={HOLD_WIDTH_UM * 0.34:.4g}p ps={2 * (HOLD_WIDTH_UM + 0.34):.4g}u pd={2 * (HOLD_WIDTH_UM + 0.34):.4g}u
-xholdn outn vdda vss vss sg13_lv_nmos w={HOLD_WIDTH_UM}u l=0.13u ng=1 as={HOLD_WIDTH_UM * 0.34:.4g}p ad={HOLD_WIDTH_UM * 0.34:.4g}p ps={2 * (HOLD_WIDTH_UM + 0.34):.4g}u pd={2 * (HOLD_WIDTH_UM + 0.34):.4g}u
-"""
+    comparator = "xdut vdda vss clkc inp inn outp outn dp dn sar10_comparator_probe" if probe else \
+        "xdut vdda vss clkc inp inn outp outn sar10_comparator"
     return f"""* {title}
 .include {env['header']}
 .include {env['netlist']}
@@ -63,10 +75,10 @@ rinp sourcep inp {SOURCE_OHMS}
 rinn sourcen inn {SOURCE_OHMS}
 
 * COMPARATOR AND LOAD
-xdut vdda vss clkc inp inn outp outn sar10_comparator
+{comparator}
 xlatch vdda vss outp outn q qb sar10_srlatch
 xqbuf cmp q vdda vss sg13g2_buf_1
-""" + hold
+"""
 
 
 class Session:
