@@ -10,10 +10,10 @@ from pathlib import Path
 SIZES = {
     "clock_p": {"w": 2.0, "l": 0.13, "units": 3},
     "clock_n": {"w": 1.0, "l": 0.13, "units": 3},
-    "tail": {"w": 2.0, "l": 0.5, "units": 8},
-    "pair": {"w": 2.0, "l": 0.5, "units": 8, "bulk": "vdda"},
-    "latch_p": {"w": 2.0, "l": 0.5, "units": 8, "bulk": "vdda"},
-    "latch_n": {"w": 1.0, "l": 1.0, "units": 8},
+    "tail": {"w": 2.0, "l": 0.5, "units": 10},
+    "pair": {"w": 2.0, "l": 0.5, "units": 10, "bulk": "vdda"},
+    "latch_p": {"w": 2.0, "l": 0.5, "units": 16, "bulk": "vdda"},
+    "latch_n": {"w": 1.0, "l": 1.0, "units": 16},
     "reset": {"w": 1.0, "l": 0.13},
     "cint": {"size": 2.6, "units": 8},
     "wire_ff": {"dp": 3, "dn": 3, "tail": 3, "outp": 3, "outn": 3, "clkb": 5},
@@ -32,7 +32,7 @@ NOTES = {
     "latch_n": "latch NMOS: their threshold reaches the input through the gain that the pair builds before the "
                "latch turns on, so they get area too",
     "reset": "reset NMOS: clear dp, dn, outp and outn within the low half cycle",
-    "cint": "integration capacitors: with the tail they set the noise, about 80 fF a side with the junctions",
+    "cint": "integration capacitors: with the tail they set the noise, about 100 fF a side with the junctions of the latch PMOS sources",
     "dummy": "dummies at both ends of each matched row, gate off, drain and source on the row's common net",
     "wire": "wire loads of a common-centroid placement of the unit rows",
 }

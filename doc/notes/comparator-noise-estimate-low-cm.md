@@ -32,3 +32,28 @@ The limit is still missed at low common mode at every corner. At 10.8 mV, dp and
 ## Third pass
 
 None of the third-pass sizings raised the pair's saturation limit at low common mode (see the note on offset drift at low common mode), so the second-pass sizing stays and the bench gives the same figures as the table above, within 0.01 mV. The worst is 1.41 mV at ff and 125 C, and every corner misses 0.5 mV at 10.8 mV. At 0.5 V the estimate stays at 0.33 to 0.63 mV.
+
+## Fourth pass: the estimate follows the integrator
+
+The held-output point had a fault of method. The hold devices set dp and dn where the input pair sits 0.1 V from its source, so the pair gave little gain, the latch noise dominated and the integration capacitance entered only through T_int. Four times the capacitance with four times the tail then raised the figure, where an integrator's noise must fall.
+
+The bench now works from the transient.
+
+- A noiseless transient with both inputs at the common mode gives the integration window T (clkc at vdd/2 to the mean output at 0.1 vdd) and the levels of dp, dn, outp and outn. A second one with 1 mV in gives the gain A(t) of dp - dn.
+- At four instants spread evenly over the window, `.noise` runs with the clock in evaluation and those four nodes held at their transient levels, each through a 1 H inductor to a source. The inductor fixes the operating point and leaves every node on its own capacitance over the band, so the input-referred density is the one the integrating nodes see. The bench's own hold devices are gone.
+- Each density is integrated from 1 kHz to 1/(2T). An instant's noise charge goes in with the square of the gain rate dA/dt that the transient shows there, and the sum is referred through the gain at the end of the window. For a constant rate this returns the band figure unchanged. Where the pair leaves saturation and dp - dn collapses before the latch takes over, the end gain is lower than the gain that was built, and the estimate rises with it.
+
+It is still a `.noise` estimate and says so in its printed note, at 0.5 V and at the last decision's common mode (10.8 mV), at both temperature ends.
+
+### Check against the integrator
+
+We ran the second-pass sizing built from unit instances, and the same with four times the integration capacitance and four times the tail (tt, 125 C, `python3 -m sar10_extract.noise` on a netlist from `xschem/gen_comparator.py --spice`). C is the capacitance of each integration node with junctions and wire, and A the gain at the end of the window.
+
+| Sizing | Common mode | T (ns) | A | C (fF) | Bench (mV rms) | sqrt(4kT gamma/(C A)), gamma 2/3 (mV rms) |
+|---|---|---|---|---|---|---|
+| second pass | 0.5 V | 1.84 | 3.88 | 16 | 0.55 | 0.49 |
+| second pass | 10.8 mV | 1.31 | 1.44 (peak 3.12) | 16 | 1.94 | 0.80 |
+| 4 x C, 4 x tail | 0.5 V | 1.39 | 3.42 | 48 | 0.37 | 0.30 |
+| 4 x C, 4 x tail | 10.8 mV | 0.76 | 1.83 (peak 2.03) | 48 | 0.58 | 0.41 |
+
+The estimate now falls with the capacitance, by 1.5 times at 0.5 V and 3.4 times at 10.8 mV. Where the pair stays saturated it lies 10 to 25 % above the arithmetic, which leaves out flicker noise and the latch devices. At 10.8 mV it lies further above, because the arithmetic takes the end gain alone while the bench also counts the noise put in while the gain was being built and then lost. The second-pass netlist as landed reads 0.67 and 2.54 mV at tt and 125 C on the new bench, against 0.59 and 1.32 mV on the held-output point.
