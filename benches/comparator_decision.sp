@@ -15,12 +15,17 @@
 .param inject=6m
 
 * SUPPLIES
+* Each comparator has its own vdda source, so that its charge per decision can be read.
 vdda vdda 0 {vdd}
 vss vss 0 0
+vddc_hp vddc_hp 0 {vdd}
+vddc_hn vddc_hn 0 {vdd}
+vddc_lp vddc_lp 0 {vdd}
+vddc_ln vddc_ln 0 {vdd}
 
 * SAMPLE AND CLOCK
 * Hold to 250 ns so the boost capacitors charge, track to 500 ns, then one evaluation in the low
-* half of the next cycle, held long enough that a slow decision is still timed.
+* half of the next cycle, held long enough that a slow decision is still timed, then a reset.
 vsample sample_source 0 pulse(0 {vdd} 250n 0.5n 0.5n 249.5n 2u)
 rsample sample_source sample_in 100
 xsamplebuf sample sample_in vdda vss sg13g2_buf_4
@@ -39,7 +44,7 @@ vn_lp s_lp_n 0 {cm_low + inject - vin/2}
 vp_ln s_ln_p 0 {cm_low + inject - vin/2}
 vn_ln s_ln_n 0 {cm_low + inject + vin/2}
 
-.subckt decisioncase sp sn topp topn outp outn vdda vss sample clkc
+.subckt decisioncase sp sn topp topn outp outn vdda vddc vss sample clkc
 rp sp inp 1k
 rn sn inn 1k
 xswp vdda vss sample inp topp sar10_bootstrap
@@ -50,20 +55,20 @@ xarrayn topn vss cap_cmim w=46.7u l=46.7u
 * own source gives it one and moves the held level by less than 1 uV in the run.
 rdcp sp topp 1g
 rdcn sn topn 1g
-xcmp vdda vss clkc topp topn outp outn sar10_comparator
+xcmp vddc vss clkc topp topn outp outn sar10_comparator
 xlatch vdda vss outp outn q qb sar10_srlatch
 xqbuf cmp q vdda vss sg13g2_buf_1
 .ends
 
-xhp s_hp_p s_hp_n topp_hp topn_hp outp_hp outn_hp vdda vss sample clkc decisioncase
-xhn s_hn_p s_hn_n topp_hn topn_hn outp_hn outn_hn vdda vss sample clkc decisioncase
-xlp s_lp_p s_lp_n topp_lp topn_lp outp_lp outn_lp vdda vss sample clkc decisioncase
-xln s_ln_p s_ln_n topp_ln topn_ln outp_ln outn_ln vdda vss sample clkc decisioncase
+xhp s_hp_p s_hp_n topp_hp topn_hp outp_hp outn_hp vdda vddc_hp vss sample clkc decisioncase
+xhn s_hn_p s_hn_n topp_hn topn_hn outp_hn outn_hn vdda vddc_hn vss sample clkc decisioncase
+xlp s_lp_p s_lp_n topp_lp topn_lp outp_lp outn_lp vdda vddc_lp vss sample clkc decisioncase
+xln s_ln_p s_ln_n topp_ln topn_ln outp_ln outn_ln vdda vddc_ln vss sample clkc decisioncase
 
 .control
 set num_threads=1
-save v(clkc) v(vdda) v(topp_hp) v(topn_hp) v(outp_hp) v(outn_hp) v(topp_hn) v(topn_hn) v(outp_hn) v(outn_hn) v(topp_lp) v(topn_lp) v(outp_lp) v(outn_lp) v(topp_ln) v(topn_ln) v(outp_ln) v(outn_ln)
-tran 20p 570n 0 0.2n
+save i(vddc_hp) i(vddc_hn) i(vddc_lp) i(vddc_ln) v(clkc) v(vdda) v(topp_hp) v(topn_hp) v(outp_hp) v(outn_hp) v(topp_hn) v(topn_hn) v(outp_hn) v(outn_hn) v(topp_lp) v(topn_lp) v(outp_lp) v(outn_lp) v(topp_ln) v(topn_ln) v(outp_ln) v(outn_ln)
+tran 20p 590n 0 0.2n
 
 * MEASUREMENTS
 let half = v(vdda)[0]/2
@@ -95,6 +100,19 @@ echo t_cm_high_neg_ns = $&t_cm_high_neg_ns
 echo t_cm_low_pos_ns = $&t_cm_low_pos_ns
 echo t_cm_low_neg_ns = $&t_cm_low_neg_ns
 echo t_decision_ns = $&t_decision_ns
+
+* CURRENT AT TEN DECISIONS A MICROSECOND
+* The charge drawn from the comparator's own supply over one evaluation and its reset, times 10 MHz.
+let i_comparator_ua = 0
+foreach case hp hn lp ln
+  let supply = -i(vddc_$case)
+  meas tran charge integ supply from=525n to=590n
+  let current = charge*1e7*1e6
+  if current > i_comparator_ua
+    let i_comparator_ua = current
+  end
+end
+echo i_comparator_ua = $&i_comparator_ua
 .endc
 
 .end

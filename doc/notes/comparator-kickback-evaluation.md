@@ -29,6 +29,9 @@ The figure is the differential kick averaged over the integration window (clkc a
 | Comparator | Case 1 | Case 3 | Case 4 | Peak, case 1 | After reset, case 1 |
 |---|---|---|---|---|---|
 | second pass (8u/0.5u pair) | 0.61 | 0.56 | 0.005 | 2.81 | 0.011 |
-| unit devices, first sizing (16u/0.5u pair, 4x tail) | 2.00 | 1.11 | 0.006 | 6.05 | 0.025 |
+| unit devices, first pass (16u/0.5u pair) | 2.00 | 1.11 | 0.006 | 6.05 | 0.025 |
+| unit devices, third pass (20u/0.5u pair) | 2.36 | 1.32 | 0.007 | 7.32 | 0.031 |
 
-The kick grows with the input difference and stays below 0.01 LSB at the last decision, where the plates are close. A large kick at decision 1 cannot flip that decision, and less than 0.03 LSB of it stays on the plates after reset. The stretch row takes the worst case, so it reads above its 0.25 LSB. The model still needs the kick as a term of both top-plate voltages.
+The third pass reads 1.74 LSB at ss and 3.12 LSB at ff in case 1, and 0.007 and 0.008 LSB in case 4. At ff, 0.18 LSB of case 1 stays after reset. We have not separated it from the off switch's leakage at 125 C over the 50 ns that the bench waits.
+
+The kick grows with the input difference and with the pair's gate area and stays below 0.01 LSB at the last decision, where the plates are close. A large kick at decision 1 cannot flip that decision, and less than 0.03 LSB of it stays on the plates after reset. The stretch row takes the worst case, so it reads above its 0.25 LSB. The model still needs the kick as a term of both top-plate voltages.

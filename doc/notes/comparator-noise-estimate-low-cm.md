@@ -57,3 +57,18 @@ We ran the second-pass sizing built from unit instances, and the same with four 
 | 4 x C, 4 x tail | 10.8 mV | 0.76 | 1.83 (peak 2.03) | 48 | 0.58 | 0.41 |
 
 The estimate now falls with the capacitance, by 1.5 times at 0.5 V and 3.4 times at 10.8 mV. Where the pair stays saturated it lies 10 to 25 % above the arithmetic, which leaves out flicker noise and the latch devices. At 10.8 mV it lies further above, because the arithmetic takes the end gain alone while the bench also counts the noise put in while the gain was being built and then lost. The second-pass netlist as landed reads 0.67 and 2.54 mV at tt and 125 C on the new bench, against 0.59 and 1.32 mV on the held-output point.
+
+### Third unit-device pass (the schematic)
+
+`signoff sim -j 1 signoff/sar10.toml comparator_noise --corner CORNER`, in mV rms, with the gain at the end of the window:
+
+| Corner | Temperature | 0.5 V | A | 10.8 mV | A |
+|---|---|---|---|---|---|
+| tt | -40 C | 0.19 | 4.05 | 0.27 | 1.89 |
+| tt | 125 C | 0.30 | 2.73 | 0.41 | 1.49 |
+| ss | -40 C | 0.15 | 6.48 | 0.24 | 2.41 |
+| ss | 125 C | 0.25 | 3.54 | 0.35 | 1.81 |
+| ff | -40 C | 0.23 | 2.99 | 0.31 | 1.55 |
+| ff | 125 C | 0.36 | 2.21 | 0.48 | 1.24 |
+
+The specification's 0.5 mV is met at every corner, with 0.48 mV at ff and 125 C. The 0.35 mV design target is missed at tt and ff at 125 C, both at the last decision's common mode, where the gain at the end of integration is lowest.

@@ -70,3 +70,46 @@ The specification's 1.0 mV is missed at every corner (five of eight samples at t
 The latch mismatch must reach the input through a gain that holds at 10 mV common mode, and in this StrongARM it cannot while the pair's saturation ceiling and the latch PMOS trip sit within 0.1 V of each other. Sizing alone would need roughly ten times less latch mismatch at the same gain. Two changes look worth a run, and both go beyond this block's sizing:
 - a double-tail comparator, whose pre-amplifier integrates until an NMOS threshold (0.2 V at tt) instead of a PMOS one, which leaves about 0.3 V of headroom at a common mode of 0 V;
 - a switching scheme that holds the comparator's common mode away from ground.
+
+## Fourth pass: unit devices, area on the latch
+
+The comparator is now typed out by `xschem/gen_comparator.py` as rows of unit instances, each with its own mismatch draw, with dummies at the row ends. Two leads from the design review were tried first, each checked with a 5 mV threshold shift on one side (`python3 -m sar10_extract.contributors --kinds vt`, tt, no mismatch, 10 steps).
+
+- Pair 4 units of 2u/0.13u on vdda, latch PMOS 4 units of 2u/1u or 0.5u/1u with each well on its own source. The offset left the ±20 mV range at tt. A transient at 0.5 V with 1 mV in shows the outputs following the opposite integration node through the gate-to-well capacitance up to 0.4 V, with the wrong sign, before either latch PMOS conducts. A single 0.5u/1u unit decides the right way but is too weak, so dp and dn run up to the tail and the latch decides on its own mismatch.
+- Latch PMOS 4 units of 2u/1u or 2u/2u with the bulk on vdda. 2u/2u again left the range. 2u/1u read 0.10, 1.16 and 1.59 mV/mV at 0.5 V, 0.05 V and 10.8 mV, and the latch NMOS 3.6 mV/mV at 10.8 mV, because the slow latch PMOS leave the decision to the NMOS.
+
+The gain that the pair builds before the latch takes over is about 2 at 10.8 mV and 3 to 4 at 0.5 V (tt, noise bench) for every sizing we tried, so the kit leaves no threshold margin to open between the pair's saturation ceiling and the latch turn-on with the bulk on vdda. We kept the pair and latch PMOS at 0.5 um with the bulk on vdda and spent area and current on the latch, the integration capacitance and the tail, each pass measured with `signoff sim -j 1 signoff/sar10.toml comparator_offset --corner tt --samples 8` (offset change in mV, samples 1 to 8).
+
+| Pass | Pair, latch PMOS, latch NMOS (units a side) | Tail, Cint a side | t_decision at ss (ns) | Current at tt (uA) | 0.05 to 0.5 V | All ten decisions |
+|---|---|---|---|---|---|---|
+| second pass | 8u/0.5u, 8u/0.5u, 2u/1u (single devices) | 1u/0.5u, 10 fF | 7.65 | 2.8 | 0.17 0.46 1.48 1.45 3.32 1.56 2.67 0.24 | 0.21 0.59 1.89 1.99 4.35 2.10 3.49 0.34 |
+| 1 | 8 x 2u/0.5u, 8 x 2u/0.5u, 8 x 1u/1u | 8 x 2u/0.5u, 8 x 2.6u | 6.62 | 9.3 | 2.58 0.90 0.98 0.05 2.87 1.01 2.19 0.63 | 3.08 1.05 1.17 0.06 3.36 1.12 2.57 0.77 |
+| 2 | 8 x 2u/0.5u, 16 x 2u/0.5u, 16 x 1u/1u | 12 x 2u/0.5u, 6 x 2.6u | 7.21 | 13.4 | 0.52 0.49 0.22 0.86 2.11 1.43 0.16 1.03 | 0.63 0.53 0.29 1.04 2.41 1.62 0.16 1.21 |
+| 3 | 10 x 2u/0.5u, 16 x 2u/0.5u, 16 x 1u/1u | 10 x 2u/0.5u, 8 x 2.6u | 7.09 | 14 | 1.19 0.62 0.07 1.22 0.43 1.71 0.22 1.13 | 1.45 0.77 0.07 1.47 0.43 1.96 0.22 1.36 |
+
+Decision time is the worse of -40 C and 125 C at ss on the decision bench. The current is the comparator's own supply over five decisions at 0.25 V common mode, ten a microsecond, at tt and 27 C, from a short deck that is not kept. The decision bench now prints the same figure (i_comparator_ua) for each of its cases, 13.6 and 15.8 uA at tt and -40 C and 125 C for pass 3. Pass 2 was measured with the decision deck on a netlist from `gen_comparator.py --spice` before it was written to the schematic.
+
+- Pass 1 doubled the latch PMOS and quadrupled the latch NMOS area, in units, with eight times the integration capacitance and a tail strong enough for 0.5 V at ss. The worst sample fell from 3.32 to 2.87 mV. The contributor table put a root-sum sigma of 1.19 mV on the locked range (1.41 mV over all decisions), with the latch PMOS threshold and length still first.
+- Pass 2 doubled the latch again. A stronger tail with less capacitance kept the decision time, but a faster rise of dp and dn lowers the gain at low common mode, so the table only fell to 1.15 mV. The worst sample was 2.11 mV.
+- Pass 3 widened the pair by a quarter, which buys the decision time at 0.5 V and ss back, so the tail could stay at 10 units with 8 capacitor units. The table gives 1.02 mV (1.21 mV over all decisions, see the note on offset contributors), and the worst sample is 1.71 mV (1.96 mV over all decisions).
+
+Pass 3 is the schematic. Its current of about 14 uA at tt is above the 12 uA that the plan's budget gives the comparator and well inside the specification's 40 uA for the converter. We spent it because the offset change is the row that is missed.
+
+Pass 3 at every corner, `signoff sim -j 1 signoff/sar10.toml comparator_offset --corner CORNER --samples 8` (mV):
+
+| Corner | Range | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.05 to 0.5 V | 1.19 | 0.62 | 0.07 | 1.22 | 0.43 | 1.71 | 0.22 | 1.13 |
+| tt | all ten decisions | 1.45 | 0.77 | 0.07 | 1.47 | 0.43 | 1.96 | 0.22 | 1.36 |
+| ss | 0.05 to 0.5 V | 0.64 | 0.32 | 0.27 | 0.77 | 0.35 | 1.53 | 0.14 | 0.53 |
+| ss | all ten decisions | 0.82 | 0.46 | 0.30 | 0.98 | 0.35 | 1.78 | 0.21 | 0.65 |
+| ff | 0.05 to 0.5 V | 1.72 | 0.98 | 0.17 | 1.73 | 0.68 | 2.08 | 0.62 | 1.88 |
+| ff | all ten decisions | 2.01 | 1.16 | 0.21 | 2.02 | 0.74 | 2.36 | 0.66 | 2.20 |
+
+The worst sample fell from 3.32 / 2.80 / 4.36 mV (tt / ss / ff) to 1.71 / 1.53 / 2.08 mV, and over all decisions from 4.35 / 3.96 / 5.39 to 1.96 / 1.78 / 2.36 mV. The specification's 1.0 mV is still missed by three samples at tt, one at ss and four at ff, and the 0.5 mV target by most samples.
+
+## Open
+
+Three recorded passes on the unit-device comparator leave offset_vs_cm and offset_all_decisions unmet, with the best figures above (pass 3). The gain in front of the latch is about 2 at the last decision's common mode and 3 to 4 at 0.5 V at tt, and no length or bulk choice of the kit's lv devices that keeps the decision right raises the first. What remains is area. The root-sum sigma of the change is near 1 mV, and halving it would take about four times the latch area, which the decision time at ss (7.1 ns now) does not allow at this tail current. The two changes named after the third pass (a double-tail comparator, or a switching scheme that holds the common mode away from ground) remain the candidates, and both go beyond this block's sizing.
+
+The clock inverter (3 + 3 units) drives 10 tail units and four resets. At ss and -40 C, clkb falls from 90 % to 10 % in 0.16 ns while the kit buffer's clkc rises in 0.07 ns (0.12 ns against 0.05 ns at ff and 125 C). The decision bench includes this edge. An inverter of about 8 + 8 units would keep clkb within the buffer's edge. It was not changed, because the offset runs above could not be repeated for it.
