@@ -20,7 +20,7 @@ SIZES = {
 }
 
 NOTES = {
-    "clock": "clock inverter: flips the tail and the resets within one buffer edge",
+    "clock": "clock inverter: drives the tail and reset gates",
     "tail": "tail: enough current at 0.5 V common mode and ss, -40 C, where it has about 0.1 V of headroom, "
             "to integrate on the larger capacitors within the decision time",
     "pair": "input pair: 0.5 um long, because a shorter pair's 2 nm length draw moves its offset with common "
@@ -151,7 +151,9 @@ class Sheet:
 
 def describe(sizes, group):
     entry = sizes[group]
-    count = f"{entry['units']} units a side" if "units" in entry else ""
+    count = f"{entry['units']} units" if "units" in entry else ""
+    if group in ("pair", "latch_p", "latch_n"):
+        count += " a side"
     return f"{entry['w']:g}u/{entry['l']:g}u {count}".strip()
 
 
