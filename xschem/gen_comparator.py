@@ -16,11 +16,13 @@ SIZES = {
     "latch_n": {"w": 1.0, "l": 1.0, "units": 16},
     "reset": {"w": 1.0, "l": 0.13},
     "cint": {"size": 2.6, "units": 8},
-    "wire_ff": {"dp": 3, "dn": 3, "tail": 3, "outp": 3, "outn": 3, "clkb": 5},
+    # The cell is drawn, so its wiring comes from extraction. For a sizing run on the schematic alone,
+    # give estimated loads here, for example {"dp": 3, "dn": 3, "tail": 3, "outp": 3, "outn": 3, "clkb": 5}.
+    "wire_ff": {},
 }
 
 NOTES = {
-    "clock": "clock inverter: flips the tail and the resets within one buffer edge",
+    "clock": "clock inverter: drives the tail and reset gates",
     "tail": "tail: enough current at 0.5 V common mode and ss, -40 C, where it has about 0.1 V of headroom, "
             "to integrate on the larger capacitors within the decision time",
     "pair": "input pair: 0.5 um long, because a shorter pair's 2 nm length draw moves its offset with common "
@@ -151,7 +153,9 @@ class Sheet:
 
 def describe(sizes, group):
     entry = sizes[group]
-    count = f"{entry['units']} units a side" if "units" in entry else ""
+    count = f"{entry['units']} units" if "units" in entry else ""
+    if group in ("pair", "latch_p", "latch_n"):
+        count += " a side"
     return f"{entry['w']:g}u/{entry['l']:g}u {count}".strip()
 
 
@@ -196,8 +200,9 @@ def schematic(sizes):
         sheet.capacitor(name, 150 * index, y, size, plus, minus)
     y += 260
 
-    sheet.text(-100, y - 110, "WIRE LOADS", 0.3)
-    sheet.text(-100, y - 80, NOTES["wire"])
+    if sizes["wire_ff"]:
+        sheet.text(-100, y - 110, "WIRE LOADS", 0.3)
+        sheet.text(-100, y - 80, NOTES["wire"])
     for index, (net, value) in enumerate(sizes["wire_ff"].items()):
         sheet.wire(net, value, 150 * index, y)
     return "\n".join(sheet.lines) + "\n"
