@@ -158,21 +158,33 @@ for the extraction package that its authors had not seen). Its findings and what
        0.5 V. A uniform scale by 8 and 16 brought the worst of 8 samples only from 3.32 to 1.86 and 1.69 mV,
        because the kit draws length mismatch once per instance.
      - high
-     - L1_FIX
-     - L1_COVER
+     - The comparator stays a PMOS-input StrongARM. Every matched device is a row of separate unit instances, as
+       drawn, so each draws its own length and width mismatch. A threshold margin by length and bulk was tried and
+       gave none (cases F2 to F4 below), so area and current went into the latch and the integration capacitance.
+       The worst of 8 samples fell to 1.71 / 1.53 / 2.08 mV at tt / ss / ff on the schematic, still above 1.0 mV.
+     - ``comparator_offset`` (rows ``offset_vs_cm`` and ``offset_all_decisions``, unmet after three recorded
+       passes and listed). The offset-contributor table is kept in the notes with the command that made it.
    * - L2
      - The noise bench held the integration nodes with its own devices, whose level moved with the design, so four
        times the integration capacitance with four times the tail read higher instead of lower.
      - high
-     - L2_FIX
-     - L2_COVER
+     - The noise estimate now holds dp and dn at the levels of a noiseless transient through elements that do not
+       load them, weights each instant by the gain rate that the transient shows, and refers the sum through the
+       gain at the end of integration. Four times the integration capacitance with four times the tail now lowers
+       the estimate (0.55 to 0.37 mV at 0.5 V, 1.94 to 0.58 mV at 10.8 mV).
+     - ``comparator_noise`` (row ``noise``, met on the schematic at 0.48 mV worst). The check against
+       sigma^2 = 4kT gamma/(C A) is recorded in the note on the noise estimate.
    * - L3
      - In the converter the kick during the first nanosecond of evaluation runs from +0.56 to -0.56 LSB with the
        input, and three of 80 decisions went against the settled residue. The kickback bench held two equal plates
        and read after reset (0.0017 LSB).
      - medium
-     - L3_FIX
-     - L3_COVER
+     - The kickback and decision benches sample 3.27 pF arrays through the real switch behind 1 kohm, at the
+       top-plate levels of a real conversion, and the kick is read during integration. The new bench reads the old
+       comparator at 0.61 LSB and the unit-device one at 2.36 LSB at tt, worst at decision 1 with 0.45 V between
+       the sides, where the larger pair kicks harder. At the last decision it is 0.007 LSB.
+     - ``comparator_kickback`` (stretch row ``kickback``, missed and printed). The model's kick term is not built
+       yet and is listed.
    * - L4
      - The extraction package missed an ngspice error line after a blank line (a failed meas), took nan and inf in
        the decision reader, kept the last of a figure printed twice, and passed files cut inside their last number.
@@ -192,3 +204,70 @@ for the extraction package that its authors had not seen). Its findings and what
        from (``make setup``).
      - ``adc_dc`` prints ``i_analog_ua``, ``i_idle_analog_ua`` and ``clkc_reset_max_v`` (row ``reset_clock``, at
        every corner). pytest cases for the current windows.
+
+The comparator change
+---------------------
+
+The change made for L1 (unit instances, a threshold margin by length and bulk, area and current into the latch and
+the integration capacitance, new noise, kickback and decision benches) was read before the design work by a reviewer
+who had only the specification, the plan and a description of the change. It ran short decks of its own on one
+reading of the change (a 0.13 um pair of 8 units a side, latch PMOS of 4 units at 1 or 2 um with the bulk on the
+source). It did not run the project's benches, the kit's statistical mismatch, a ``.noise`` run, kickback or layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Long latch PMOS regenerate slowly. At ss the reviewer's bench read 8.98 ns (1 um) and 10.4 to 13.4 ns (2 um)
+       against 8 ns.
+     - high
+     - The latch PMOS stay at 0.5 um. Decision time at ss was sized first, at both temperature ends.
+     - ``comparator_decision`` (row ``decision_time``) on the extracted layout.
+   * - F2
+     - A 0.13 um pair's 2 nm length draw moves its offset with common mode, 0.82 mV per sigma over 0.05 to 0.5 V at
+       ff.
+     - high
+     - The pair stays at 0.5 um.
+     - ``comparator_offset`` with per-unit mismatch. The contributor table shows the pair's length and current-factor
+       terms.
+   * - F3
+     - The pair's real saturation ceiling is the tail less its saturation voltage, so the margin against the latch
+       PMOS threshold is 0.01 to 0.09 V, and negative at ff, 125 C and 1.08 V.
+     - medium
+     - No margin was found with the bulk on vdda. Confirmed in design: the gain before the latch is about 2 at
+       10.8 mV for every sizing tried.
+     - The note on offset drift at low common mode.
+   * - F4
+     - A latch PMOS well tied to its source couples the opposite output into the integration node and adds an
+       unmodelled well capacitance.
+     - medium
+     - The latch PMOS bulk stays on vdda. Confirmed in design: a source-tied well decided the wrong way.
+     - The note on offset drift at low common mode.
+   * - F5
+     - For 0.35 mV at 125 C the integration capacitance must be 60 to 120 fF a side with a gain of 1.5 to 3.
+     - medium
+     - About 100 fF a side with the junctions, sized with decision time.
+     - ``comparator_noise`` at both temperature ends.
+   * - F6
+     - The comparator's input capacitance rises to 25 to 29 fF, leaving about 12 fF of the 2 % budget for wiring.
+     - low
+     - Watched through the converter's gain.
+     - ``adc_dc`` (row ``top_plate_gain``, 1.04 % at tt with the drawn comparator).
+   * - F7
+     - The plan gives the comparator up to 12 uA. The unit-device comparator draws about 14 uA at tt and 19 uA at
+       ff, 125 C.
+     - low
+     - Kept, because the offset row needs the latch area. The converter draws 16.5 uA at tt against the
+       specification's 40 uA.
+     - ``adc_dc`` (row ``analog_current``) and ``i_comparator_ua`` of the decision bench.
+   * - F8
+     - Decision time can be worse at the hot end.
+     - low
+     - Both ends are run.
+     - ``comparator_decision`` at -40 and 125 C.
