@@ -11,9 +11,9 @@
 # terminals on the rail, which LVS drops.
 set groups {
     clkp   sg13_lv_pmos 2.0 0.13 3  {vdda clkc clkb}  g
-    tail   sg13_lv_pmos 2.0 0.5  10 {vdda clkb tail}  f
-    inp    sg13_lv_pmos 2.0 0.5  10 {tail inp dn}     g
-    inn    sg13_lv_pmos 2.0 0.5  10 {tail inn dp}     g
+    tail   sg13_lv_pmos 2.0 0.5  14 {vdda clkb tail}  f
+    inp    sg13_lv_pmos 2.0 0.5  12 {tail inp dn}     g
+    inn    sg13_lv_pmos 2.0 0.5  12 {tail inn dp}     g
     dpair  sg13_lv_pmos 2.0 0.5  2  {tail vdda tail}  f
     latpn  sg13_lv_pmos 2.0 0.5  16 {dn outp outn}    g
     latpp  sg13_lv_pmos 2.0 0.5  16 {dp outn outp}    g
@@ -60,12 +60,12 @@ set cap_pitch 4.4
 # and the latch NMOS.
 set floor {
     channel top        {clkc clkb}
-    row clock 1 1.4 1  {ntap clkp clkp clkp - - - - tail tail tail tail tail - tail tail tail tail tail - - - - - - - ntap}
+    row clock 1 1.4 1  {ntap clkp clkp clkp - - tail tail tail tail tail tail tail - tail tail tail tail tail tail tail - - - - - ntap}
     channel tail_up    {vdda tail}
     channel tail_down  {vdda tail}
-    row pair -1 1.4 1  {ntap d:dpair inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn d:dpair ntap}
+    row pair -1 1.4 1  {ntap d:dpair inn inp inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn inn inp d:dpair ntap}
     channel middle     {vdda - inp~inn - - dn~dp}
-    row latchpa -1 1.4 -1 {ntap - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - ntap}
+    row latchpa -1 1.4 -1 {ntap - - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - - ntap}
     channel out_up     {vdda outn~outp}
     row latchpb 1 1.4 1 {ntap - - d:dlatpv latpp latpn latpn latpp latpp latpn latpn latpp - - - latpn latpp latpp latpn latpn latpp latpp latpn d:dlatpv - - ntap}
     channel lower_d    {dp~dn - vdda}

@@ -10,8 +10,8 @@ from pathlib import Path
 SIZES = {
     "clock_p": {"w": 2.0, "l": 0.13, "units": 3},
     "clock_n": {"w": 1.0, "l": 0.13, "units": 3},
-    "tail": {"w": 2.0, "l": 0.5, "units": 10},
-    "pair": {"w": 2.0, "l": 0.5, "units": 10, "bulk": "vdda"},
+    "tail": {"w": 2.0, "l": 0.5, "units": 14},
+    "pair": {"w": 2.0, "l": 0.5, "units": 12, "bulk": "vdda"},
     "latch_p": {"w": 2.0, "l": 0.5, "units": 16, "bulk": "vdda"},
     "latch_n": {"w": 1.0, "l": 1.0, "units": 16},
     "reset": {"w": 1.0, "l": 0.13},
