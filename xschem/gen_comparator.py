@@ -22,12 +22,14 @@ SIZES = {
 }
 
 NOTES = {
-    "clock": "clock inverter: drives the tail and reset gates",
+    "clock": "clock inverter: drives the tail and reset gates. A stronger one was no faster after extraction, "
+             "because its longer clock wiring cost more than the sharper clkb edge gained",
     "tail": "tail: enough current at 0.5 V common mode and ss, -40 C, where it has about 0.1 V of headroom, "
-            "to integrate on the larger capacitors within the decision time",
+            "to integrate on the larger capacitors and the extracted wiring within the decision time",
     "pair": "input pair: 0.5 um long, because a shorter pair's 2 nm length draw moves its offset with common "
             "mode. Bulk on vdda for the body effect, which raises its saturation ceiling at low common mode. "
-            "Its gate is top-plate parasitic, so it grows only as far as the decision time at 0.5 V needs",
+            "Its gate is top-plate parasitic, so it grows only as far as the decision time at 0.5 V needs, "
+            "which after extraction is 12 units",
     "latch_p": "latch PMOS: they set most of the offset change, so they get area in separate units. Bulk on vdda, "
                "because a well on the source couples the outputs into the integration nodes. 0.5 um long, "
                "because longer ones regenerate too slowly at ss",
