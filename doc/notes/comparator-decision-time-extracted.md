@@ -60,3 +60,28 @@ Each input gains two gate units and 2.8 fF of wiring, which adds to the top plat
 | Row | Command | Result |
 |---|---|---|
 | noise | `signoff sim -j 2 signoff/sar10.toml comparator_noise --corner ff` | 0.31 mV rms at -40 C, 0.40 mV rms at 125 C (limit 0.5) |
+| noise | same, `--corner tt` | 0.28 and 0.35 mV rms |
+| noise | same, `--corner ss` | 0.24 and 0.31 mV rms |
+| decision_time | `signoff sim signoff/sar10.toml comparator_decision --corner tt` | 3.08 and 3.82 ns, comparator current 16.2 and 18.6 uA at -40 and 125 C |
+| decision_time | `signoff sim signoff/sar10_comparator.toml comparator_decision --corner ss` | 7.36 and 6.54 ns |
+
+The noise is lower than on the schematic (0.48 mV rms worst), because the extracted wiring adds to the integration capacitance.
+
+The offset testbench at tt with 8 samples (`signoff sim -j 2 signoff/sar10.toml comparator_offset --corner tt --samples 8`) gave these changes (mV) on the extracted netlists:
+
+| Range | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 0.05 to 0.5 V | 0.07 | 0.33 | 0.57 | 1.40 | 0.24 | 0.16 | 0.24 | 1.01 |
+| all ten decisions | 0.07 | 0.39 | 0.65 | 1.67 | 0.30 | 0.16 | 0.27 | 1.14 |
+
+The worst sample is 1.40 mV (1.67 mV over all decisions), against 1.71 and 1.96 mV for the third-pass schematic at tt, and two samples still miss the specification's 1.0 mV. The samples draw on a different set of unit instances than the schematic runs did, so the two tables compare only as distributions. The ss and ff corners were not run on the extracted netlists.
+
+## Planted fault
+
+The tail-length fault now types 5u for 0.5u in the generator's table, in the schematic it writes and in the layout table, with the clock row widened so that the long units still draw. Applied by hand to a copy of the project and built with `make layout netlists`, it passed LVS and pex on the comparator's own configuration, and KLayout's latch-up rule flagged the tail units farthest from the row's ties. `signoff sim signoff/sar10.toml comparator_decision --corner ss` on that copy gave 22.1 and 23.5 ns, so the row fails as intended and the run completes.
+
+## Still open
+
+- The offset change stays unmet at tt (two of eight samples), as recorded in the note on offset drift at low common mode.
+- The comparator draws 16.2 uA at tt and -40 C and 18.6 uA at 125 C, above the 12 uA that the plan's budget gives it. We spent the current on the decision time, and the specification's 40 uA for the converter still holds the whole.
+- The decision testbench needs the sampling switch, so the comparator's own sign-off configuration now lists sar10_bootstrap as a cell without layout.

@@ -112,4 +112,4 @@ The worst sample fell from 3.32 / 2.80 / 4.36 mV (tt / ss / ff) to 1.71 / 1.53 /
 
 Three recorded passes on the unit-device comparator leave offset_vs_cm and offset_all_decisions unmet, with the best figures above (pass 3). The gain in front of the latch is about 2 at the last decision's common mode and 3 to 4 at 0.5 V at tt, and no length or bulk choice of the kit's lv devices that keeps the decision right raises the first. What remains is area. The root-sum sigma of the change is near 1 mV, and halving it would take about four times the latch area, which the decision time at ss (7.1 ns now) does not allow at this tail current. The two changes named after the third pass (a double-tail comparator, or a switching scheme that holds the common mode away from ground) remain the candidates, and both go beyond this block's sizing.
 
-The clock inverter (3 + 3 units) drives 10 tail units and four resets. At ss and -40 C, clkb falls from 90 % to 10 % in 0.16 ns while the kit buffer's clkc rises in 0.07 ns (0.12 ns against 0.05 ns at ff and 125 C). The decision bench includes this edge. An inverter of about 8 + 8 units would keep clkb within the buffer's edge. It was not changed, because the offset runs above could not be repeated for it.
+The clock inverter (3 + 3 units) drives 10 tail units and four resets. At ss and -40 C, clkb falls from 90 % to 10 % in 0.16 ns while the kit buffer's clkc rises in 0.07 ns (0.12 ns against 0.05 ns at ff and 125 C). The decision bench includes this edge. An inverter of about 8 + 8 units would keep clkb within the buffer's edge. It was not changed, because the offset runs above could not be repeated for it. When it was tried on the drawn cell (see the note on decision time after extraction), its longer clock wiring made the decision 0.1 ns slower, and it was not kept.
