@@ -41,9 +41,9 @@ set cap_pitch 4.4
 #
 # Each half of a matched row is the mirror image of the other half with the sides
 # exchanged, so that the mirror image of every dn wire is a dp wire and every outn
-# wire an outp wire. The latch rows (ABBAABBA BAABBAAB) are common-centroid. The
-# pair has ten units a side, for which no such row is exactly common-centroid: its
-# pattern (ABABBAABBA ...) puts the centroids 0.14 um apart along the row. The
+# wire an outp wire. The latch rows (ABBAABBA BAABBAAB) and the pair row
+# (BAABABBAABBA ...) are common-centroid. The first latch PMOS row's ties sit one
+# slot beyond the pair's outer units, clear of their drains on Metal2. The
 # first latch PMOS row takes the opposite hands to the pair, which puts each latch
 # source under the pair drain of its side on one Metal2 line. Rows that share a
 # channel from both sides (the latch PMOS, and the latch NMOS in pairs) face each
