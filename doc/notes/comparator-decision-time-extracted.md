@@ -2,7 +2,7 @@
 
 ## What we saw
 
-With the third-pass sizes (pair 10, tail 10, latch PMOS and NMOS 16 units a side, 8 capacitor units a side) the drawn comparator decided 1 mV in 8.51 ns at ss and -40 C and in 7.56 ns at 125 C on the extracted netlists, against the specification's 8 ns. The schematic without wire loads decides in 7.09 ns. Every figure in this note comes from the decision testbench as it stands (the sampled arrays and the SR latch load), at ss.
+With the third-pass sizes (pair 10 units a side, tail 10 units, latch PMOS and NMOS 16 units a side, 8 capacitor units a side) the drawn comparator decided 1 mV in 8.51 ns at ss and -40 C and in 7.56 ns at 125 C on the extracted netlists, against the specification's 8 ns. The note on offset drift at low common mode records 7.09 ns for the schematic without wire loads. Every other figure in this note comes from the decision testbench as it stands (the sampled arrays and the SR latch load).
 
 The slow case is the 0.5 V common mode at both temperatures. The low common-mode end decides in 3.0 to 4.2 ns. The two polarities agree within 0.02 ns everywhere, so the miss is speed, not balance.
 
@@ -17,10 +17,10 @@ Each size change went into both the generator's table and the layout table. DRC,
 | Pass | Change | -40 C (ns) | 125 C (ns) | Comparator current at ss, -40 / 125 C (uA) |
 |---|---|---|---|---|
 | start | third-pass sizes | 8.51 | 7.56 | 12.0 / 14.0 |
-| A | clock inverter 8 + 8 units, one at each end of the clock and reset rows | 8.61 | 7.61 | 12.3 / 14.4 |
-| B | pair 12 and tail 14 units a side, clock inverter 3 + 3 | 7.36 | 6.54 | 13.1 / 15.2 |
+| A | clock inverter 8 + 8 units, four of each at each end of the clock and reset rows | 8.61 | 7.61 | 12.3 / 14.4 |
+| B | pair 12 units a side, tail 14 units, clock inverter 3 + 3 | 7.36 | 6.54 | 13.1 / 15.2 |
 
-Pass A was slower. The stronger inverter needs clock tracks over the whole width and a second pair of clock spines, and that wiring cost more than the faster clkb edge gained. The same eight units added to the extracted netlist without their wiring gave 8.49 and 7.51 ns, so the edge is worth only 0.02 to 0.05 ns. We kept 3 + 3 units.
+Pass A was slower. The stronger inverter needs clock tracks over the whole width and a second pair of clock spines, and that wiring cost more than the faster clkb edge gained. The five extra units of each kind added to the extracted start without their wiring gave 8.49 and 7.51 ns, so the edge is worth only 0.02 to 0.05 ns. We kept 3 + 3 units.
 
 Before drawing pass B we edited the extracted subcircuit of the start in the testbench's own run folder and ran ngspice on it directly, to rank the other levers. These runs are not sign-off runs.
 
@@ -36,9 +36,9 @@ A wider pair lowers its gate drive for the same current, which leaves the tail m
 
 ## Pass B as drawn
 
-The pair row grows by two units at each end, in the same common-centroid pattern (each half is ABBAABBAABBA with the right half mirrored and its sides exchanged). The ties of the first latch PMOS row move out one slot, so that they stay clear of the new pair drains on the shared Metal2 lines. The four extra tail units fill free slots of the clock row.
+The pair row grows by two units at each end, in the same common-centroid pattern (the left half is BAABABBAABBA with A for inp, and the right half its mirror image with the sides exchanged). The ties of the first latch PMOS row move out one slot, so that they stay clear of the new pair drains on the shared Metal2 lines. The four extra tail units fill free slots of the clock row.
 
-The cell measures 43.20 x 41.79 um (1805 um2, from 1684 um2). The extracted wiring of each net, summed over every coupling of that net:
+The cell measures 43.20 x 41.79 um (1805 um2), against 40.29 x 41.79 um (1684 um2) at the start. The extracted wiring of each net, summed over every coupling of that net:
 
 | Net | Start (fF) | Pass B (fF) |
 |---|---|---|

@@ -28,4 +28,4 @@ For the first unit-device comparator (8 units a side) the decision bench on the 
 
 The present sizes (pair 10, latch PMOS and NMOS 16 units a side) give 8.34 ns at ss and -40 C on the extracted netlists (7.46 ns at 125 C) against the limit of 8 ns, and 7.03 ns on the schematic without wire loads. The two polarities still agree within 0.03 ns, so the miss is speed, not balance. The layout adds 37 fF of wiring to each integration node and 52 fF to each output, 31 fF to tail and 26 fF to clkb, where the schematic had estimated 3 to 5 fF. The largest single term is 21 fF between outn and outp, most of it the interleaved Metal2 lines of the common-centroid latch columns, which run at 0.52 um pitch through the shared output channels. Wider row pitches (1.6 um for the PMOS rows, 2.1 um for the latch NMOS) gained only 0.05 ns for 13 % more area, and a wider gap between the two tracks of each swapped output pair gained nothing, so neither was kept.
 
-The later note on decision time after extraction closes this with a wider input pair and tail (12 and 14 units a side), which decide in 7.36 ns at ss and -40 C on the extracted netlists.
+The later note on decision time after extraction closes this with a wider input pair and tail (pair 12 units a side, tail 14 units), which decide in 7.36 ns at ss and -40 C on the extracted netlists.
