@@ -78,7 +78,7 @@ The worst sample is 1.40 mV (1.67 mV over all decisions), against 1.71 and 1.96 
 
 ## Planted fault
 
-The tail-length fault now types 5u for 0.5u in the generator's table, in the schematic it writes and in the layout table, with the clock row widened so that the long units still draw. Applied by hand to a copy of the project and built with `make layout netlists`, it passed LVS and pex on the comparator's own configuration, and KLayout's latch-up rule flagged the tail units farthest from the row's ties. `signoff sim signoff/sar10.toml comparator_decision --corner ss` on that copy gave 22.1 and 23.5 ns, so the row fails as intended and the run completes.
+The tail-length fault now types 5u for 0.5u in the generator's table, in the schematic it writes and in the layout table, with the clock row widened so that the long units still draw. Applied to a copy of the project and built with `make layout netlists`, it passed LVS and pex on the comparator's own configuration, and KLayout's latch-up rule flagged the tail units farthest from the row's ties. `signoff sim signoff/sar10.toml comparator_decision --corner ss` on that copy gave 22.1 and 23.5 ns, so the row fails as intended and the run completes. In `signoff run signoff/sar10.toml --only faults -j 2` the faulted copy failed decision_time with the same 22.1 and 23.5 ns, but the clean run of the whole specification that the check also makes had not finished after 14 minutes and was stopped, so that check has no verdict yet.
 
 ## Still open
 
