@@ -11,9 +11,9 @@
 # terminals on the rail, which LVS drops.
 set groups {
     clkp   sg13_lv_pmos 2.0 0.13 3  {vdda clkc clkb}  g
-    tail   sg13_lv_pmos 2.0 0.5  10 {vdda clkb tail}  f
-    inp    sg13_lv_pmos 2.0 0.5  10 {tail inp dn}     g
-    inn    sg13_lv_pmos 2.0 0.5  10 {tail inn dp}     g
+    tail   sg13_lv_pmos 2.0 0.5  14 {vdda clkb tail}  f
+    inp    sg13_lv_pmos 2.0 0.5  12 {tail inp dn}     g
+    inn    sg13_lv_pmos 2.0 0.5  12 {tail inn dp}     g
     dpair  sg13_lv_pmos 2.0 0.5  2  {tail vdda tail}  f
     latpn  sg13_lv_pmos 2.0 0.5  16 {dn outp outn}    g
     latpp  sg13_lv_pmos 2.0 0.5  16 {dp outn outp}    g
@@ -41,9 +41,9 @@ set cap_pitch 4.4
 #
 # Each half of a matched row is the mirror image of the other half with the sides
 # exchanged, so that the mirror image of every dn wire is a dp wire and every outn
-# wire an outp wire. The latch rows (ABBAABBA BAABBAAB) are common-centroid. The
-# pair has ten units a side, for which no such row is exactly common-centroid: its
-# pattern (ABABBAABBA ...) puts the centroids 0.14 um apart along the row. The
+# wire an outp wire. The latch rows (ABBAABBA BAABBAAB) and the pair row
+# (BAABABBAABBA ...) are common-centroid. The first latch PMOS row's ties sit one
+# slot beyond the pair's outer units, clear of their drains on Metal2. The
 # first latch PMOS row takes the opposite hands to the pair, which puts each latch
 # source under the pair drain of its side on one Metal2 line. Rows that share a
 # channel from both sides (the latch PMOS, and the latch NMOS in pairs) face each
@@ -60,12 +60,12 @@ set cap_pitch 4.4
 # and the latch NMOS.
 set floor {
     channel top        {clkc clkb}
-    row clock 1 1.4 1  {ntap clkp clkp clkp - - - - tail tail tail tail tail - tail tail tail tail tail - - - - - - - ntap}
+    row clock 1 1.4 1  {ntap clkp clkp clkp - - tail tail tail tail tail tail tail - tail tail tail tail tail tail tail - - - - - ntap}
     channel tail_up    {vdda tail}
     channel tail_down  {vdda tail}
-    row pair -1 1.4 1  {ntap d:dpair inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn d:dpair ntap}
+    row pair -1 1.4 1  {ntap d:dpair inn inp inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn inn inp d:dpair ntap}
     channel middle     {vdda - inp~inn - - dn~dp}
-    row latchpa -1 1.4 -1 {ntap - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - ntap}
+    row latchpa -1 1.4 -1 {ntap - - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - - ntap}
     channel out_up     {vdda outn~outp}
     row latchpb 1 1.4 1 {ntap - - d:dlatpv latpp latpn latpn latpp latpp latpn latpn latpp - - - latpn latpp latpp latpn latpn latpp latpp latpn d:dlatpv - - ntap}
     channel lower_d    {dp~dn - vdda}
