@@ -4,9 +4,9 @@ lagless_sar10 is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 (sg13
 telemetry beside noisy logic. It samples on the DAC top plates through gate-boosted switches and converts with
 monotonic switching, so the array is half the usual size and the comparator's common mode falls from 0.5 V toward
 ground during every conversion. The comparator is a PMOS-input StrongARM, whose input pair keeps its headroom down to
-ground. Its offset is meant to stay flat over that fall, which this release does not yet achieve. It runs
-from 1.08 to 1.32 V over -40 to 125 C, takes a 16 MHz clock and a 1.0 V reference, and has a full scale of 2.0 V
-peak-to-peak differential.
+ground. Its offset is sized to stay flat over that fall, and this release brings the change down by half but not yet
+within the specification's limit. It runs from 1.08 to 1.32 V over -40 to 125 C, takes a 16 MHz clock and a 1.0 V
+reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ```
  vinp ─[sar10_bootstrap]─┬─ topp ──────────┐
@@ -19,40 +19,76 @@ peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit de043e5 on a clean clone (`.ci/run` with an empty HOME, then `signoff run
-signoff/sar10.toml`, verdict SIGNOFF OPEN). A figure is the worst over the corner's samples or temperature ends.
-"Schematic" means the leaf netlists with junction areas and estimated wire loads, no layout.
+All figures are from the CI run of commit 6420334 on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
+OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0). A figure is the worst over the corner's
+samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance only). The
+sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff labels these
+runs as schematic.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.51 | | | schematic | met |
-| dc_inputs, the same at every corner | at most 2 LSB | 0.51 | 0.41 | 0.49 | schematic | met |
-| analog_current, vdda and vref | at most 40 uA | 4.25 | | | schematic | met |
-| offset_vs_cm, 0.05 to 0.5 V, 8 samples | at most 1.0 mV | 3.32 | 2.80 | 4.36 | schematic | unmet, open |
-| noise, worse common mode and temperature end | at most 0.5 mV rms | 1.32 | 1.21 | 1.41 | schematic, estimate | unmet, open |
-| decision_time, 1 mV, -40 and 125 C | at most 8 ns | | 7.73 | | schematic | met |
-| kickback (stretch) | at most 0.25 LSB | 0.0017 | 0.0001 | 0.0023 | schematic | met |
+| dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.72 | | | extracted comparator | met |
+| dc_inputs, the same at every corner | at most 2 LSB | 0.72 | 0.99 | 0.63 | extracted comparator | met |
+| analog_current, vdda and vref, conversions 2 to 8 | at most 40 uA | 17.9 | | | extracted comparator | met |
+| offset_vs_cm, 0.05 to 0.5 V, 8 samples | at most 1.0 mV | 1.40 | 1.06 | 1.73 | extracted | unmet, open |
+| noise, worse common mode and temperature end | at most 0.5 mV rms | 0.35 | 0.31 | 0.40 | extracted, estimate | met |
+| decision_time, 1 mV, -40 and 125 C | at most 8 ns | | 7.36 | | extracted | met |
+| kickback (stretch), during integration | at most 0.25 LSB | 2.29 | 1.56 | 2.99 | extracted | missed, gates nothing |
 | sndr, dnl, inl, model_agreement, sfdr (stretch) | 55 dB, 0.8, 1.0, 1 LSB, 70 dB | | | | model | not built |
 | logic_bench, logic_reset | 0 | | | | logic bench | not built |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | | | | flow | not built |
-| top_plate_gain (own row) | at most 2 % | 1.17 | | | schematic | met |
-| offset_all_decisions (own row), ten decisions | at most 0.5 mV | 4.35 | 3.96 | 5.39 | schematic | unmet, open |
-| switch_distortion (own row), 484.4 kHz | at most -76 dBc | -89.0 | -92.8 | -80.3 | schematic | met |
-| hold_droop (own row), 750 ns hold | at most 0.05 LSB | 0.025 | 0.020 | 6.86 | schematic | unmet, open |
-| device_stress (own row), over vdda | at most 0 mV | 135 | 124 | 123 | schematic | unmet, open |
-| dac_settling (own row), 31 ns | at most 0.05 LSB | 0.0005 | 0.0001 | 0.17 | schematic | unmet, open |
+| top_plate_gain (own row) | at most 2 % | 0.99 | | | extracted comparator | met |
+| reset_clock (own row), clkc while reset is held | at most 0.1 V | 0.00003 | 0.00002 | 0.00006 | extracted comparator | met |
+| offset_all_decisions (own row), ten decisions | at most 0.5 mV | 1.67 | 1.32 | 2.01 | extracted | unmet, open |
+| switch_distortion (own row), 484.4 kHz | at most -76 dBc | -83.5 | -83.6 | -80.9 | schematic | met |
+| hold_droop (own row), 750 ns hold | at most 0.05 LSB | 0.020 | 0.041 | 0.218 | schematic | unmet, open |
+| device_stress (own row), over vdda | at most 0 mV | 120 | 105 | 118 | schematic | unmet, open |
+| dac_settling (own row), 31 ns | at most 0.05 LSB | 0.0014 | 0.0012 | 0.029 | schematic | met |
 
-The planted comparator fault (tail length typed as 5u for 0.5u) fails decision_time, as it must.
+In `signoff/sar10_comparator.toml` both drawn cells pass DRC (zero errors) and LVS, and the planted layout fault is
+caught. Its decision row is open, because the decision testbench samples through the sampling switch, which is not
+drawn yet. The same row is met in `signoff/sar10.toml` on the extracted comparator (7.36 ns at -40 C, 6.54 ns at
+125 C). The planted comparator fault (tail length typed as 5u for 0.5u in the schematic generator and the layout)
+fails decision_time, as it must.
 
-The comparator rows are written as extracted figures in the specification, but the comparator and its SR latch are not
-drawn yet, so here they run on the schematic. The comparator noise is a `.noise` estimate at the integration point,
-integrated over 1/(2 T_int), and not a transient noise run.
+The comparator's offset change with common mode is half of what it was, but it still misses 1.0 mV in two of eight
+samples at tt, one at ss and two at ff. The switch's hold leakage at ff fell from 6.86 to 0.22 LSB and its edge
+overstress from 135 to 120 mV, and both stay open. The comparator noise is a `.noise` estimate at the integration
+point that follows the integrator, not a transient noise run. Every open row is in `signoff/pending` with its best
+figure, and `doc/notes/` holds every attempt. The model, the logic's own bench and its flow are not built yet.
 
-The converter works on transistors at all three corners, the first conversion after reset included. The comparator
-misses its offset and noise limits, and the sampling switch misses its hold-leakage budget at ff and keeps up to
-135 mV of edge overstress. These rows are on the open list in `signoff/pending` with their best figures, and
-`doc/notes/` holds every attempt. The model, the logic's own bench and flow, and the comparator layout are not built
-yet.
+## Layout
+
+The comparator and its SR latch are drawn by short Magic Tcl scripts (`layout/sar10_comparator.tcl`,
+`layout/sar10_srlatch.tcl`, with shared procs in `layout/sar10_procs.tcl`). `make` writes their GDS into `build/gds/`.
+Every matched device is a row of separate one-finger units, so the extracted netlist keeps each unit's own mismatch
+draw as the schematic does. The input pair and the latch rows are common-centroid between dummies, each half of a row
+is the mirror image of the other with the sides exchanged, and the two tracks of each differential net swap halves in
+the middle of the cell, so that dp and dn, and outp and outn, carry the same wiring.
+
+| Cell | Drawn size | Area | Devices |
+|---|---|---|---|
+| sar10_comparator | 43.20 x 41.79 um | 1805 um2 | 118 transistors in the schematic (6 of them dummies), 16 cap_cmim units |
+| sar10_srlatch | 12.00 x 6.93 um | 83 um2 | 16 transistors |
+
+![Drawn comparator](doc/img/sar10_comparator.png)
+
+![Drawn SR latch](doc/img/sar10_srlatch.png)
+
+The pictures are made by `make images` from the GDS that `make` builds.
+
+Both cells pass the kit's DRC with zero errors and match their schematics in LVS, in `signoff/sar10_comparator.toml`
+(kind analog, capacitance-only extraction). In `signoff/sar10.toml` both cells carry their layout key, so every
+comparator row and the converter bench run on the extracted netlists. Three checks of our own run in `make test`:
+
+| Check | What it measures |
+|---|---|
+| `make rules`, LU.b | every part of an N+ area outside an N-well lies within 20 um of a substrate tie |
+| `make rules`, wide-metal spacing | 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to 5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um on TopMetal2 (wider than 5 um, run above 50 um) |
+| `make symmetry` | dp against dn and outp against outn in the extracted comparator within 1 %, and each clock's coupling to dp or dn at most 0.1 fF |
+
+The planted layout fault (`tests/faults/comparator_clock_spine.patch`) runs the clkb spine over the input pair and the
+dn capacitors. DRC and LVS stay clean, and the balance check fails on it.
 
 ## Interface
 
@@ -108,21 +144,22 @@ make test
 ## Benches
 
 Each bench is a plain ngspice deck or a Python command under `benches/` and `python/sar10_extract/`, named in
-`signoff/sar10.toml`. The run times are from the CI run above at tt, one ngspice thread a run.
+`signoff/sar10.toml`. Every ngspice run is one thread, and every number is read by one strict reader
+(`sar10_extract.ngspice`).
 
-| Bench | Kind | Prints | Time at tt |
-|---|---|---|---|
-| adc_dc | deck with the logic in d_cosim, post script | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua | 617 s |
-| comparator_offset | Python command, one ngspice session a run | offset at 0.05 V, 0.5 V and each decision common mode, offset_change_mv, offset_change_all_mv | 71 s a sample |
-| comparator_noise | Python command, `.noise` | noise at 0.5 V and at the last decision's common mode, each T_int, noise_mv (estimate) | 5 s a temperature |
-| comparator_decision | deck | t_decision_ns, worse of both common-mode ends and polarities | 25 s at ss (not run at tt) |
-| comparator_kickback | deck | kickback_lsb | 7 s |
-| bootstrap_sine | deck, post script | thd_dbc, hd2_dbc, hd3_dbc, sfdr_db | 224 s |
-| bootstrap_hold | deck | droop_lsb, worst of four held tops | 11 s |
-| bootstrap_stress | deck | overstress_mv | 108 s |
-| cdac_settle | deck | settle_error_lsb | 8 s |
+| Bench | Kind | Prints |
+|---|---|---|
+| adc_dc | deck with the logic in d_cosim, post script | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua over conversions 2 to 8, i_idle_analog_ua in reset, clkc_reset_max_v |
+| comparator_offset | Python command, one ngspice session a run | offset at 0.05 V, 0.5 V and each decision common mode, offset_change_mv, offset_change_all_mv |
+| comparator_noise | Python command, `.noise` along the integration | noise at 0.5 V and at the last decision's common mode, noise_mv (estimate) |
+| comparator_decision | deck, top plates sampled on 3.27 pF through the switch | t_decision_ns, worse of both common-mode ends and polarities, i_comparator_ua |
+| comparator_kickback | deck, top plates sampled at a real conversion's levels | kickback_lsb during integration |
+| bootstrap_sine | deck, post script | thd_dbc, hd2_dbc, hd3_dbc, sfdr_db |
+| bootstrap_hold | deck | droop_lsb, worst of five held tops |
+| bootstrap_stress | deck | overstress_mv |
+| cdac_settle | deck | settle_error_lsb |
 
-The whole of `.ci/run` took about 18 minutes on 8 cores, of which `signoff run` took about 15.
+The whole of `.ci/run` took about 25 minutes on 8 cores, most of it the 21 minutes of the converter configuration's specification rows.
 
 ## Documents
 
