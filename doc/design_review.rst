@@ -161,7 +161,8 @@ for the extraction package that its authors had not seen). Its findings and what
      - The comparator stays a PMOS-input StrongARM. Every matched device is a row of separate unit instances, as
        drawn, so each draws its own length and width mismatch. A threshold margin by length and bulk was tried and
        gave none (cases F2 to F4 below), so area and current went into the latch and the integration capacitance.
-       The worst of 8 samples fell to 1.71 / 1.53 / 2.08 mV at tt / ss / ff on the schematic, still above 1.0 mV.
+       The worst of 8 samples fell to 1.40 / 1.06 / 1.73 mV at tt / ss / ff on the extracted layout (CI run of
+       6420334), still above 1.0 mV.
      - ``comparator_offset`` (rows ``offset_vs_cm`` and ``offset_all_decisions``, unmet after three recorded
        passes and listed). The offset-contributor table is kept in the notes with the command that made it.
    * - L2
@@ -172,7 +173,7 @@ for the extraction package that its authors had not seen). Its findings and what
        load them, weights each instant by the gain rate that the transient shows, and refers the sum through the
        gain at the end of integration. Four times the integration capacitance with four times the tail now lowers
        the estimate (0.55 to 0.37 mV at 0.5 V, 1.94 to 0.58 mV at 10.8 mV).
-     - ``comparator_noise`` (row ``noise``, met on the schematic at 0.48 mV worst). The check against
+     - ``comparator_noise`` (row ``noise``, met on the extracted layout at 0.40 mV worst). The check against
        sigma^2 = 4kT gamma/(C A) is recorded in the note on the noise estimate.
    * - L3
      - In the converter the kick during the first nanosecond of evaluation runs from +0.56 to -0.56 LSB with the
@@ -258,13 +259,13 @@ source). It did not run the project's benches, the kit's statistical mismatch, a
      - The comparator's input capacitance rises to 25 to 29 fF, leaving about 12 fF of the 2 % budget for wiring.
      - low
      - Watched through the converter's gain.
-     - ``adc_dc`` (row ``top_plate_gain``, 1.04 % at tt with the drawn comparator).
+     - ``adc_dc`` (row ``top_plate_gain``, 0.99 % at tt with the drawn comparator, CI run of 6420334).
    * - F7
      - The plan gives the comparator up to 12 uA. The unit-device comparator draws about 14 uA at tt and 19 uA at
        ff, 125 C.
      - low
-     - Kept, because the offset row needs the latch area. The converter draws 16.5 uA at tt against the
-       specification's 40 uA.
+     - Kept, because the offset row needs the latch area and decision time after extraction needed the wider pair
+       and tail. The converter draws 17.9 uA at tt against the specification's 40 uA (CI run of 6420334).
      - ``adc_dc`` (row ``analog_current``) and ``i_comparator_ua`` of the decision bench.
    * - F8
      - Decision time can be worse at the hot end.
