@@ -390,14 +390,5 @@ foreach {net channel} {vdda tail_up vss ground clkc top inp middle inn middle
 }
 
 # CHECK AND WRITE
-select top cell
-drc on
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "magic drc: [llength $boxes] x $why"
-    if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
-}
-file mkdir $out
-gds write $out/$topcell.gds
-puts "wrote $out/$topcell.gds"
+write_checked $out $topcell
 quit -noprompt

@@ -133,3 +133,19 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
+
+# CHECK AND WRITE
+# Magic's own DRC is only printed, because the kit's KLayout deck is the one that judges.
+proc write_checked {out topcell} {
+    global env
+    select top cell
+    drc on
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "magic drc: [llength $boxes] x $why"
+        if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
+    }
+    file mkdir $out
+    gds write $out/$topcell.gds
+    puts "wrote $out/$topcell.gds"
+}

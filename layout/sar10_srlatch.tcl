@@ -152,14 +152,5 @@ pin q metal3 [expr {[lindex $q_x 0] - 0.1}] [expr {[lindex $y_inner 3] - 0.1}] [
 pin qb metal3 [expr {[lindex $qb_x 0] - 0.1}] [expr {[lindex $y_inner 2] - 0.1}] [expr {[lindex $qb_x 0] + 0.1}] [expr {[lindex $y_inner 2] + 0.1}] 6
 
 # CHECK AND WRITE
-select top cell
-drc on
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "magic drc: [llength $boxes] x $why"
-    if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
-}
-file mkdir $out
-gds write $out/$topcell.gds
-puts "wrote $out/$topcell.gds"
+write_checked $out $topcell
 quit -noprompt
