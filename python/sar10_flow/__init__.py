@@ -1,0 +1,1 @@
+"""Readers of the OpenROAD flow's reports for the SAR logic."""
