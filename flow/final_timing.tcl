@@ -34,6 +34,7 @@ if {$markers eq ""} {
 sta::redirect_file_begin $report
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 sta::redirect_file_end
 
 set out [open $report a]
