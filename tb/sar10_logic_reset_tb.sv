@@ -14,9 +14,9 @@ module sar10_logic_reset_tb;
     // Every run powers up with rst_n unknown. The SR latch powers up low (run 0), high (run 1) or
     // unknown (runs 2 and 3), and holds that state until the comparator first evaluates. The first
     // reset is asserted 1 ns after a rising edge. Runs 2 and 3 are reset again in the middle of a
-    // conversion (cycles 8 and 7), run 2 in a low half and run 3 just after a rising edge. Every release comes 15 ns
-    // into a low half.
-    // One byte a run, run 3 first. A second reset at edge 0 means none.
+    // conversion (cycles 8 and 7), run 2 in a low half and run 3 just after a rising edge. Every
+    // release comes 15 ns into a low half. One byte a run, run 3 first, and a second reset at edge 0
+    // means none.
     localparam logic [8*Runs-1:0] AssertEdge    = {8'd3, 8'd2, 8'd2, 8'd2};
     localparam logic [8*Runs-1:0] ReleaseEdge   = {8'd8, 8'd8, 8'd7, 8'd7};
     localparam logic [8*Runs-1:0] SecondAssert  = {8'd80, 8'd65, 8'd0, 8'd0};

@@ -4,7 +4,7 @@ The sequencer and SAR register (`rtl/sar10_logic.sv`) go through OpenROAD-flow-s
 
 ## Run
 
-The figures below come from one run of `make flow` on commit 723ecaf with `flow/sar10_logic.sdc` as committed now. The run took 88 s of wall time (serial flow, two OpenROAD threads). A second run of the same script under `signoff sim` gave the same figures in about 70 s.
+The figures below come from `make flow` on commit e2ddef3, which took 68 s of wall time (serial flow, two OpenROAD threads, with other jobs on the machine). Two earlier runs of the same flow and constraints, one of them through `signoff sim` as a command bench with no_corners, gave the same figures in 88 s and about 70 s.
 
 | Corner | Liberty | Worst setup slack | Worst hold slack | Worst setup path | Worst hold path |
 |---|---|---|---|---|---|
