@@ -17,7 +17,7 @@ The figures below come from `make flow` on commit e2ddef3, which took 68 s of wa
 | worst_hold_slack_ns | 0.1802 | at least 0 |
 | route_violations | 0 | at most 0 |
 
-The detailed router ended at 0 violations after five iterations (43, 8, 14, 4, 4, 0), and check_antennas found no pin or net violation. The design holds 191 cells (3250 um2, 35 % of a 9344 um2 core) with 9 clock buffers. The flow's own final report, with both corners loaded and no derate, read 0.625 ns setup and 0.191 ns hold.
+The detailed router reached 0 violations at its fourth iteration (89, 18, 31 and 0), and check_antennas found no pin or net violation. The design holds 191 cells (3250 um2, 35 % of a 9344 um2 core) with 9 clock buffers. The flow's own final report, with both corners loaded and no derate, read 0.625 ns setup and 0.191 ns hold.
 
 ## How the figures are made
 
