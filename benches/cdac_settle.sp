@@ -1,4 +1,4 @@
-* cdac_settle: top-plate settling of one sar10_cdac as every bit falls in turn, 31 ns after each edge
+* cdac_settle: top-plate settling of one sar10_cdac as every bit falls in turn, 29.9 ns after each edge
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
@@ -53,18 +53,20 @@ set num_threads=1
 save v(top) v(vref) v(sample)
 tran 0.2n 1170n
 
-* ERROR AT 31 NS
-* Each bit's settled value is taken 60 ns after its edge, just before the next bit moves.
+* ERROR AT 29.9 NS
+* The bits leave the logic up to 1.5 ns after the rising edge and the comparator clock rises 0.18 ns or more after the
+* falling edge, so the array gets 29.9 ns of the 31 ns half period. Each bit's settled value is taken 60 ns after its
+* edge, just before the next bit moves.
 let lsb = 2/1024
 let worst = 0
 let bit = 8
 while bit >= 0
   let edge = 600n + (8 - bit)*62.5n
-  let early = edge + 31n
+  let early = edge + 29.9n
   let late = edge + 60n
-  meas tran at_31ns find v(top) at=$&early
+  meas tran at_early find v(top) at=$&early
   meas tran at_60ns find v(top) at=$&late
-  let error = abs(at_31ns - at_60ns) / lsb
+  let error = abs(at_early - at_60ns) / lsb
   echo bit $&bit top $&at_60ns error_lsb $&error
   if error > worst
     let worst = error
