@@ -15,7 +15,7 @@ module sar10_model_tb;
     localparam int  SineCycles = 2003;              // 489.0 kHz at 1 MS/s
     localparam real SineAmplitude = 0.891250938;    // -1 dBFS of 1.0 V peak differential
     localparam real SinePhase = 0.25;
-    localparam int  RampConversions = 139264;       // 136 a code over the ramp's 1065 LSB
+    localparam int  RampConversions = 139264;       // about 131 a code over the ramp's 1065 LSB
     localparam real RampEnd = 1.04;                 // V differential, past full scale at both ends
     localparam int  SpareConversions = 4;
 
@@ -169,7 +169,9 @@ module sar10_model_tb;
     // The input takes its value for the next clock edge a quarter period ahead, so that the model never
     // reads it in the same time step as it changes.
     initial begin
-        for (longint half = 1; ; half++) begin
+        for (int half = 1; ; half++) begin
+            if (half > 2 * Cycles * (ResetCycles + conversions + SpareConversions))
+                $fatal(1, "sar10_model_tb: no record after %0d clock cycles", half / 2);
             #(Period / 4);
             drive_input(half * Period / 2);
             #(Period / 4);

@@ -1,0 +1,374 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sar10_extract.ngspice import SimulationError
+from sar10_model.record import (CODES, RAMP_CONVERSIONS, SINE_CONVERSIONS, SINE_CYCLES, code_density,
+                                linearity_figures, read_record, sine_figures)
+from sar10_model.simulate import BINARY, dc_codes, model_figures, run_record
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+IDEAL = CASES / "model_ideal.params"
+EXAMPLE = CASES / "model_example.params"
+ICARUS = ROOT / "build" / "model" / "sar10_model_tb.vvp"
+LSB = 1.0 / 512
+IDEAL_SNDR_DB = 6.02 * 10 + 1.76 - 1.0  # -1 dBFS sine on a 10-bit quantiser
+
+
+def mid_code(code):
+    return (code - 512 + 0.5) * LSB
+
+
+def ideal_code(difference, gain=1.0):
+    return min(max(math.floor(512 + difference * gain / LSB), 0), CODES - 1)
+
+
+def read_parameters(path=IDEAL):
+    pairs = [line.split(" ") for line in Path(path).read_text().splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def write_parameters(path, parameters):
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
+    return path
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built():
+    assert BINARY.is_file(), f"{BINARY} missing, run make first"
+
+
+# IDEAL CONVERTER
+@pytest.fixture(scope="module")
+def ideal_figures(tmp_path_factory):
+    return model_figures(IDEAL, tmp_path_factory.mktemp("ideal"), noise=False)
+
+
+def test_ideal_sndr_is_quantisation_limited(ideal_figures):
+    assert ideal_figures["sndr_db"] == pytest.approx(IDEAL_SNDR_DB, abs=0.3)
+    assert ideal_figures["sfdr_db"] > 72
+
+
+def test_ideal_code_density_is_flat(ideal_figures):
+    assert ideal_figures["dnl_lsb"] < 0.03
+    assert ideal_figures["inl_lsb"] < 0.03
+
+
+def test_records_are_fast(ideal_figures):
+    assert ideal_figures["sine_s"] + ideal_figures["ramp_s"] < 15
+
+
+def test_ideal_dc_codes(tmp_path):
+    inputs = [-1.2, -0.9, -0.64, -0.37, -0.11, 0.13, 0.39, 0.66, 0.9, 1.2]
+    assert dc_codes(IDEAL, inputs, tmp_path) == [ideal_code(value) for value in inputs]
+
+
+# TOP-PLATE PARASITIC
+def test_top_plate_parasitic_moves_code(tmp_path):
+    # 5 % of the array on each top plate shrinks every step by 1/1.05, so an input reads 1.05 times larger.
+    parasitic = 0.05
+    parameters = read_parameters()
+    for side in "pn":
+        for bit in range(9):
+            parameters[f"step_{side}_{bit}"] /= 1 + parasitic
+    common = 0.5
+    for decision in range(1, 11):
+        parameters[f"cm_{decision}"] = common
+        if decision < 10:
+            common -= parameters[f"step_p_{9 - decision}"] / 2
+    inputs = [-0.8, -0.4, 0.4, 0.8]
+    codes = dc_codes(write_parameters(tmp_path / "parasitic.params", parameters), inputs, tmp_path)
+    expected = [ideal_code(value, 1 + parasitic) for value in inputs]
+    assert codes == expected
+    assert expected[-1] - ideal_code(0.8) == 21 and expected[0] - ideal_code(-0.8) == -21
+
+
+# OFFSET, KICK AND SAMPLING ERROR SIGNS
+def shifted_codes(tmp_path, changes, inputs):
+    parameters = read_parameters() | changes
+    return dc_codes(write_parameters(tmp_path / "shifted.params", parameters), inputs, tmp_path)
+
+
+CODES_UNDER_TEST = [100, 511, 512, 900]
+
+
+def test_positive_offset_lowers_code(tmp_path):
+    changes = {f"offset_{decision}": LSB for decision in range(1, 11)}
+    codes = shifted_codes(tmp_path, changes, [mid_code(code) for code in CODES_UNDER_TEST])
+    assert codes == [code - 1 for code in CODES_UNDER_TEST]
+
+
+def test_positive_kick_raises_code(tmp_path):
+    changes = {f"kick_{i}_{j}": LSB for i in range(5) for j in range(5)}
+    codes = shifted_codes(tmp_path, changes, [mid_code(code) for code in CODES_UNDER_TEST])
+    assert codes == [code + 1 for code in CODES_UNDER_TEST]
+
+
+def test_sampling_error_moves_its_own_side(tmp_path):
+    inputs = [mid_code(code) for code in CODES_UNDER_TEST]
+    assert shifted_codes(tmp_path, {"sample_p_c0": 2 * LSB}, inputs) == [code + 2 for code in CODES_UNDER_TEST]
+    assert shifted_codes(tmp_path, {"sample_n_c0": 2 * LSB}, inputs) == [code - 2 for code in CODES_UNDER_TEST]
+
+
+def sar_reference(difference, drift):
+    """Ideal successive approximation with drift[k] added to vp - vn at decision k."""
+    residue = difference
+    decisions = []
+    for decision in range(10):
+        higher = residue + drift[decision] > 0
+        decisions.append(int(higher))
+        if decision < 9:
+            residue += -(2 ** (8 - decision)) * LSB if higher else (2 ** (8 - decision)) * LSB
+    return int("".join(map(str, decisions)), 2)
+
+
+def test_leakage_integrates_over_the_hold(tmp_path):
+    # The p plate rises at a constant rate from the sampling edge, decision k comes k - 0.5 cycles later.
+    rate = 2000.0
+    changes = {f"leak_p_{i}_{j}": rate for i in range(5) for j in range(3)}
+    inputs = [mid_code(code) + 0.3 * LSB for code in (100, 300, 511, 600, 1000)]
+    drift = [rate * (decision + 0.5) * 62.5e-9 for decision in range(10)]
+    codes = shifted_codes(tmp_path, changes, inputs)
+    assert codes == [sar_reference(value, drift) for value in inputs]
+    assert codes != [ideal_code(value) for value in inputs]
+
+
+# DECISION TIME
+def test_slow_decision_keeps_the_last_one(tmp_path):
+    # 25 ns + 2 ns ln(1 mV / 10 uV) is 34.2 ns, past the 31.25 ns low half, so decision 1 repeats the 0 of
+    # decision 10 before it and 512 is read as 511.
+    changes = {"decision_t0": 25e-9, "decision_tau": 2e-9}
+    assert shifted_codes(tmp_path, changes, [mid_code(512) - 0.2 * LSB, 10e-6]) == [512, 511]
+    assert shifted_codes(tmp_path, {}, [mid_code(512) - 0.2 * LSB, 10e-6]) == [512, 512]
+
+
+def test_decision_never_in_time_reads_zero(tmp_path):
+    assert shifted_codes(tmp_path, {"decision_t0": 40e-9}, [0.5, -0.5, 0.9]) == [0, 0, 0]
+
+
+# OFFSET STEP AND DNL
+def offset_step_density(tmp_path, first, later):
+    parameters = read_parameters() | {"offset_1": first} | {f"offset_{k}": later for k in range(2, 11)}
+    path = write_parameters(tmp_path / "step.params", parameters)
+    dnl, inl = code_density(read_record(run_record(path, "ramp", tmp_path, noise=False), "ramp",
+                                        RAMP_CONVERSIONS))
+    return dnl, inl
+
+
+@pytest.mark.parametrize("first, later", [(0.0, 0.5e-3), (0.5e-3, 0.0)])
+def test_offset_step_gives_dnl_at_mid_scale(tmp_path, first, later):
+    # codes 511 and 512 have one edge set by decision 1 and the other by decision 10
+    dnl, _ = offset_step_density(tmp_path, first, later)
+    step_lsb = (later - first) / LSB
+    assert dnl[511 - 1] == pytest.approx(-step_lsb, abs=0.03)
+    assert dnl[512 - 1] == pytest.approx(step_lsb, abs=0.03)
+    others = np.delete(dnl, [511 - 1, 512 - 1])
+    assert np.max(np.abs(others)) < 0.03
+
+
+# NOISE AND SEEDS
+def test_noise_is_seeded(tmp_path):
+    def codes(seed, folder):
+        return read_record(run_record(EXAMPLE, "sine", tmp_path / folder, seed=seed), "sine", SINE_CONVERSIONS)
+    first, again, other = codes(5, "a"), codes(5, "b"), codes(6, "c")
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_example_figures_are_plausible(tmp_path):
+    figures = model_figures(EXAMPLE, tmp_path, seed=1)
+    assert 55 < figures["sndr_db"] < IDEAL_SNDR_DB
+    assert 0.1 < figures["dnl_lsb"] < 0.8
+
+
+# PARAMETER FILE
+def broken_files():
+    text = IDEAL.read_text()
+    lines = text.splitlines(keepends=True)
+    return {
+        "missing": "".join(lines[1:]),
+        "repeated": text + lines[5],
+        "unknown": text + "step_p_9 1.000000000e+00\n",
+        "nan": text.replace("offset_3 0.000000000e+00", "offset_3 nan"),
+        "short_form": text.replace("vref 1.000000000e+00", "vref 1.0"),
+        "cut_exponent": text[:-2],
+        "blank_line": text + "\n",
+        "two_spaces": text.replace("vref 1.", "vref  1."),
+        "capital": text.replace("vref 1.", "Vref 1."),
+        "cm_rising": text.replace("cm_2 2.5", "cm_2 7.5"),
+        "empty": "",
+    }
+
+
+@pytest.mark.parametrize("case", sorted(broken_files()))
+def test_bad_parameter_file_stops_verilator(tmp_path, case):
+    path = tmp_path / "broken.params"
+    path.write_text(broken_files()[case])
+    with pytest.raises(SimulationError):
+        run_record(path, "sine", tmp_path, noise=False)
+
+
+@pytest.mark.parametrize("case", ["missing", "repeated", "nan", "cut_exponent"])
+def test_bad_parameter_file_stops_icarus(tmp_path, case):
+    if not ICARUS.is_file():
+        pytest.fail(f"{ICARUS} missing, run make first")
+    if shutil.which("vvp") is None:
+        pytest.fail("vvp is not on PATH")
+    path = tmp_path / "broken.params"
+    path.write_text(broken_files()[case])
+    done = subprocess.run(["vvp", "-n", str(ICARUS), f"+parameters={path}", "+mode=sine", "+noise=0",
+                           f"+out={tmp_path / 'out.txt'}"], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert not (tmp_path / "out.txt").exists() or "end" not in (tmp_path / "out.txt").read_text()
+
+
+def test_example_parameter_file_has_every_name():
+    assert read_parameters(EXAMPLE).keys() == read_parameters(IDEAL).keys()
+    assert len(read_parameters(IDEAL)) == 134
+
+
+def test_bad_dc_inputs_stop_the_run(tmp_path):
+    listing = tmp_path / "inputs.txt"
+    listing.write_text("0.1\n0.2 V\n")
+    with pytest.raises(SimulationError):
+        run_record(IDEAL, "dc", tmp_path, inputs=listing)
+
+
+# RECORD READER
+def quantised_sine(count=SINE_CONVERSIONS, cycles=SINE_CYCLES, harmonic_dbc=None):
+    phase = 2 * np.pi * cycles * np.arange(count) / count + 0.25
+    signal = 0.891250938 * np.sin(phase)
+    if harmonic_dbc is not None:
+        signal += 0.891250938 * 10 ** (harmonic_dbc / 20) * np.sin(3 * phase)
+    return np.clip(np.floor(512 + signal * 512), 0, 1023).astype(int)
+
+
+def write_record(path, codes, mode, count=None, end=True):
+    text = "".join(f"{code}\n" for code in codes)
+    if end:
+        text += f"end {mode} {len(codes) if count is None else count}\n"
+    path.write_text(text)
+    return path
+
+
+def test_reader_accepts_whole_record(tmp_path):
+    codes = quantised_sine()
+    assert np.array_equal(read_record(write_record(tmp_path / "r.txt", codes, "sine"), "sine", 4096), codes)
+
+
+def test_reader_rejects_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_record(tmp_path / "none.txt", "sine", 4096)
+
+
+def test_reader_rejects_record_without_end_line(tmp_path):
+    with pytest.raises(SimulationError):
+        read_record(write_record(tmp_path / "r.txt", quantised_sine(), "sine", end=False), "sine", 4096)
+
+
+def test_reader_rejects_record_cut_in_a_line(tmp_path):
+    path = write_record(tmp_path / "r.txt", quantised_sine(), "sine")
+    path.write_text(path.read_text()[:-3])
+    with pytest.raises(SimulationError):
+        read_record(path, "sine", 4096)
+
+
+def test_reader_rejects_short_record(tmp_path):
+    codes = quantised_sine()[:4000]
+    with pytest.raises(SimulationError):
+        read_record(write_record(tmp_path / "r.txt", codes, "sine"), "sine", 4096)
+    with pytest.raises(SimulationError):
+        read_record(write_record(tmp_path / "s.txt", codes, "sine", count=4096), "sine")
+
+
+def test_reader_rejects_garbled_code(tmp_path):
+    for bad in ("1024", "-1", "12.0", "0x10", "", "07"):
+        codes = [str(code) for code in quantised_sine()]
+        codes[17] = bad
+        path = tmp_path / "r.txt"
+        path.write_text("\n".join(codes) + "\nend sine 4096\n")
+        with pytest.raises(SimulationError):
+            read_record(path, "sine", 4096)
+
+
+def test_reader_rejects_other_mode(tmp_path):
+    with pytest.raises(SimulationError):
+        read_record(write_record(tmp_path / "r.txt", quantised_sine(), "ramp"), "sine", 4096)
+
+
+def test_spectrum_of_quantised_sine():
+    figures = sine_figures(quantised_sine())
+    assert figures["sndr_db"] == pytest.approx(IDEAL_SNDR_DB, abs=0.3)
+
+
+def test_spectrum_sees_a_harmonic():
+    figures = sine_figures(quantised_sine(harmonic_dbc=-50))
+    assert figures["sfdr_db"] == pytest.approx(50, abs=0.2)
+    assert figures["sndr_db"] == pytest.approx(49.6, abs=0.3)
+
+
+def test_spectrum_rejects_truncated_record():
+    with pytest.raises(SimulationError):
+        sine_figures(quantised_sine()[:4095])
+
+
+def test_spectrum_rejects_signal_outside_its_bin():
+    with pytest.raises(SimulationError):
+        sine_figures(quantised_sine(cycles=1001))
+
+
+def ramp_codes(widths):
+    """A noiseless ramp record whose code k is hit widths[k] times."""
+    return np.repeat(np.arange(CODES), widths)
+
+
+def test_code_density_of_known_widths():
+    widths = np.full(CODES, 100)
+    widths[300], widths[301] = 150, 50
+    widths[700] = 70
+    dnl, inl = code_density(ramp_codes(widths))
+    lsb = widths[1:-1].sum() / 1022
+    assert dnl[300 - 1] == pytest.approx(150 / lsb - 1, abs=1e-9)
+    assert dnl[301 - 1] == pytest.approx(50 / lsb - 1, abs=1e-9)
+    assert inl[301 - 1] == pytest.approx((299 * 100 + 150) / lsb - 300, abs=1e-9)
+    assert inl[0] == 0 and inl[-1] == pytest.approx(0, abs=1e-9)
+    assert linearity_figures(ramp_codes(widths))["dnl_lsb"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, worst", [(20, 150, 0.8), (150, 20, 0.8), (190, 60, 0.9), (60, 190, 0.9)])
+def test_code_density_worst_in_both_orders(first, second, worst):
+    widths = np.full(CODES, 100)
+    widths[200], widths[800] = first, second
+    assert linearity_figures(ramp_codes(widths))["dnl_lsb"] == pytest.approx(worst, abs=0.01)
+
+
+def test_code_density_inl_of_a_bow():
+    bow = np.full(CODES, 100)
+    bow[1:512] = 101
+    bow[512:1023] = 99
+    assert linearity_figures(ramp_codes(bow))["inl_lsb"] == pytest.approx(5.11, abs=0.01)
+    dnl, inl = code_density(ramp_codes(bow))
+    assert inl[511] > 0
+
+
+def test_code_density_rejects_ramp_short_of_full_scale():
+    widths = np.full(CODES, 100)
+    widths[1023] = 0
+    with pytest.raises(SimulationError):
+        code_density(ramp_codes(widths))
+
+
+def test_code_density_rejects_too_few_hits():
+    with pytest.raises(SimulationError):
+        code_density(ramp_codes(np.full(CODES, 10)))
+
+
+def test_ramp_reader_rejects_truncated_record(tmp_path):
+    codes = ramp_codes(np.full(CODES, 136))[:RAMP_CONVERSIONS - 10]
+    with pytest.raises(SimulationError):
+        read_record(write_record(tmp_path / "r.txt", codes, "ramp"), "ramp", RAMP_CONVERSIONS)
