@@ -60,10 +60,10 @@ module sar10_logic_tb;
     real run_p [$];
     real run_n [$];
 
-    function automatic int ideal_code(real p, real n);
+    function automatic logic [9:0] ideal_code(real p, real n);
         real level;
         level = $floor(512.0 + (p - n) / Lsb);
-        return level < 0.0 ? 0 : (level > 1023.0 ? 1023 : $rtoi(level));
+        return level < 0.0 ? 10'd0 : (level > 1023.0 ? 10'd1023 : 10'($rtoi(level)));
     endfunction
 
     task automatic add_code(int target);
@@ -89,7 +89,7 @@ module sar10_logic_tb;
     // edge_count is the number of rising edges since release less one, so cycle 0 of conversion 0 is edge 0.
     bit         running = 1'b0;
     int         edge_count = -1;
-    bit [1:10]  decision;
+    bit [9:0]   decision;         // decision k in bit 10 - k, as the code holds it
     logic [9:0] finished_code = '0;
     bit         finished = 1'b0;
 
@@ -112,7 +112,7 @@ module sar10_logic_tb;
             running = 1'b1;
             edge_count++;
             if (cycle_now() >= 5 && cycle_now() <= 14)
-                decision[cycle_now() - 4] = cmp;
+                decision[14 - cycle_now()] = cmp;
             if (cycle_now() == 14) begin
                 finished = 1'b1;
                 finished_code = decision;
@@ -152,8 +152,8 @@ module sar10_logic_tb;
         expected_dn = '0;
         for (int k = 1; k <= 9; k++)
             if (cycle >= 4 + k && cycle <= 14) begin
-                expected_dp[9 - k] = decision[k];
-                expected_dn[9 - k] = !decision[k];
+                expected_dp[9 - k] = decision[10 - k];
+                expected_dn[9 - k] = !decision[10 - k];
             end
         if (dp !== expected_dp || dn !== expected_dn)
             fail($sformatf("dp = %b, dn = %b in cycle %0d, expected %b, %b", dp, dn, cycle, expected_dp, expected_dn));

@@ -119,7 +119,9 @@ Ideal model, noise off (`python3 -m sar10_model.simulate tests/cases/model_ideal
 
 `make logic-bench` runs `tb/sar10_logic_tb.sv` in Icarus around the model with the ideal parameter file and noise off,
 and prints `bench_failures = N`. The path of the parameter file is relative to the repository, so run it from there or
-pass `+parameters=` with a full path. A parameter file that cannot be read stops it with a non-zero exit.
+pass `+parameters=` with a full path. A parameter file that cannot be read stops it with a non-zero exit. `make
+model` also builds the same bench in Verilator (`build/model/sar10_logic_tb`), which reads 0 as well but cannot see an
+unknown level, so the figure is taken from Icarus.
 
 The bench keeps its own reference of the sequence, driven by the clock and the latch output, and checks every
 output of the logic in the middle of each clock half with `!==`, so an unknown level fails as well.
