@@ -145,7 +145,8 @@ synchronous register reset, the first conversion discarded) and requires a non-z
 
 - DAC settling and reference droop, because each step is applied in full at the edge that switches it.
 - Kick that stays on the plates after the comparator resets, since the kick enters only its own decision.
-- Noise on the decision time and any memory of the comparator beyond the SR latch.
+- Noise on the decision time, its change with common mode (t0 and tau are taken at cm_10 and used for every
+  decision), and any memory of the comparator beyond the SR latch.
 - Any limit on the held top plate. A side outside 0 to 1.0 V is held as it is, and the code clips because the search
   cannot go further. The sampling-error fit is clamped at its range instead of being extrapolated.
 - Supply and temperature other than through the parameter file.
