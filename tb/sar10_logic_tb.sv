@@ -292,7 +292,7 @@ module sar10_logic_tb;
 
         if (releases != 34)
             fail($sformatf("%0d releases, 34 planned", releases));
-        $display("checks = %0d, conversions = %0d", checks, completed);
+        $display("%0d checks over %0d conversions", checks, completed);
         $display("bench_failures = %0d", failures);
         $finish;
     end

@@ -54,7 +54,7 @@ def read_record(path, mode, count=None):
 
 
 # SPECTRUM
-def sine_figures(codes, signal_bin=SINE_CYCLES):
+def sine_figures(codes, signal_bin=SINE_CYCLES, conversions=SINE_CONVERSIONS):
     """sndr_db and sfdr_db of a coherent sine record, no window.
 
     The DC bin is left out. SNDR counts every other bin as noise and distortion, and SFDR takes the largest bin
@@ -62,8 +62,8 @@ def sine_figures(codes, signal_bin=SINE_CYCLES):
     """
     codes = np.asarray(codes, dtype=float)
     count = len(codes)
-    if count != SINE_CONVERSIONS:
-        raise SimulationError(f"sine record of {count} codes, expected {SINE_CONVERSIONS}")
+    if count != conversions:
+        raise SimulationError(f"sine record of {count} codes, expected {conversions}")
     if math.gcd(signal_bin, count) != 1 or not 0 < signal_bin < count / 2:
         raise SimulationError(f"{signal_bin} cycles in {count} samples is not coherent")
 
