@@ -6,7 +6,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sar10_bootstrap sar10_cdac sar10_comparator sar10_srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test clean
+.PHONY: all setup netlists test sine clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -24,6 +24,10 @@ setup:
 
 test: all
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+# Short transistor sine record at tt, about 80 minutes on one thread, so it stays out of all, test and CI
+sine: all
+	signoff sim benches/sine.toml adc_sine --corner tt --out build/sine
 
 clean:
 	rm -rf build
