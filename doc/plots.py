@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from sar10_model.record import RAMP_CONVERSIONS, SINE_CONVERSIONS, SINE_CYCLES, code_density, read_record
+
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -67,6 +69,52 @@ def offset(spec, run, output):
     figure.savefig(output / "comparator_offset_cm.png", dpi=100)
 
 
+def worst_model_run(spec, corner):
+    """The model run of that corner with the lowest SNDR, and its figures."""
+    runs = []
+    for log in sorted((spec / "model").glob(f"{corner}_sample_*/command.log")):
+        values = figures(log)
+        runs.append((values["sndr_db"], log.parent, values))
+    if not runs:
+        raise SystemExit(f"{spec / 'model'}: no {corner} runs")
+    _, folder, values = min(runs, key=lambda run: run[0])
+    return folder, values
+
+
+def model_spectrum(spec, run, output, corner="tt"):
+    folder, values = worst_model_run(spec, corner)
+    codes = read_record(folder / "records" / "model_sine.txt", "sine", SINE_CONVERSIONS).astype(float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(np.maximum(power, 1e-30) / power[SINE_CYCLES])
+    frequency_khz = np.arange(power.size) * 1e3 / SINE_CONVERSIONS
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(frequency_khz[1:], power_db[1:], lw=0.6)
+    axis.set_ylim(-130, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("power relative to the signal (dB)")
+    axis.set_title(f"Model spectrum, {corner} {folder.name.split('_', 1)[1].replace('_', ' ')}, "
+                   f"SNDR {values['sndr_db']:.1f} dB, SFDR {values['sfdr_db']:.1f} dB", fontsize=9)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, run)
+    figure.savefig(output / "model_spectrum.png", dpi=100)
+
+
+def model_linearity(spec, run, output, corner="tt"):
+    folder, values = worst_model_run(spec, corner)
+    dnl, inl = code_density(read_record(folder / "records" / "model_ramp.txt", "ramp", RAMP_CONVERSIONS))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    top.plot(np.arange(1, 1023), dnl, lw=0.5)
+    top.set_ylabel("DNL (LSB)")
+    bottom.plot(np.arange(1, 1024), inl, lw=0.5)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    top.set_title(f"Model code density, {corner} {folder.name.split('_', 1)[1].replace('_', ' ')}, "
+                  f"DNL {values['dnl_lsb']:.2f} LSB, INL {values['inl_lsb']:.2f} LSB", fontsize=9)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    caption(figure, run)
+    figure.savefig(output / "model_linearity.png", dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="a sign-off output folder, such as build/signoff/sar10")
@@ -76,6 +124,8 @@ def main():
     arguments.output.mkdir(parents=True, exist_ok=True)
     transfer(arguments.folder / "spec", arguments.run, arguments.output)
     offset(arguments.folder / "spec", arguments.run, arguments.output)
+    model_spectrum(arguments.folder / "spec", arguments.run, arguments.output)
+    model_linearity(arguments.folder / "spec", arguments.run, arguments.output)
 
 
 if __name__ == "__main__":

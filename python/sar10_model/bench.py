@@ -1,0 +1,42 @@
+"""Converter figures on the real-number model, with parameters from this run's own block simulations."""
+
+import sys
+from pathlib import Path
+
+from sar10_extract.ngspice import SimulationError, environment
+from sar10_model import blocks, parameters, simulate
+from sar10_model.budget import budget
+
+
+def noise_seed(env):
+    """The mismatch sample's seed also seeds the model's noise, so every run repeats."""
+    seed = env["seed"]
+    return int(seed) if seed else 1
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["dir"])
+        values = blocks.measure(env)
+        path = folder / "model.params"
+        parameters.write(path, values)
+        figures = simulate.model_figures(path, folder / "records", seed=noise_seed(env))
+        sources, sndr_budget = budget(parameters.read(path))
+    except (SimulationError, parameters.ParameterError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for k in range(1, 11):
+        print(f"cm_{k}_v = {values[f'cm_{k}']:.6f}")
+        print(f"offset_{k}_mv = {values[f'offset_{k}'] * 1e3:.4f}")
+        print(f"noise_{k}_mv = {values[f'noise_{k}'] * 1e3:.4f}")
+    for name, value in sources.items():
+        print(f"budget_{name}_mv = {value * 1e3:.4f}")
+    print(f"budget_sndr_db = {sndr_budget:.3f}")
+    for name in ("sndr_db", "sfdr_db", "dnl_lsb", "inl_lsb"):
+        print(f"{name} = {figures[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
