@@ -1,0 +1,223 @@
+import math
+
+import numpy as np
+import pytest
+
+from sar10_extract.ngspice import SimulationError
+from sar10_model import blocks
+
+COEFFICIENTS = {"c0": -1.5e-3, "c1": 2.0e-3, "c2": -1.2e-3, "c3": 0.4e-3, "s0": -5.0e-9, "s1": 0.8e-9}
+
+
+def instants(count=blocks.SAMPLE_INSTANTS):
+    return (np.arange(count) + 1) * blocks.SAMPLE_PERIOD_NS * 1e-9 + 0.3e-6
+
+
+# SAMPLED ERROR
+def test_fit_returns_known_coefficients():
+    vin, slope = blocks.source_wave(instants(), 1)
+    error = np.array([blocks.sampled_error_at(COEFFICIENTS, v, s) for v, s in zip(vin, slope)])
+    fit = blocks.fit_sampled_error(vin, slope, error)
+    for name, value in COEFFICIENTS.items():
+        assert fit[name] == pytest.approx(value, rel=1e-6, abs=1e-15)
+    assert fit["residual_rms"] < 1e-12
+
+
+def test_fit_keeps_the_sign_of_the_slope_term():
+    vin, slope = blocks.source_wave(instants(), -1)
+    error = -4e-9 * slope
+    fit = blocks.fit_sampled_error(vin, slope, error)
+    assert fit["s0"] == pytest.approx(-4e-9, rel=1e-6)
+    assert abs(fit["c0"]) < 1e-12
+
+
+def test_fit_rejects_instants_that_do_not_separate_slope():
+    vin = np.linspace(0.1, 0.9, 20)
+    with pytest.raises(SimulationError, match="separate"):
+        blocks.fit_sampled_error(vin, np.zeros_like(vin), np.zeros_like(vin))
+
+
+def test_fit_rejects_too_few_and_broken_inputs():
+    vin, slope = blocks.source_wave(instants(8), 1)
+    with pytest.raises(SimulationError, match="too few"):
+        blocks.fit_sampled_error(vin, slope, np.zeros_like(vin))
+    vin, slope = blocks.source_wave(instants(), 1)
+    error = np.zeros_like(vin)
+    error[3] = np.nan
+    with pytest.raises(SimulationError, match="finite"):
+        blocks.fit_sampled_error(vin, slope, error)
+    with pytest.raises(SimulationError):
+        blocks.fit_sampled_error(vin, slope[:-1], error[:-1] * 0)
+
+
+def test_source_covers_range_and_slopes():
+    t = np.linspace(0, blocks.record_s(), 20001)
+    value, slope = blocks.source_wave(t, 1)
+    assert 0 < value.min() < 0.04 and 0.96 < value.max() < 1
+    assert slope.max() > 1.4e6 and slope.min() < -1.4e6
+    numeric = np.gradient(value, t)
+    assert np.max(np.abs(numeric - slope)) < 1e-3 * np.max(np.abs(slope))
+    other, _ = blocks.source_wave(t, -1)
+    assert np.allclose(value + other, 1.0)
+
+
+def test_source_expression_matches_the_wave():
+    expression = blocks.source_expression(1).removeprefix("v = ")
+    t = 3.37e-6
+    value = eval(expression, {"cos": math.cos, "sin": math.sin, "time": t})
+    assert value == pytest.approx(float(blocks.source_wave([t], 1)[0][0]), abs=1e-9)
+
+
+# STEPS
+def test_steps_from_levels():
+    levels = {8: 1.0, 7: 0.51, 6: 0.265, 5: 0.14, 4: 0.08, 3: 0.05, 2: 0.034, 1: 0.026, 0: 0.022, -1: 0.020}
+    steps = blocks.steps_from_levels(levels)
+    assert steps[8] == pytest.approx(0.49)
+    assert steps[0] == pytest.approx(0.002)
+    assert sum(steps.values()) == pytest.approx(0.98)
+
+
+def test_steps_need_every_level():
+    with pytest.raises(SimulationError, match="before bits"):
+        blocks.steps_from_levels({8: 1.0, 7: 0.5, -1: 0.0})
+
+
+def test_capacitance_from_known_charge():
+    assert blocks.capacitance_from_charge(20e-15, 0.997, 0.997 + 20e-15 / 3.3e-12) == pytest.approx(3.3e-12)
+    with pytest.raises(SimulationError):
+        blocks.capacitance_from_charge(20e-15, 0.5, 0.4999)
+
+
+def test_decision_common_modes_follow_the_steps():
+    steps = {side: {bit: 0.49 / 2 ** (8 - bit) for bit in range(9)} for side in "pn"}
+    steps["n"][8] = 0.47
+    cm = blocks.decision_common_modes(0.4985, steps)
+    assert cm[1] == 0.4985
+    assert cm[2] == pytest.approx(0.4985 - (0.49 + 0.47) / 4)
+    assert cm[3] == pytest.approx(cm[2] - 0.245 / 2)
+    assert list(cm) == list(range(1, 11))
+    assert all(later < earlier for earlier, later in zip(list(cm.values()), list(cm.values())[1:]))
+
+
+# LEAKAGE
+def test_window_mean_gives_known_rate():
+    t = np.linspace(0, 1.3e-6, 1301)
+    current = 1e-12 + 2e-12 * (t > 0.5e-6)
+    current[510] = 5e-9
+    mean = blocks.window_mean(t, current, 0.52e-6, 1.25e-6)
+    assert mean == pytest.approx(3e-12, rel=1e-9)
+    assert mean / 3e-12 * 1 == pytest.approx(1.0)
+
+
+def test_window_mean_of_a_ramp_on_uneven_points():
+    t = np.sort(np.concatenate([np.linspace(0, 1e-6, 50), [0.3337e-6, 0.77e-6]]))
+    mean = blocks.window_mean(t, 4e6 * t, 0.2e-6, 0.8e-6)
+    assert mean == pytest.approx(4e6 * 0.5e-6, rel=1e-9)
+
+
+def test_window_mean_rejects_a_window_outside_the_record():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(SimulationError, match="outside"):
+        blocks.window_mean(t, t, 0.5e-6, 1.2e-6)
+    with pytest.raises(SimulationError, match="rise"):
+        blocks.window_mean(t[::-1], t, 0.1e-6, 0.2e-6)
+
+
+# KICK
+def test_kick_points_stop_at_the_reachable_sum():
+    points = blocks.kick_points()
+    assert len(points) == 19
+    assert (4, 1) in points and (1, 4) in points and (3, 3) not in points
+
+
+def test_kick_fill_keeps_the_difference():
+    measured = {(i, j): 1e-3 * (i - j) + 1e-5 * (i + j) for i, j in blocks.kick_points()}
+    filled = blocks.fill_kicks(measured)
+    assert len(filled) == 25
+    assert filled[(4, 3)] == measured[(3, 2)]
+    assert filled[(3, 4)] == measured[(2, 3)]
+    assert filled[(4, 4)] == measured[(2, 2)]
+    assert filled[(2, 4)] == measured[(1, 3)]
+    assert all(filled[point] == value for point, value in measured.items())
+
+
+def test_kick_fill_fails_on_a_hole():
+    measured = {(i, j): 0.0 for i, j in blocks.kick_points() if (i, j) != (0, 2)}
+    with pytest.raises(SimulationError):
+        blocks.fill_kicks(measured)
+
+
+# OFFSET
+@pytest.mark.parametrize("threshold", [0.3e-3, -0.99e-3, 0.999e-3, -0.2e-6, 1.7e-3, -3.1e-3])
+def test_tracking_finds_known_offset(threshold):
+    calls = []
+    found = blocks.track_offset(lambda d: calls.append(d) or d > threshold, 0.0, 1e-3)
+    assert abs(found - threshold) <= blocks.RESOLUTION_V / 2 + 1e-12
+    assert len(calls) <= 16
+
+
+def test_tracking_costs_six_decisions_inside_the_window():
+    calls = []
+    blocks.track_offset(lambda d: calls.append(d) or d > 0.4e-3, 0.1e-3, 1e-3)
+    assert len(calls) == 6
+
+
+def test_tracking_follows_the_center():
+    found = blocks.track_offset(lambda d: d > 5.02e-3, 5.0e-3, 1e-3)
+    assert found == pytest.approx(5.02e-3, abs=blocks.RESOLUTION_V / 2)
+
+
+def test_tracking_catches_swapped_sign_and_far_offsets():
+    with pytest.raises(SimulationError):
+        blocks.track_offset(lambda d: d < 0.3e-3, 0.0, 1e-3)
+    with pytest.raises(SimulationError, match="widenings"):
+        blocks.track_offset(lambda d: d > 0.3, 0.0, 1e-3)
+
+
+# DECISION TIME
+def test_decision_fit_returns_known_t0_and_tau():
+    t0, tau = 4.2e-9, 0.35e-9
+
+    def time_of(v):
+        return t0 + tau * math.log(1e-3 / v)
+
+    found = blocks.fit_decision_time(1e-3, time_of(1e-3), 10e-3, time_of(10e-3))
+    assert found == pytest.approx((t0, tau), rel=1e-9)
+    found = blocks.fit_decision_time(0.1e-3, time_of(0.1e-3), 10e-3, time_of(10e-3))
+    assert found == pytest.approx((t0, tau), rel=1e-9)
+
+
+def test_decision_fit_catches_swapped_inputs():
+    with pytest.raises(SimulationError, match="smaller"):
+        blocks.fit_decision_time(10e-3, 4.0e-9, 1e-3, 4.8e-9)
+    with pytest.raises(SimulationError, match="no later"):
+        blocks.fit_decision_time(1e-3, 4.0e-9, 10e-3, 4.8e-9)
+
+
+def test_slowest_takes_the_larger_in_both_orders():
+    assert blocks.slowest([(4e-9, 0.3e-9), (5e-9, 0.2e-9)]) == (5e-9, 0.3e-9)
+    assert blocks.slowest([(5e-9, 0.2e-9), (4e-9, 0.3e-9)]) == (5e-9, 0.3e-9)
+    with pytest.raises(SimulationError):
+        blocks.slowest([])
+
+
+def test_decision_sequence_sets_the_latch_first():
+    sequence = blocks.decision_sequence(0.4e-3)
+    assert sequence[0][1] is None and sequence[0][0] < 0
+    assert [output for _, output in sequence[1:]] == ["q", "qb", "q", "qb"]
+    assert sequence[1][0] - 0.4e-3 == pytest.approx(1e-3) and sequence[4][0] - 0.4e-3 == pytest.approx(-10e-3)
+
+
+# SUMMARY
+def test_worst_picks_the_largest_magnitude_in_both_orders():
+    assert blocks.worst([("a", 1.0), ("b", -3.0)]) == ("b", -3.0)
+    assert blocks.worst([("b", -3.0), ("a", 1.0)]) == ("b", -3.0)
+    with pytest.raises(ValueError):
+        blocks.worst([])
+
+
+def test_read_values_refuses_a_missing_figure():
+    text = "got_before_p_1 = 0.5\n"
+    assert blocks.read_values(text, ["before_p_1"]) == {"before_p_1": 0.5}
+    with pytest.raises(SimulationError, match="never printed"):
+        blocks.read_values(text + "got_before_p_2 =\n", ["before_p_1", "before_p_2"])
