@@ -221,3 +221,40 @@ def test_read_values_refuses_a_missing_figure():
     assert blocks.read_values(text, ["before_p_1"]) == {"before_p_1": 0.5}
     with pytest.raises(SimulationError, match="never printed"):
         blocks.read_values(text + "got_before_p_2 =\n", ["before_p_1", "before_p_2"])
+
+
+# WHOLE SET
+def fake_parts(monkeypatch, calls):
+    steps = {side: {bit: 0.4889 / 2 ** (8 - bit) for bit in range(9)} for side in "pn"}
+    fit = dict(COEFFICIENTS, residual_rms=0.0, slope_max=1.4e6)
+    monkeypatch.setattr(blocks, "measure_steps", lambda env: {"steps": steps, "ctop": {"p": 3.3e-12, "n": 3.4e-12}})
+    monkeypatch.setattr(blocks, "measure_sampled_error", lambda env: {"p": fit, "n": fit})
+    monkeypatch.setattr(blocks, "measure_leakage", lambda env, ctop: {
+        side: {(i, j): -10.0 * (i + 1) for i in range(5) for j in range(3)} for side in "pn"})
+    monkeypatch.setattr(blocks, "measure_kick", lambda env: {(i, j): 1e-3 * (i - j) for i in range(5) for j in range(5)})
+    monkeypatch.setattr(blocks, "measure_offsets", lambda env, cm: ({k: 1e-4 * k for k in cm}, 64))
+    monkeypatch.setattr(blocks, "measure_decision_time", lambda env, cm, offset: ((3e-9, 0.25e-9), {}))
+    monkeypatch.setattr(blocks, "measure_noise", lambda env, cm: calls.append(cm) or {k: 2e-4 for k in cm})
+
+
+ENV = {"vref": "1.0", "temp": "27", "vdd": "1.2", "dir": "unused"}
+
+
+def test_measure_fills_every_name(monkeypatch):
+    calls = []
+    fake_parts(monkeypatch, calls)
+    values = blocks.measure(ENV)
+    assert len(calls) == 1
+    assert values["noise_4"] == 2e-4
+    assert values["temperature"] == pytest.approx(300.15)
+    assert values["cm_1"] == pytest.approx(0.5 + COEFFICIENTS["c0"])
+    assert values["cm_2"] == pytest.approx(values["cm_1"] - 0.4889 / 2)
+    assert values["ctop_n"] == 3.4e-12 and values["offset_10"] == pytest.approx(1e-3)
+
+
+def test_measure_without_noise_writes_zeros(monkeypatch):
+    calls = []
+    fake_parts(monkeypatch, calls)
+    values = blocks.measure(ENV, noise=False)
+    assert calls == []
+    assert all(values[f"noise_{k}"] == 0.0 for k in range(1, 11))

@@ -16,7 +16,6 @@ LSB_V = 2 / 1024
 READ_PREFIX = "got_"
 
 # STEPS
-FALL_NS = 500
 HELD_READ_NS = 515
 CHARGE_START_NS = 520
 CHARGE_AMPS = 2e-6
@@ -32,7 +31,7 @@ STEP_SOURCE_V = 1.0
 SAMPLE_PERIOD_NS = 200
 SAMPLE_INSTANTS = 28
 HOLD_READ_NS = 10
-SAMPLE_STEP_NS = 2
+SAMPLE_STEP_NS = 2  # largest step
 SINE_HZ = 489e3
 ENVELOPE_PEAK_V = 0.49
 
@@ -53,10 +52,10 @@ FIRST_HALF_WIDTH_V = 0.016
 HALF_WIDTH_V = 1e-3
 RESOLUTION_V = 40e-6
 WIDENINGS = 3
-OFFSET_STEP_PS = 100
+OFFSET_STEP_PS = 100  # largest step, against 20 ps in the offset bench
 
 # NOISE
-NOISE_STOP_NS = 4
+NOISE_STOPS_NS = (4, 8, noise.STOP_NS)
 NOISE_MARGIN_NS = 1
 
 # DECISION TIME
@@ -64,7 +63,7 @@ DECISION_SMALL_V = 1e-3
 DECISION_LARGE_V = 10e-3
 DECISION_PERIOD_NS = 40
 DECISION_HIGH_NS = 20
-DECISION_STEP_PS = 50
+DECISION_STEP_PS = 50  # largest step
 
 
 class Timer:
@@ -627,29 +626,28 @@ def measure_noise(env, common_modes):
             data = folder / f"{name}.txt"
             data.unlink(missing_ok=True)
             stop = max(10 * bandwidth, 1e10)
-            text = spectral.command(
+            # noise leaves its integrated plot current, and the spectrum is the plot before it.
+            spectral.command(
                 ["set wr_singlescale", f"alter vinp dc={cm:.9f}", f"alter vinn dc={cm:.9f}"] +
                 [f"alter vpin_{node} dc={level:.6f}" for node, level in levels.items()] +
                 [f"noise v(dp, dn) vinp dec {noise.POINTS_PER_DECADE} {noise.LOW_FREQUENCY_HZ} {stop}",
-                 "echo noise_plot $curplot", "setplot previous", f"wrdata {data.name} inoise_spectrum", "destroy all"])
+                 "setplot previous", f"wrdata {data.name} inoise_spectrum", "destroy all"])
             frequency, density = zip(*read_columns(data, 2))
-            if "noise_plot" not in text:
-                raise SimulationError(f"{name}: no noise plot")
             return noise.integrated_rms(frequency, density, bandwidth)
 
         figures = {}
         for k, cm in common_modes.items():
             # Nothing after the window is used, so the transients stop early unless the window runs past.
-            stop_ns = NOISE_STOP_NS
-            quiet = trace(cm, 0.0, f"cm{k}_quiet", stop_ns)
-            try:
-                start, end = noise.integration_window(quiet, vdd)
-            except SimulationError:
-                start = end = None
-            if end is None or end > (stop_ns - NOISE_MARGIN_NS) * 1e-9:
-                stop_ns = noise.STOP_NS
+            for stop_ns in NOISE_STOPS_NS:
                 quiet = trace(cm, 0.0, f"cm{k}_quiet", stop_ns)
-                start, end = noise.integration_window(quiet, vdd)
+                try:
+                    start, end = noise.integration_window(quiet, vdd)
+                except SimulationError:
+                    if stop_ns == NOISE_STOPS_NS[-1]:
+                        raise
+                    continue
+                if end <= (stop_ns - NOISE_MARGIN_NS) * 1e-9 or stop_ns == NOISE_STOPS_NS[-1]:
+                    break
             driven = trace(cm, noise.GAIN_INPUT_V, f"cm{k}_driven", stop_ns)
             if quiet["time"].shape != driven["time"].shape:
                 raise SimulationError("the two transients have different time points")

@@ -1,0 +1,75 @@
+# Model parameters from block runs
+
+The real-number model takes its parameters from block simulations that the model bench runs itself, at the corner and mismatch sample that the bench runner hands it, through its header and netlist. `python -m sar10_model.blocks` runs them, writes `model.params` in the run folder and prints summary figures with the seconds of each part. Nothing is cached between benches. Every deck runs on one ngspice thread, reads every value through a checked `meas` or a wrdata file and the strict reader of sar10_extract.ngspice, and a failed run or reading exits non-zero. The comparator and SR latch are the extracted cells, as in every other bench of the configuration. The switch and the arrays run from their netlists. Kit buffers on a vddd supply drive the sample clock, the bit inputs and clkc.
+
+Note that a mismatch sample draws each instance in the order the deck parses it. The comparator testbenches of the offset, noise and decision-time parts are those of the comparator benches, so they draw the same comparator as those benches at the same sample. The p and n switches and arrays of the other parts are the bench's own instances, so they are one draw of the sample's statistics and not the draw that the converter bench gets.
+
+## How each parameter is measured
+
+| Parameter | Circuit | Method |
+|---|---|---|
+| step_p_i, step_n_i | both switches with the 1 kohm source at 1.0 V, both arrays, the comparator in reset with its SR latch | track 250 ns, hold, then bits 8 to 0 rise one at a time 40 ns apart on both sides, and each plate is read 2 ns before the next bit |
+| ctop_p, ctop_n | the same run | a known charge, 2 uA for 10 ns (20 fC), into each held plate before bit 8, divided by the plate's rise |
+| cm_k | from the figures | cm_1 is 0.5 V plus the mean c0 of the two sampled-error fits, and each later decision lowers the mean by a quarter of the sum of that bit's two steps |
+| offset_k | comparator, SR latch and buffer, stiff sources through 100 ohm (the offset bench's testbench) | bisection over noiseless decisions at each cm_k, each window centred on the previous decision's offset |
+| noise_k | the noise bench's two circuits | the estimate of the noise bench at each cm_k |
+| decision_t0, decision_tau | the offset testbench with a 40 ns clock | five evaluations at cm_10 with offset_10 plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 |
+| sample_*_c0 to c3, s0, s1 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 28 instants, fitted by least squares |
+| leak_p_I_J, leak_n_I_J | 15 switches a side, each plate on a source at its level | mean current over the hold into the plate source, plus the comparator's input current, over ctop of that side |
+| kick_I_J | comparator, SR latch and buffer on two 3.27 pF cap_cmim plates, each on 1 Gohm to its own source | one evaluation a point, the differential plate voltage averaged from clkc through vdd/2 to the mean output through 0.1 vdd, less its value 0.3 ns before clkc |
+
+The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge.
+
+## Choices
+
+- Steps are read with the plates sampled at 1.0 V, so every bit can fall in turn and the plate ends near 20 mV. A plate sampled at 0.5 V is driven below vss by bit 6 (note on steps below ground).
+- ctop comes from a known charge and not from a small-signal run, because a held plate has no operating point of its own. The ideal current source is a probe on the plate and carries nothing between blocks.
+- The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 5.6 us record, with a rising zero crossing at the envelope's peak. At its 28 instants the p side covers 0.02 to 0.99 V and -1.45 to +1.49 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). The sample period is 200 ns (100 ns track, 100 ns hold), faster than the converter's 1 us. The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
+- Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources.
+- Offsets use a window of +-16 mV at cm_1 and +-1 mV around the previous offset after that, and stop at 40 uV. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. That costs 10 decisions at cm_1 and 6 at each later one, 64 in all. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
+- Noise is the noise bench's estimate at each cm_k, with both of its circuits kept loaded in two ngspice sessions and the transients stopped at 4 ns, after the window has closed (they run to 15 ns where the window ends later than 3 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, exactly the noise bench's figures.
+- Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
+- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high).
+
+## Cost
+
+Seconds of each part on one ngspice thread, one corner and no mismatch, run with `signoff sim signoff/sar10.toml model_parameters --corner C`:
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| steps and ctop | 11.2 | 10.7 | 10.4 |
+| sampled error | 28.3 | 28.8 | 27.3 |
+| leakage | 16.4 | 14.3 | 13.9 |
+| kick | 11.2 | 10.3 | 9.6 |
+| offsets (64 decisions) | 32.7 | 32.0 | 27.8 |
+| decision time | 8.3 | 8.0 | 8.1 |
+| noise | 29.5 | 40.5 | 28.4 |
+| total | 137.6 | 144.6 | 125.6 |
+
+The tt and ff runs ran one after the other beside the ss run, so two simulations shared the machine. Without noise (noise=False for the model-agreement bench) the set takes about 30 to 40 s less.
+
+## Figures
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ctop_p (pF) | 3.315 | 3.638 | 2.990 |
+| sum of the nine steps, p (V) | 0.9760 | 0.9772 | 0.9751 |
+| cm_1, cm_10 (V) | 0.4985, 0.0105 | 0.4993, 0.0107 | 0.4974, 0.0099 |
+| noise, lowest and highest over the ten decisions (mV rms) | 0.204, 0.304 | 0.120, 0.240 | 0.299, 0.404 |
+| decision_t0, decision_tau (ns) | 2.86, 0.240 | 3.83, 0.314 | 2.68, 0.241 |
+| largest leakage (LSB/us) | 0.019 | 0.022 | 0.611 |
+| largest kick (LSB) | 3.31 | 2.29 | 4.71 |
+| sample_p_c0 (mV), s0 (ns) | -1.458, -4.95 | -0.674, -5.66 | -2.551, -4.50 |
+| fit residual, p and n (uV rms) | 30, 37 | 36, 46 | 41, 44 |
+
+Without mismatch every offset is within one 40 uV step of zero. The largest leakage is at a 0.25 V plate, where the switch's output-side device has its own follower below it. At ff it is -1194 V/s, 0.46 LSB over a 750 ns hold. The hold-droop bench holds its tops at 10 mV, 0.5 V and 1.0 V and reads 0.218 LSB there, so the model sees a larger droop than that bench reports.
+
+## What the measurement leaves out
+
+- Steps are taken on one path, from a plate at 1.0 V down to 20 mV. The voltage dependence of the junctions on the plate makes a step taken from another level differ slightly, and the model uses one step for each bit whatever the path.
+- The sampled-error form has no term in the second derivative of the input. The fit is taken at 489 kHz, so a slow ramp carries a linear error of up to about 0.1 mV at the ends.
+- The comparator is left out of the sampled-error run, because it made the run 1.7 times as long. Its input capacitance is part of ctop but not of that run's plate, so the charge split at turn-off differs by its share.
+- The comparator's input current is taken in reset, with both inputs at the same level, and not in evaluation.
+- The kick is read on 3.27 pF plates without the switch's junctions, which the model's plates carry (ctop is 3.3 pF at tt). It acts as a voltage on the plates and is not scaled to ctop.
+- Decision time comes from stiff sources at cm_10 only.
+- Noise is the .noise estimate of the noise bench, not a transient noise run.
