@@ -516,8 +516,9 @@ xqbuf cmp q vddd vss sg13g2_buf_1
                 "end",
                 "destroy all",
             ])
+            # The session echoes every command, so the command's own text is taken out first. Only points
+            # beyond any conversion may fail to evaluate.
             if "no_evaluation" in text.replace("echo no_evaluation", ""):
-                # Only points beyond any conversion may fail to evaluate.
                 if vp + vn > 1.0 + 1e-9:
                     continue
                 raise SimulationError(f"kick at {vp:g}, {vn:g} V: the comparator did not evaluate")

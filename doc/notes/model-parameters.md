@@ -27,26 +27,26 @@ The sampling instant of the fit is `sample` (the output of the kit buffer that d
 - The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 5.6 us record, with a rising zero crossing at the envelope's peak. At its 28 instants the p side covers 0.02 to 0.99 V and -1.45 to +1.49 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). The sample period is 200 ns (100 ns track, 100 ns hold), faster than the converter's 1 us. The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
 - Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources.
 - Offsets use a window of +-16 mV at cm_1 and +-1 mV around the previous offset after that, and stop at 40 uV. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. That costs 10 decisions at cm_1 and 6 at each later one, 64 in all. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
-- Noise is the noise bench's estimate at each cm_k, with both of its circuits kept loaded in two ngspice sessions and the transients stopped at 4 ns, after the window has closed (they run to 15 ns where the window ends later than 3 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, exactly the noise bench's figures.
+- Noise is the noise bench's estimate at each cm_k, with both of its circuits kept loaded in two ngspice sessions and the transients stopped at 4 ns once the window has closed 1 ns before the stop (at 8 ns, and at the noise bench's 15 ns, where it closes later). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
 - Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
-- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high).
+- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff.
 
 ## Cost
 
-Seconds of each part on one ngspice thread, one corner and no mismatch, run with `signoff sim signoff/sar10.toml model_parameters --corner C`:
+Seconds of each part on one ngspice thread at one corner without mismatch, from `signoff sim signoff/sar10.toml model_parameters --corner C` (tt and ff ran side by side, ss beside `make test`):
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| steps and ctop | 11.2 | 10.7 | 10.4 |
-| sampled error | 28.3 | 28.8 | 27.3 |
-| leakage | 16.4 | 14.3 | 13.9 |
-| kick | 11.2 | 10.3 | 9.6 |
-| offsets (64 decisions) | 32.7 | 32.0 | 27.8 |
-| decision time | 8.3 | 8.0 | 8.1 |
-| noise | 29.5 | 40.5 | 28.4 |
-| total | 137.6 | 144.6 | 125.6 |
+| steps and ctop | 10.5 | 10.8 | 10.7 |
+| sampled error | 28.4 | 28.7 | 28.1 |
+| leakage | 14.1 | 15.1 | 14.0 |
+| kick | 10.9 | 10.7 | 9.5 |
+| offsets (64 decisions) | 31.6 | 31.0 | 27.4 |
+| decision time | 8.1 | 8.4 | 8.5 |
+| noise | 29.2 | 36.6 | 27.6 |
+| total | 132.7 | 141.2 | 125.8 |
 
-The tt and ff runs ran one after the other beside the ss run, so two simulations shared the machine. Without noise (noise=False for the model-agreement bench) the set takes about 30 to 40 s less.
+With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt and 153.5 to 153.8 s at ss. Without noise (noise=False, for the model-agreement bench) the set takes 28 to 37 s less. At ss the window of cm_1 closes at 4.4 ns, so that common mode's transients run to 8 ns.
 
 ## Figures
 
