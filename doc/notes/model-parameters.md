@@ -62,7 +62,7 @@ With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt an
 | sample_p_c0 (mV), s0 (ns) | -1.458, -4.95 | -0.674, -5.66 | -2.551, -4.50 |
 | fit residual, p and n (uV rms) | 30, 37 | 36, 46 | 41, 44 |
 
-Without mismatch every offset is within one 40 uV step of zero. The largest leakage is at a 0.25 V plate, where the switch's output-side device has its own follower below it. At ff it is -1194 V/s, 0.46 LSB over a 750 ns hold. The hold-droop bench holds its tops at 10 mV, 0.5 V and 1.0 V and reads 0.218 LSB there, so the model sees a larger droop than that bench reports.
+Without mismatch every offset is within one 40 uV step of zero. With `--samples 2` the offset change over the ten decisions is 0.063 and 0.391 mV at tt and 0.047 and 0.516 mV at ss, and ctop_p and ctop_n of one sample differ by about 0.1 %. The largest leakage is at a 0.25 V plate, where the switch's middle-node follower leaves its output-side device leaking (note on the hold leakage at a 0.25 V plate). At ff it is -1194 V/s, 0.46 LSB over a 750 ns hold. The hold-droop bench holds its tops at 10 mV, 0.5 V and 1.0 V and reads 0.218 LSB, so the model sees a larger droop than that bench reports.
 
 ## What the measurement leaves out
 
