@@ -33,17 +33,24 @@ RIN4 in4_source vin4 1k
 VIN5 in5_source 0 0.016
 RIN5 in5_source vin5 1k
 
+* A top held at 0.25 V leaves the follower holding the middle node only about 60 mV up at ff, so the vout-side
+* device leaks most there. The sixth top is held at 0.25 V with its input falling to 0 V after the switch opens.
+VIN6 in6_source 0 pwl(0 0.256 505n 0.256 515n 0)
+RIN6 in6_source vin6 1k
+
 * SWITCHES AND THEIR ARRAYS
 X1 vdda 0 sample vin1 top1 sar10_bootstrap
 X2 vdda 0 sample vin2 top2 sar10_bootstrap
 X3 vdda 0 sample vin3 top3 sar10_bootstrap
 X4 vdda 0 sample vin4 top4 sar10_bootstrap
 X5 vdda 0 sample vin5 top5 sar10_bootstrap
+X6 vdda 0 sample vin6 top6 sar10_bootstrap
 XD1 top1 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD2 top2 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD3 top3 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD4 top4 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XD5 top5 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
+XD6 top6 vref 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 sar10_cdac
 XB8 d8 0 vdda 0 sg13g2_buf_1
 XB7 d7 0 vdda 0 sg13g2_buf_1
 XB6 d6 0 vdda 0 sg13g2_buf_1
@@ -56,7 +63,7 @@ XB0 d0 0 vdda 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(top1) v(top2) v(top3) v(top4) v(top5) v(sample)
+save v(top1) v(top2) v(top3) v(top4) v(top5) v(top6) v(sample)
 tran 0.5n 1270n
 
 * CHANGE OVER THE HOLD
@@ -64,7 +71,7 @@ tran 0.5n 1270n
 * middle nodes have left the input, and runs for the whole 750 ns of a hold.
 let lsb = 2/1024
 let droop_lsb = 0
-foreach case 1 2 3 4 5
+foreach case 1 2 3 4 5 6
   meas tran held find v(top$case) at=510n
   meas tran high max v(top$case) from=510n to=1260n
   meas tran low min v(top$case) from=510n to=1260n
