@@ -24,7 +24,7 @@ module sar10_model #(
     localparam real InputCommonMode = 0.5;  // x = vin - 0.5 V in the sampling-error fit
     localparam real FitHalfRange = 0.5;     // the fit covers vin 0 to 1 V
     localparam real DecisionReference = 1e-3;  // decision_t0 is taken at 1 mV
-    localparam int  Names = 134;
+    localparam int  Names = 143;
     localparam int  P = 0;
     localparam int  N = 1;
 
@@ -63,6 +63,7 @@ module sar10_model #(
     real leak [2][5][3];         // V/s
     real kick_v [5];
     real kick [5][5];
+    real kick_bit [9];           // V, per bit at vss on the p side, the reverse on the n side
 
     string     names [Names];
     real       values [Names];
@@ -170,6 +171,8 @@ module sar10_model #(
         for (int i = 0; i < 5; i++)
             for (int j = 0; j < 5; j++)
                 names[count++] = $sformatf("kick_%0d_%0d", i, j);
+        for (int index = 0; index < 9; index++)
+            names[count++] = $sformatf("kick_bit_%0d", index);
         if (count != Names)
             $fatal(1, "sar10_model: %0d parameter names listed, %0d expected", count, Names);
     endtask
@@ -257,6 +260,8 @@ module sar10_model #(
         end
         for (int j = 0; j < 3; j++)
             leak_vin[j] = value_of($sformatf("leak_vin_%0d", j));
+        for (int index = 0; index < 9; index++)
+            kick_bit[index] = value_of($sformatf("kick_bit_%0d", index));
     endtask
 
     // Interpolation needs ordered grids, and the noise and kT/C terms need a positive root.
@@ -470,6 +475,16 @@ module sar10_model #(
             history_count++;
     endtask
 
+    // A bottom plate held at vss answers the kick through another driver than one at vref, so the array's bit
+    // pattern adds to the kick of the plates alone.
+    function automatic real kick_of_bits();
+        real sum;
+        sum = 0.0;
+        for (int index = 0; index < 9; index++)
+            sum += kick_bit[index] * ((dp[index] ? 1.0 : 0.0) - (dn[index] ? 1.0 : 0.0));
+        return sum;
+    endfunction
+
     // The SR latch keeps the last decision when regeneration outlasts the low clock half.
     task automatic decide(real now);
         real vp;
@@ -481,7 +496,7 @@ module sar10_model #(
         vp = top_plate(P);
         vn = top_plate(N);
         common = 0.5 * (vp + vn);
-        input_v = vp - vn + kick_at(vp, vn) - offset_at(common);
+        input_v = vp - vn + kick_at(vp, vn) + kick_of_bits() - offset_at(common);
         if (noise_on)
             input_v += gaussian() * noise_at(common);
         if (input_v == 0.0 || period <= 0.0)

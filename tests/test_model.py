@@ -109,6 +109,13 @@ def test_positive_kick_raises_code(tmp_path):
     assert codes == [code + 1 for code in CODES_UNDER_TEST]
 
 
+def test_bit_pattern_kick_follows_the_switched_side(tmp_path):
+    # Bit 8 falls on the p side for an input above mid-scale and on the n side below it, so a kick of 2 LSB for a
+    # p bit at vss lifts the codes above mid-scale by 2 and lowers those below it by 2.
+    inputs = [mid_code(code) for code in (300, 700)]
+    assert shifted_codes(tmp_path, {"kick_bit_8": 2 * LSB}, inputs) == [298, 702]
+
+
 def test_sampling_error_moves_its_own_side(tmp_path):
     inputs = [mid_code(code) for code in CODES_UNDER_TEST]
     assert shifted_codes(tmp_path, {"sample_p_c0": 2 * LSB}, inputs) == [code + 2 for code in CODES_UNDER_TEST]
@@ -229,7 +236,7 @@ def test_bad_parameter_file_stops_icarus(tmp_path, case):
 
 def test_example_parameter_file_has_every_name():
     assert read_parameters(EXAMPLE).keys() == read_parameters(IDEAL).keys()
-    assert len(read_parameters(IDEAL)) == 134
+    assert len(read_parameters(IDEAL)) == 143
 
 
 def test_bad_dc_inputs_stop_the_run(tmp_path):

@@ -232,6 +232,7 @@ def fake_parts(monkeypatch, calls):
     monkeypatch.setattr(blocks, "measure_leakage", lambda env, ctop: {
         side: {(i, j): -10.0 * (i + 1) for i in range(5) for j in range(3)} for side in "pn"})
     monkeypatch.setattr(blocks, "measure_kick", lambda env: {(i, j): 1e-3 * (i - j) for i in range(5) for j in range(5)})
+    monkeypatch.setattr(blocks, "measure_kick_bits", lambda env, cm: {bit: -1e-4 * 2 ** bit for bit in range(9)})
     monkeypatch.setattr(blocks, "measure_offsets", lambda env, cm: ({k: 1e-4 * k for k in cm}, 64))
     monkeypatch.setattr(blocks, "measure_decision_time", lambda env, cm, offset: ((3e-9, 0.25e-9), {}))
     monkeypatch.setattr(blocks, "measure_noise", lambda env, cm: calls.append(cm) or {k: 2e-4 for k in cm})

@@ -443,6 +443,42 @@ wrdata {data.name} {' '.join(currents)}
 
 
 # KICK
+def kick_commands(vp, vn):
+    """One evaluation from plates held at vp and vn, echoing the differential kick averaged over the window."""
+    return [
+        f"alter vkp dc={vp:.6f}",
+        f"alter vkn dc={vn:.6f}",
+        f"tran 20p {KICK_STOP_NS}n 0 0.1n",
+        "let half = v(vdda)[0]/2",
+        "let tenth = v(vdda)[0]/10",
+        "let diff = v(topp) - v(topn)",
+        "let mean_out = (v(outp) + v(outn))/2",
+        "meas tran tclk when v(clkc)=half rise=1",
+        "let tbase = tclk - 0.3e-9",
+        "meas tran base find diff at=$&tbase",
+        "let top = vecmax(mean_out)",
+        "if top > tenth",
+        "meas tran trip when mean_out=tenth rise=1",
+        "meas tran during avg diff from=$&tclk to=$&trip",
+        "let kick = during - base",
+        f"echo {READ_PREFIX}kick = $&kick",
+        "else",
+        "echo no_evaluation",
+        "end",
+        "destroy all",
+    ]
+
+
+def read_kick(text, vp, vn):
+    """The kick (V) that kick_commands printed, or None for a point beyond any conversion that did not evaluate."""
+    # The session echoes every command, so the command's own text is taken out first.
+    if "no_evaluation" in text.replace("echo no_evaluation", ""):
+        if vp + vn > 1.0 + 1e-9:
+            return None
+        raise SimulationError(f"kick at {vp:g}, {vn:g} V: the comparator did not evaluate")
+    return read_values(text, ["kick"])["kick"]
+
+
 def kick_points():
     """Grid points (i, j) whose plates can meet in a conversion or border a cell where they do.
 
@@ -494,38 +530,61 @@ xqbuf cmp q vddd vss sg13g2_buf_1
     try:
         for i, j in kick_points():
             vp, vn = KICK_V[i], KICK_V[j]
-            text = session.command([
-                f"alter vkp dc={vp:.6f}",
-                f"alter vkn dc={vn:.6f}",
-                f"tran 20p {KICK_STOP_NS}n 0 0.1n",
-                "let half = v(vdda)[0]/2",
-                "let tenth = v(vdda)[0]/10",
-                "let diff = v(topp) - v(topn)",
-                "let mean_out = (v(outp) + v(outn))/2",
-                "meas tran tclk when v(clkc)=half rise=1",
-                "let tbase = tclk - 0.3e-9",
-                "meas tran base find diff at=$&tbase",
-                "let top = vecmax(mean_out)",
-                "if top > tenth",
-                "meas tran trip when mean_out=tenth rise=1",
-                "meas tran during avg diff from=$&tclk to=$&trip",
-                "let kick = during - base",
-                f"echo {READ_PREFIX}kick = $&kick",
-                "else",
-                "echo no_evaluation",
-                "end",
-                "destroy all",
-            ])
-            # The session echoes every command, so the command's own text is taken out first. Only points
-            # beyond any conversion may fail to evaluate.
-            if "no_evaluation" in text.replace("echo no_evaluation", ""):
-                if vp + vn > 1.0 + 1e-9:
-                    continue
-                raise SimulationError(f"kick at {vp:g}, {vn:g} V: the comparator did not evaluate")
-            kicks[(i, j)] = read_values(text, ["kick"])["kick"]
+            kick = read_kick(session.command(kick_commands(vp, vn)), vp, vn)
+            if kick is not None:
+                kicks[(i, j)] = kick
     finally:
         session.close()
     return fill_kicks(kicks)
+
+
+def measure_kick_bits(env, cm):
+    """{bit: V}, the change of the differential kick when bit i of the p array alone sits at vss, plates at cm.
+
+    The bottom plates answer the fast kick of evaluation through their drivers, and a driver holding vss is another
+    device than the one holding vref, so the kick follows the bit pattern as well as the plates. The real arrays are
+    used here, every other bit at vref. A bit of the n array at vss is taken to give the same change with the
+    opposite sign.
+    """
+    vdd = float(env["vdd"])
+    drives = []
+    for bit in range(parameters.BITS - 1, -1, -1):
+        drives.append(f"vbp{bit} bp{bit}_in 0 dc 0")
+        drives.append(f"xbp{bit} dp{bit} bp{bit}_in vddd vss sg13g2_buf_1")
+        drives.append(f"xbn{bit} dn{bit} vss vddd vss sg13g2_buf_1")
+    order = " ".join(f"{{side}}{bit}" for bit in range(parameters.BITS - 1, -1, -1))
+    deck = head(env, "model parameters: comparator kick against the bit pattern", shunt=True) + f"""
+* CLOCK
+vclk clkin 0 pulse(0 {{vdd}} {comparator.CLOCK_EDGE_NS}n 200p 200p 30n 60n)
+xclkbuf clkc clkin vddd vss sg13g2_buf_4
+cclk clkc vss 5f
+
+* HELD PLATES ON THEIR ARRAYS
+vkp sourcep 0 dc {cm:.6f}
+vkn sourcen 0 dc {cm:.6f}
+rdcp sourcep topp 1g
+rdcn sourcen topn 1g
+{chr(10).join(drives)}
+xdacp topp vref vss {order.format(side="dp")} sar10_cdac
+xdacn topn vref vss {order.format(side="dn")} sar10_cdac
+
+* COMPARATOR AND LOAD
+xcmp vdda vss clkc topp topn outp outn sar10_comparator
+xlatch vdda vss outp outn q qb sar10_srlatch
+xqbuf cmp q vddd vss sg13g2_buf_1
+.end
+"""
+    session = comparator.Session(deck, Path(env["dir"]) / "kick_bits", "kick_bits")
+    found = {}
+    try:
+        base = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
+        for bit in range(parameters.BITS):
+            session.command([f"alter vbp{bit} dc={vdd:.6f}"])
+            found[bit] = read_kick(session.command(kick_commands(cm, cm)), cm, cm) - base
+            session.command([f"alter vbp{bit} dc=0"])
+    finally:
+        session.close()
+    return found
 
 
 # OFFSET
@@ -765,6 +824,7 @@ def measure_all(env, noise_on=True, timer=None):
     steps["cm"] = decision_common_modes(cm_first, steps["steps"])
     leakage = timer.part("leakage", measure_leakage, env, steps["ctop"])
     kicks = timer.part("kick", measure_kick, env)
+    kick_bits = timer.part("kick_bits", measure_kick_bits, env, steps["cm"][10])
     offsets, decisions = timer.part("offset", measure_offsets, env, steps["cm"])
     (t0, tau), _ = timer.part("decision_time", measure_decision_time, env, steps["cm"][10], offsets[10])
     if noise_on:
@@ -791,6 +851,7 @@ def measure_all(env, noise_on=True, timer=None):
     result.update({f"leak_vin_{j}": v for j, v in enumerate(LEAK_VIN_V)})
     result.update({f"kick_v_{i}": v for i, v in enumerate(KICK_V)})
     result.update({f"kick_{i}_{j}": kick for (i, j), kick in kicks.items()})
+    result.update({f"kick_bit_{bit}": kick for bit, kick in kick_bits.items()})
     parameters.check(result)
     return result, {"decisions": decisions, "sampled": sampled}
 
@@ -822,6 +883,8 @@ def summary(values_, extras, seconds):
         "decision_tau_ns": values_["decision_tau"] * 1e9,
         "leak_max_lsb_per_us": abs(worst(leaks)[1]) * 1e-6 / LSB_V,
         "kick_max_lsb": abs(worst(kicks)[1]) / LSB_V,
+        "kick_bits_max_lsb": abs(worst([(f"kick_bit_{bit}", values_[f"kick_bit_{bit}"])
+                                        for bit in range(parameters.BITS)])[1]) / LSB_V,
     }
     for side in parameters.SIDES:
         fit = extras["sampled"][side]

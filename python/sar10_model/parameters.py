@@ -34,6 +34,7 @@ def names():
     found += [f"leak_{side}_{i}_{j}" for side in SIDES for i in range(LEAK_VTOP) for j in range(LEAK_VIN)]
     found += [f"kick_v_{i}" for i in range(KICK_POINTS)]
     found += [f"kick_{i}_{j}" for i in range(KICK_POINTS) for j in range(KICK_POINTS)]
+    found += [f"kick_bit_{bit}" for bit in range(BITS)]
     return found
 
 

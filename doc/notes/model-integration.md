@@ -18,7 +18,7 @@ Each side (p, n) has one held top-plate voltage.
 - While `sample` is low, `leaked` grows at every clock edge by the leakage rate times the time since the last edge.
   The rate is interpolated bilinearly in (top plate, own input) and clamped to the table's grid.
 - At each falling clock edge with `clkc_en` high (clkc rising), the comparator input is
-  `vp - vn + kick(vp, vn) - offset(cm) + n`, where `cm = (vp + vn) / 2`. Offset and noise are interpolated linearly
+  `vp - vn + kick(vp, vn) + sum(kick_bit_i (dp_i - dn_i)) - offset(cm) + n`, where `cm = (vp + vn) / 2`. Offset and noise are interpolated linearly
   in cm between the `cm_k` points and clamped at both ends, and `n` is a Gaussian draw of that rms.
 - The decision takes `decision_t0 + decision_tau ln(1 mV / |input|)`. If that is longer than the time left to the
   next rising edge (the last clock period less the time since the last rising edge), or the input is exactly zero,
@@ -55,7 +55,7 @@ A plusarg, where given, overrides the parameter in every instance. The module's 
 
 ## Parameter file
 
-The file is read at time 0 and checked strictly. Every one of the 134 names must be given exactly once, each line is
+The file is read at time 0 and checked strictly. Every one of the 143 names must be given exactly once, each line is
 `name value` with one space, the name is `[a-z0-9_]+`, and the value has the exact `%.9e` form (`-1.234567890e-03`).
 A blank line, a second space, a carriage return, an unknown or repeated name, a missing name, `nan`, `inf`, a short
 form such as `1.0` or a cut exponent stops the simulation with `$fatal`, so the run exits non-zero. A last line
