@@ -23,8 +23,9 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
      - The model takes each bit's top-plate step measured in place, with Cp. Cp is held to 2 % of the array. The
        eight DC inputs stay within ±0.9 V.
      - ``adc_dc`` prints the measured gain and ``gain_error_pct`` (row ``top_plate_gain``). Each bit's step
-       shrinks by C/(C + Cp), so the codes per volt rise by 1 + Cp/C. The model and ``model_agreement`` are not
-       built yet.
+       shrinks by C/(C + Cp), so the codes per volt rise by 1 + Cp/C. The model's bench measures every step in
+       place at its own corner and sample, and ``model_agreement`` compares it with the transistors at every
+       corner. A pytest case moves +0.8 V from code 921 to 942 with a 5 % parasitic, as computed.
    * - R2
      - Decisions 5 to 10 all fall below 0.05 V. An offset that moves 0.8 mV over the locked sweep and 0.5 mV more
        below it gives 0.67 LSB of DNL at codes 511 and 512 before the capacitor error.
@@ -32,14 +33,17 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
      - Design target of 0.5 mV offset change over all ten decision common modes. The offset bench bisects at all of
        them, and the model takes the offset at each decision.
      - ``comparator_offset`` (``offset_change_mv`` and ``offset_change_all_mv``, row ``offset_all_decisions``). The
-       model's DNL row is not built yet.
+       model takes the offset at each of the ten decision common modes, and its ``dnl`` row misses with it (case
+       M4). A pytest case gives the computed DNL at codes 511 and 512 for a known offset step.
    * - R3
      - Neither switch distortion nor reference settling was a model parameter, so the SNDR row could pass on the
        model while the transistors miss.
      - medium
      - Every budget line stated, the switch targets -76 dBc, and the model applies the switch's measured sampling
        curve.
-     - ``bootstrap_sine`` (row ``switch_distortion``). The model and the transistor sine record are not built yet.
+     - ``bootstrap_sine`` (row ``switch_distortion``), the model's ``sndr`` and ``sfdr`` rows with the switch's
+       measured sampled error, and ``make sine``, a 64-conversion transistor record at tt whose SNDR the datasheet
+       gives beside the model's.
    * - R4
      - The boost capacitor starts empty, so the first conversion after power-up reads about 727 instead of 942 and
        is flagged valid.
@@ -47,7 +51,8 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
      - Reset forces the hold state so the boost capacitors charge, and valid stays low until the first complete
        conversion after release. No bench discards a conversion.
      - ``adc_dc`` judges every conversion after release, the first included, and fails when valid is low at a code.
-       The logic's Icarus reset test is not built yet.
+       The Icarus reset test (row ``logic_reset``) and the self-checking bench, which asserts reset in both halves
+       of every cycle of a conversion and judges the first conversion after each release (row ``logic_bench``).
    * - C1
      - At ff and 125 C the off switch on a top plate near 0 V leaks. 20 nA over 250 ns on 3.27 pF is 0.8 LSB at
        codes 511 and 512, which the eight DC inputs and the model cannot see. The case held: a single 8 um switch
@@ -55,23 +60,24 @@ it. "Not built yet" marks a covering part that does not exist in this release; e
      - high
      - Hold droop budgeted at 0.05 LSB over the 750 ns hold. A series pair with its middle node grounded in hold
        brought it to 0.36 LSB. Lower needs the gate below its source in hold, which was not tried.
-     - ``bootstrap_hold`` (row ``hold_droop``, unmet at ff). The model's leakage term is not built yet.
+     - ``bootstrap_hold`` (row ``hold_droop``, unmet at ff, now with a sixth top at 0.25 V, case M2). The model
+       integrates each side's measured leakage against its top plate and input along every hold.
    * - C2
      - Comparator noise had no common mode. Near ground the pair integrates faster, so noise measured at 0.5 V
        alone can read low. The case held: the estimate is 2 to 3 times worse at the last decision's common mode.
      - high
      - The noise bench runs at 0.5 V and at the last decision's common mode, each with its own integration time,
        and reports the worse.
-     - ``comparator_noise`` (row ``noise``, unmet). Noise for each decision common mode in the model is not built
-       yet.
+     - ``comparator_noise`` (row ``noise``, met on the extracted layout). The model draws its noise from the
+       estimate at each of the ten decision common modes, taken by the model's bench at its own corner.
    * - C3
      - The model samples through a static curve, so its SNDR cannot see input-dependent settling of the switch, and
        no test frequency was set.
      - medium
      - The test tone is set near 490 kHz. The switch's sampled error against input value and slope goes into the
        model.
-     - ``bootstrap_sine`` at 484.4 kHz, coherent (row ``switch_distortion``, met). The model's dynamic switch term is
-       not built yet.
+     - ``bootstrap_sine`` at 484.4 kHz, coherent (row ``switch_distortion``, met). The model samples through a fit
+       of the held error against input value and slope, from transistor runs with the 1 kohm source.
    * - D1
      - Found in design. Near 0 V common mode the PMOS StrongARM's input pair leaves saturation at about
        Vcm + abs(Vt) = 0.47 V on the integration nodes, where the latch PMOS only begin to conduct. A 5 mV
@@ -184,8 +190,8 @@ for the extraction package that its authors had not seen). Its findings and what
        top-plate levels of a real conversion, and the kick is read during integration. The new bench reads the old
        comparator at 0.61 LSB and the unit-device one at 2.36 LSB at tt, worst at decision 1 with 0.45 V between
        the sides, where the larger pair kicks harder. At the last decision it is 0.007 LSB.
-     - ``comparator_kickback`` (stretch row ``kickback``, missed and printed). The model's kick term is not built
-       yet and is listed.
+     - ``comparator_kickback`` (stretch row ``kickback``, missed and printed). The model takes the kick against
+       both plate voltages, and against the array's bit pattern (case M1), and ``model_agreement`` checks it.
    * - L4
      - The extraction package missed an ngspice error line after a blank line (a failed meas), took nan and inf in
        the decision reader, kept the last of a figure printed twice, and passed files cut inside their last number.
@@ -272,3 +278,54 @@ source). It did not run the project's benches, the kit's statistical mismatch, a
      - low
      - Both ends are run.
      - ``comparator_decision`` at -40 and 125 C.
+
+The model, the logic and its flow
+---------------------------------
+
+The real-number model, its parameter runs, the logic's benches and the flow brought the cases below. They were found
+by the project's own runs (named in each case) and were not read by a reviewer outside the work. None of them
+changes the plan's blocks or timing beyond case M3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The first model-agreement run at tt read 5 LSB. In the converter the evaluation kicks the p plate by about
+       38.5 mV and the n plate by 24.8 mV at the last decisions, whichever is higher, and decisions 8 to 10 of the
+       -0.9 V conversion went against a 7 mV residue. On bare 3.27 pF plates the same kick differs by 0.1 mV. The
+       bottom plates answer the fast kick through their drivers, so the kick follows the bit pattern.
+     - high
+     - The model's bench measures the kick on the real arrays with each bit of one side at vss, and the model adds
+       it to the comparator input. The converter keeps the fault, which the best-fit DC row hides as gain.
+     - ``model_agreement`` at every corner (1 LSB at tt after the fix, outside CI). Note on the kick and the bit
+       pattern. No circuit fix was tried.
+   * - M2
+     - At ff a top held at 0.25 V leaks about 1190 V/s through the off switch (0.46 LSB over the hold), twice the
+       worst level that the hold-droop bench held.
+     - medium
+     - The hold-droop bench holds a sixth top at 0.25 V. No circuit fix.
+     - ``bootstrap_hold`` (row ``hold_droop``, 0.45 LSB at ff outside CI, open). Note on the hold leakage at a
+       0.25 V plate.
+   * - M3
+     - The bits leave the logic up to 1.5 ns after the rising edge at the slow corner with the derate, so the DAC
+       has 29.9 ns of the 31 ns half period, not 31.
+     - low
+     - The flow's output budget is 1.5 ns, and the DAC settling row reads at 29.9 ns.
+     - ``cdac_settle`` (row ``dac_settling``, 0.030 LSB at ff) and the flow (rows ``setup_slack`` and
+       ``hold_slack``). Note on the output budget of the bit drives.
+   * - M4
+     - The model's DNL misses 0.8 LSB in one to three of 8 samples at each corner, at codes 511 and 512, whose
+       edges are set by decisions 1 and 10. This is case R2 with the comparator's offset change as it stands
+       (1.67 mV worst at tt).
+     - high
+     - None in the model. The rows stay open until the comparator's offset change meets its design target (case
+       D1).
+     - ``model`` (rows ``dnl`` and ``inl``, listed with their best figures). Note on the model's DNL and the offset
+       change.
+

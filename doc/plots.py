@@ -115,6 +115,21 @@ def model_linearity(spec, run, output, corner="tt"):
     figure.savefig(output / "model_linearity.png", dpi=100)
 
 
+def budget_table(spec):
+    """Markdown rows of the error budget of each corner's lowest-SNDR model run beside that run's SNDR."""
+    sources = [("quantisation", "Quantisation"), ("ktc", "kT/C, both sides"), ("noise", "Comparator noise, worst decision"),
+               ("offset", "Offset change over the ten decisions"), ("mismatch", "Capacitor mismatch, measured steps")]
+    runs = {corner: worst_model_run(spec, corner) for corner in ("tt", "ss", "ff")}
+    rows = ["| Source (mV rms) | " + " | ".join(f"{corner}, {folder.name.split('_', 1)[1].replace('_', ' ')}"
+                                                 for corner, (folder, _) in runs.items()) + " |",
+            "|---|---|---|---|"]
+    for key, label in sources:
+        rows.append(f"| {label} | " + " | ".join(f"{values[f'budget_{key}_mv']:.3f}" for _, values in runs.values()) + " |")
+    rows.append("| Sum, as SNDR (dB) | " + " | ".join(f"{values['budget_sndr_db']:.1f}" for _, values in runs.values()) + " |")
+    rows.append("| Model SNDR (dB) | " + " | ".join(f"{values['sndr_db']:.1f}" for _, values in runs.values()) + " |")
+    return "\n".join(rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="a sign-off output folder, such as build/signoff/sar10")
@@ -126,6 +141,7 @@ def main():
     offset(arguments.folder / "spec", arguments.run, arguments.output)
     model_spectrum(arguments.folder / "spec", arguments.run, arguments.output)
     model_linearity(arguments.folder / "spec", arguments.run, arguments.output)
+    print(budget_table(arguments.folder / "spec"))
 
 
 if __name__ == "__main__":

@@ -125,6 +125,8 @@ A fresh machine needs these, all found on PATH or at the default paths below:
 | d_cosim generator (`vlnggen`) | ngspice's own script, `/usr/local/share/ngspice/scripts/vlnggen`; set `VLNGGEN` to move it |
 | Verilator, xschem | PATH |
 | numpy, scipy, pytest | PyPI, installed by `make setup` from `python/requirements.txt` |
+| Icarus Verilog, OpenROAD flow scripts | PATH, and `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow |
+| matplotlib | PyPI, only for `doc/plots.py` |
 
 Set up, build, and convert eight DC inputs at the typical corner, printing the codes:
 
@@ -155,11 +157,22 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 | comparator_decision | deck, top plates sampled on 3.27 pF through the switch | t_decision_ns, worse of both common-mode ends and polarities, i_comparator_ua |
 | comparator_kickback | deck, top plates sampled at a real conversion's levels | kickback_lsb during integration |
 | bootstrap_sine | deck, post script | thd_dbc, hd2_dbc, hd3_dbc, sfdr_db |
-| bootstrap_hold | deck | droop_lsb, worst of five held tops |
+| bootstrap_hold | deck | droop_lsb, worst of six held tops |
 | bootstrap_stress | deck | overstress_mv |
-| cdac_settle | deck | settle_error_lsb |
+| cdac_settle | deck | settle_error_lsb, 29.9 ns after each bit |
+| model | Python command: block runs at the corner and sample, then the model in Verilator | sndr_db, sfdr_db (4096-point coherent sine), dnl_lsb, inl_lsb (ramp code density), each model parameter and the error budget |
+| model_agreement | Python command: the adc_dc deck on transistors, then the same block runs and the model with noise off | each pair of codes, max_code_diff_lsb |
+| logic | make targets, no corners | reset_unknown_outputs (Icarus), bench_failures (self-checking bench around the model) |
+| flow | `flow/run_flow.sh`, no corners | worst_setup_slack_ns, worst_hold_slack_ns, route_violations |
 
 The whole of `.ci/run` took about 25 minutes on 8 cores, most of it the 21 minutes of the converter configuration's specification rows.
+
+## Model
+
+`model/sar10_model.sv` is the converter as a real-number model for chip simulations, with `rtl/sar10_logic.sv` inside
+it unchanged. It reads a parameter file that the `model` bench writes from its own block runs at a corner and
+mismatch sample, and it builds in Verilator and in Icarus (`make model`). Its ports, parameters and equations, and
+what it leaves out, are in the datasheet's section for integrators.
 
 ## Documents
 
