@@ -329,3 +329,58 @@ changes the plan's blocks or timing beyond case M3.
      - ``model`` (rows ``dnl`` and ``inl``, listed with their best figures). Note on the model's DNL and the offset
        change.
 
+
+Review of the model change
+--------------------------
+
+Cases M1 and M3 (the kick of the bit pattern in the model, and the 29.9 ns left to the DAC) and the model's other
+terms were read by a reviewer who had no part in them. The review had the specification, the plan, the earlier
+reviews and a description of the changes with their figures, worked its cases by arithmetic, and ran no
+simulation. It did not see the model's source, the flow's constraints or any bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 1.5 ns budget written as an output delay may not bound the launch, and the kit buffers between the logic
+       and the DAC drivers are in neither the timing nor the 29.9 ns sum. At ff the settling margin to 0.05 LSB is
+       about 1.7 ns (tau 3.3 ns), which a 3.5 ns launch or a 47 % clock duty cycle would use up.
+     - medium
+     - The flow's constraint is an output delay of 61.0 ns on dp, dn and sample, so the launch is bounded at 1.5 ns
+       after the edge. The core's kit buffers and a duty-cycle tolerance are not in the budget, and are listed.
+     - The flow (rows ``setup_slack`` and ``hold_slack``) and ``cdac_settle`` at 29.9 ns. Settling from the clock
+       edge in the whole converter was not measured.
+   * - V2
+     - The bit-pattern kick is measured at the last decision's common mode and applied at every decision. If it is
+       20 % smaller at 0.13 V, as at 0.1 V, the transistor code 895 is 0.11 LSB wide (DNL -0.89) where the model
+       reads -0.06, and codes 127, 767, 959 and their mirrors follow. The eight DC inputs of model_agreement need
+       not fall in that 1.6 mV band.
+     - high
+     - Measure the term at each decision common mode where its bit is already switched and interpolate it in cm,
+       and check superposition on one two-bit state. Not done in this release, and listed.
+     - A transistor bisection of the input at those code edges against the model's, not run.
+   * - V3
+     - The evaluation lifts both plates by 25 to 40 mV, so at decision 10 the comparator works near 27 to 42 mV
+       while the model looks up offset, noise and decision time at 10.8 mV. The latch PMOS referral there is 10 to
+       21 % lower, so the model's offset change may be that much too large.
+     - medium
+     - A common-mode kick table beside the differential one, or the last decision's offset bisected on the held
+       arrays. Not done, and listed.
+     - Offset bisection on the held arrays in the bit states of codes 511 and 512, not run.
+   * - V4
+     - On a differential input the sampled-error fit's s1 term cancels, so the model carries only a pure delay of
+       the slope and cannot show third-order dynamic distortion of the switch.
+     - low
+     - Fit an even slope term, (s0 + s2 x^2) slope. Not done, and listed.
+     - ``make sine`` against the model's HD3, and a pytest case with a synthetic lag, neither run.
+
+The review found no fault in the 29.9 ns sum itself, in the cmp input delay (about 20 ns of setup slack left), in
+the decision-time model, or in the plate kick table's behaviour on the diagonal. It left open whether leakage is
+counted twice over the first 10 ns after turn-off, whether the leakage grid is fine enough, and whether ff is the
+worst corner for settling.
