@@ -61,6 +61,10 @@ XB2 d2 0 vdda 0 sg13g2_buf_1
 XB1 d1 0 vdda 0 sg13g2_buf_1
 XB0 d0 0 vdda 0 sg13g2_buf_1
 
+* The operating point of the six held switches fails at tt with the default gmin. A smaller gmin and more
+* iterations find it, and leave the droop of the five earlier tops within 0.002 LSB of what they read before.
+.option gmin=1e-13 itl1=400
+
 .control
 set num_threads=1
 save v(top1) v(top2) v(top3) v(top4) v(top5) v(top6) v(sample)

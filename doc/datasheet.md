@@ -6,10 +6,11 @@ then drops one bottom plate from vref to vss after each decision, so both top pl
 StrongARM with a NOR SR latch decides ten times per conversion. The sequencer and SAR register are synthesisable
 SystemVerilog.
 
-Every figure below is from the CI run of commit 6420334 on a clean clone (`signoff run` on both configurations in
+Every figure below is from the CI run of commit @COMMIT@ on a clean clone (`signoff run` on both configurations in
 `signoff/`), unless it says otherwise. The comparator and its SR latch are drawn and run from their extracted layouts
-(capacitance only). The other blocks run from schematic netlists with junction areas. The real-number model is not
-built yet.
+(capacitance only). The other blocks run from schematic netlists with junction areas. The SNDR, SFDR, DNL and INL
+rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner and
+mismatch sample.
 
 ## Operating conditions
 
@@ -26,6 +27,12 @@ built yet.
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
+| SNDR (model) | -1 dBFS at 489.0 kHz, 4096-point coherent record, worst of 8 mismatch samples | 58.49 | 58.47 | 57.11 | dB |
+| SFDR (model) | as above | 68.2 | 67.2 | 66.9 | dB |
+| DNL (model) | ramp code density, about 131 hits a code, worst of 8 samples | 0.91 | 1.04 | 0.99 | LSB |
+| INL (model) | end-point line, worst of 8 samples | 0.88 | 0.66 | 1.04 | LSB |
+| Model against transistors | eight DC inputs, model with noise off, largest code difference | 1 | 1 | 1 | LSB |
+| SNDR (transistors) | -1 dBFS at 484.4 kHz, 64 conversions, no mismatch, `make sine` outside CI | 59.08 | | | dB |
 | Worst DC error after best-fit offset and gain | eight inputs over ±0.9 V, first conversion after reset included | 0.72 | 0.99 | 0.63 | LSB |
 | Gain error | codes per volt over the ideal 512 | 0.99 | 1.23 | 1.61 | % |
 | Analog current, vdda and vref | 1 MS/s, conversions 2 to 8 | 17.9 | 14.6 | 23.3 | uA |
@@ -38,7 +45,7 @@ built yet.
 | Decision time, 1 mV | worse common-mode end, -40 / 125 C, extracted | | 7.36 / 6.54 | | ns |
 | Kickback during integration | top plates sampled at a conversion's levels, worst decision | 2.29 | 1.56 | 2.99 | LSB |
 | Switch distortion | -1 dBFS at 484.4 kHz through 1 kohm, harmonics 2 to 5 | -83.5 | -83.6 | -80.9 | dBc |
-| Top-plate droop over the 750 ns hold | worst of five held tops | 0.020 | 0.041 | 0.218 | LSB |
+| Top-plate droop over the 750 ns hold | worst of six held tops, one of them at 0.25 V | @HOLD_TT@ | @HOLD_SS@ | @HOLD_FF@ | LSB |
 | Switch device voltage over vdda | edges included | 120 | 105 | 118 | mV |
 
 The comparator takes most of the analog current. At tt it draws 16.2 uA at -40 C and 18.6 uA at 125 C at ten
@@ -87,3 +94,44 @@ The comparator is drawn at 43.20 x 41.79 um (1805 um2) and the SR latch at 12.00
 assumed 3 um pitch (0.009 mm2), 20 pF of vref decoupling in 26 um squares (0.0135 mm2), the boost capacitors, and
 the wells of the switches. The area budget of about 0.035 mm2 (lagless_sar10 architecture, Budgets) includes
 routing and the transistors.
+
+## Using the model
+
+`model/sar10_model.sv` is the converter for chip simulations. It holds `rtl/sar10_logic.sv` unchanged, so the
+sequence, reset and code timing are those of the chip, and it builds in Verilator (with `--timing`) and in Icarus
+(`-g2012`). A parameter file carries one corner and mismatch sample. The `model` bench writes one into its run folder
+(`model.params`) from its own block runs, and the format is given in the note on model parameters.
+
+```
+sar10_model #(.PARAMETERS("sar10_tt.params"), .SEED(1), .NOISE(1)) adc (
+    .clk(clk16), .rst_n(rst_n), .vinp(vinp), .vinn(vinn), .code(code), .valid(valid), .sample(sample));
+```
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk | in | logic | 16 MHz clock, every output changes on its rising edge |
+| rst_n | in | logic | asynchronous reset, low for at least four cycles, released in a low clock half |
+| vinp, vinn | in | real | input in volts, 0 to 1.0 V a side around 0.5 V |
+| code[9:0] | out | logic | result, updated at the rising edge of cycle 14, 1023 for the most positive input |
+| valid | out | logic | high from the end of the first complete conversion after release |
+| sample | out | logic | high while the switches track (cycles 0 to 3); its falling edge is the sampling instant |
+
+| Parameter | Plusarg | Default | Function |
+|---|---|---|---|
+| PARAMETERS | `+parameters=FILE` | `model.params` | parameter file |
+| SEED | `+seed=N` | 1 | seed of the kT/C and comparator noise |
+| NOISE | `+noise=0` or `1` | 1 | noise on or off |
+
+The inputs are read at each clock edge and at the sampling instant, so a testbench should not change them in the
+same time step as a clock edge. The module's time unit is 1 ps, because Verilator returns `$realtime` in whole units.
+
+The model takes the held value of each top plate with the switch's sampled error (a fit against input value and
+slope), kT/C noise from the measured plate capacitance, each bit's measured step, the off-switch leakage against plate
+and input voltage integrated along the hold, and a comparator whose input is `vp - vn + kick(vp, vn) + sum of
+kick_bit_i (dp_i - dn_i) - offset(cm) + noise(cm)`. The decision time is `t0 + tau ln(1 mV / |input|)`, and a
+decision that outlasts the low clock half leaves the SR latch with the previous one.
+
+It does not model DAC settling and reference droop, kick that stays on the plates after reset, the change of the
+bit-pattern kick with common mode (design review V2), the common-mode lift of the plates during evaluation (V3), an
+even dynamic term of the switch (V4), a change of decision time with common mode, or supply and temperature other
+than through the parameter file.
