@@ -19,14 +19,20 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit 6420334 on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
-OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0). A figure is the worst over the corner's
-samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance only). The
-sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff labels these
-runs as schematic.
+All figures are from the CI run of commit 3bde66d on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
+OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit @EXIT@). A figure is the worst over the
+corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance
+only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff
+labels these runs as schematic. The model rows come from the real-number model, with parameters that the model bench
+measures on those blocks at the same corner and sample.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
+| sndr, -1 dBFS at 489 kHz, 8 samples | at least 55 dB | 58.49 | 58.47 | 57.11 | model | met |
+| dnl, 8 samples | at most 0.8 LSB | 0.91 | 1.04 | 0.99 | model | unmet, open |
+| inl, 8 samples | at most 1.0 LSB | 0.88 | 0.66 | 1.04 | model | unmet at ff, open |
+| sfdr (stretch), 8 samples | at least 70 dB | 68.2 | 67.2 | 66.9 | model | missed, gates nothing |
+| model_agreement, eight DC inputs, noise off | at most 1 LSB | 1 | 1 | 1 | model and transistors | met |
 | dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.72 | | | extracted comparator | met |
 | dc_inputs, the same at every corner | at most 2 LSB | 0.72 | 0.99 | 0.63 | extracted comparator | met |
 | analog_current, vdda and vref, conversions 2 to 8 | at most 40 uA | 17.9 | | | extracted comparator | met |
@@ -34,28 +40,33 @@ runs as schematic.
 | noise, worse common mode and temperature end | at most 0.5 mV rms | 0.35 | 0.31 | 0.40 | extracted, estimate | met |
 | decision_time, 1 mV, -40 and 125 C | at most 8 ns | | 7.36 | | extracted | met |
 | kickback (stretch), during integration | at most 0.25 LSB | 2.29 | 1.56 | 2.99 | extracted | missed, gates nothing |
-| sndr, dnl, inl, model_agreement, sfdr (stretch) | 55 dB, 0.8, 1.0, 1 LSB, 70 dB | | | | model | not built |
-| logic_bench, logic_reset | 0 | | | | logic bench | not built |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | | | | flow | not built |
+| logic_bench, self-checking bench around the model | 0 failures | 0 | | | logic | met |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | logic | met |
+| setup_slack, hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.58, 0.18 | | | stock OpenROAD flow | met |
+| route_violations | 0 | 0 | | | stock OpenROAD flow | met |
 | top_plate_gain (own row) | at most 2 % | 0.99 | | | extracted comparator | met |
 | reset_clock (own row), clkc while reset is held | at most 0.1 V | 0.00003 | 0.00002 | 0.00006 | extracted comparator | met |
 | offset_all_decisions (own row), ten decisions | at most 0.5 mV | 1.67 | 1.32 | 2.01 | extracted | unmet, open |
 | switch_distortion (own row), 484.4 kHz | at most -76 dBc | -83.5 | -83.6 | -80.9 | schematic | met |
-| hold_droop (own row), 750 ns hold | at most 0.05 LSB | 0.020 | 0.041 | 0.218 | schematic | unmet, open |
+| hold_droop (own row), 750 ns hold, six tops | at most 0.05 LSB | 0.020 | 0.041 | 0.451 | schematic | unmet at ff, open |
 | device_stress (own row), over vdda | at most 0 mV | 120 | 105 | 118 | schematic | unmet, open |
-| dac_settling (own row), 31 ns | at most 0.05 LSB | 0.0014 | 0.0012 | 0.029 | schematic | met |
+| dac_settling (own row), 29.9 ns | at most 0.05 LSB | 0.0015 | 0.0015 | 0.030 | schematic | met |
+
+The short transistor sine record (`make sine`, 64 conversions at tt without mismatch, outside CI) reads 59.08 dB
+SNDR, beside 58.49 to 59.45 dB for the model's eight samples at tt.
 
 In `signoff/sar10_comparator.toml` both drawn cells pass DRC (zero errors) and LVS, and the planted layout fault is
 caught. Its decision row is open, because the decision testbench samples through the sampling switch, which is not
-drawn yet. The same row is met in `signoff/sar10.toml` on the extracted comparator (7.36 ns at -40 C, 6.54 ns at
-125 C). The planted comparator fault (tail length typed as 5u for 0.5u in the schematic generator and the layout)
-fails decision_time, as it must.
+drawn yet. The same row is met in `signoff/sar10.toml` on the extracted comparator. Of the planted faults in
+`signoff/sar10.toml`, the comparator's tail length fails decision_time and the logic's bit-index slip fails
+logic_bench (3219 failures), as they must. The DAC fault (one unit left out of bit 8) makes every dnl run miss, but it
+cannot turn a passing row into a failing one while dnl fails without it, so it is not a fault entry and is listed as open.
 
-The comparator's offset change with common mode is half of what it was, but it still misses 1.0 mV in two of eight
-samples at tt, one at ss and two at ff. The switch's hold leakage at ff fell from 6.86 to 0.22 LSB and its edge
-overstress from 135 to 120 mV, and both stay open. The comparator noise is a `.noise` estimate at the integration
-point that follows the integrator, not a transient noise run. Every open row is in `signoff/pending` with its best
-figure, and `doc/notes/` holds every attempt. The model, the logic's own bench and its flow are not built yet.
+The model's DNL misses because the comparator's offset still changes by up to 2 mV over the ten decision common
+modes, and codes 511 and 512 have their edges set by decisions 1 and 10. The model agrees with the transistors within
+1 LSB at every corner only since it carries the comparator's kick against the array's bit pattern, which moves the
+transistor converter's codes by up to 5 LSB and which the best-fit DC rows hide as gain (design review M1). Every open
+row is in `signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
 
 ## Layout
 
@@ -165,7 +176,7 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 | logic | make targets, no corners | reset_unknown_outputs (Icarus), bench_failures (self-checking bench around the model) |
 | flow | `flow/run_flow.sh`, no corners | worst_setup_slack_ns, worst_hold_slack_ns, route_violations |
 
-The whole of `.ci/run` took about 25 minutes on 8 cores, most of it the 21 minutes of the converter configuration's specification rows.
+The whole of `.ci/run` took about @CI_MIN@ minutes on 8 cores, most of it the @SPEC_MIN@ minutes of the converter configuration's specification rows.
 
 ## Model
 
