@@ -134,7 +134,8 @@ or any layout check.
      - ``bootstrap_hold`` now also holds tops at 0.5 V and 1.0 V (6.86 LSB at ff). A floating middle node cut the
        worst case to 1.48 LSB. A middle node that follows the top plate, or a gate below vss in hold, is still to
        try. The model needs leakage along the conversion's trajectory.
-     - ``bootstrap_hold`` (row ``hold_droop``, unmet). The model's leakage term is not built yet.
+     - ``bootstrap_hold`` (row ``hold_droop``, unmet). The model integrates each side's measured leakage against its
+       top plate and input along every hold.
    * - V3
      - Wells. No well junction conducts at ff or ss, at the edges or in start-up from an empty boost capacitor,
        which reaches full boost in the first track phase after four reset cycles.
@@ -303,15 +304,15 @@ changes the plan's blocks or timing beyond case M3.
      - high
      - The model's bench measures the kick on the real arrays with each bit of one side at vss, and the model adds
        it to the comparator input. The converter keeps the fault, which the best-fit DC row hides as gain.
-     - ``model_agreement`` at every corner (1 LSB at tt after the fix, outside CI). Note on the kick and the bit
-       pattern. No circuit fix was tried.
+     - ``model_agreement`` at every corner (1 / 1 / 1 LSB at tt / ss / ff in the CI run of 8bb5a33). Note on the
+       kick and the bit pattern. No circuit fix was tried.
    * - M2
      - At ff a top held at 0.25 V leaks about 1190 V/s through the off switch (0.46 LSB over the hold), twice the
        worst level that the hold-droop bench held.
      - medium
      - The hold-droop bench holds a sixth top at 0.25 V. No circuit fix.
-     - ``bootstrap_hold`` (row ``hold_droop``, 0.45 LSB at ff outside CI, open). Note on the hold leakage at a
-       0.25 V plate.
+     - ``bootstrap_hold`` (row ``hold_droop``, 0.45 LSB at ff in the CI run of 8bb5a33, open). Note on the hold
+       leakage at a 0.25 V plate.
    * - M3
      - The bits leave the logic up to 1.5 ns after the rising edge at the slow corner with the derate, so the DAC
        has 29.9 ns of the 31 ns half period, not 31.
@@ -320,13 +321,14 @@ changes the plan's blocks or timing beyond case M3.
      - ``cdac_settle`` (row ``dac_settling``, 0.030 LSB at ff) and the flow (rows ``setup_slack`` and
        ``hold_slack``). Note on the output budget of the bit drives.
    * - M4
-     - The model's DNL misses 0.8 LSB in one to three of 8 samples at each corner, at codes 511 and 512, whose
-       edges are set by decisions 1 and 10. This is case R2 with the comparator's offset change as it stands
+     - The model's DNL misses 0.8 LSB in 7 of 24 runs (0.91 / 1.04 / 0.99 LSB worst at tt / ss / ff in the CI run
+       of 8bb5a33), at codes 511 and 512, whose edges are set by decisions 1 and 10. This is case R2 with the comparator's offset change as it stands
        (1.67 mV worst at tt).
      - high
      - None in the model. The rows stay open until the comparator's offset change meets its design target (case
        D1).
-     - ``model`` (rows ``dnl`` and ``inl``, listed with their best figures). Note on the model's DNL and the offset
+     - ``model`` (rows ``dnl`` and ``inl``, listed with their best figures). The planted DAC fault, which misses
+       dnl in every run, is not a fault entry while dnl fails without it. Note on the model's DNL and the offset
        change.
 
 
@@ -347,7 +349,7 @@ simulation. It did not see the model's source, the flow's constraints or any ben
      - Severity
      - Fix
      - Covered by
-   * - V1
+   * - W1
      - A 1.5 ns budget written as an output delay may not bound the launch, and the kit buffers between the logic
        and the DAC drivers are in neither the timing nor the 29.9 ns sum. At ff the settling margin to 0.05 LSB is
        about 1.7 ns (tau 3.3 ns), which a 3.5 ns launch or a 47 % clock duty cycle would use up.
@@ -356,7 +358,7 @@ simulation. It did not see the model's source, the flow's constraints or any ben
        after the edge. The core's kit buffers and a duty-cycle tolerance are not in the budget, and are listed.
      - The flow (rows ``setup_slack`` and ``hold_slack``) and ``cdac_settle`` at 29.9 ns. Settling from the clock
        edge in the whole converter was not measured.
-   * - V2
+   * - W2
      - The bit-pattern kick is measured at the last decision's common mode and applied at every decision. If it is
        20 % smaller at 0.13 V, as at 0.1 V, the transistor code 895 is 0.11 LSB wide (DNL -0.89) where the model
        reads -0.06, and codes 127, 767, 959 and their mirrors follow. The eight DC inputs of model_agreement need
@@ -365,7 +367,7 @@ simulation. It did not see the model's source, the flow's constraints or any ben
      - Measure the term at each decision common mode where its bit is already switched and interpolate it in cm,
        and check superposition on one two-bit state. Not done in this release, and listed.
      - A transistor bisection of the input at those code edges against the model's, not run.
-   * - V3
+   * - W3
      - The evaluation lifts both plates by 25 to 40 mV, so at decision 10 the comparator works near 27 to 42 mV
        while the model looks up offset, noise and decision time at 10.8 mV. The latch PMOS referral there is 10 to
        21 % lower, so the model's offset change may be that much too large.
@@ -373,7 +375,7 @@ simulation. It did not see the model's source, the flow's constraints or any ben
      - A common-mode kick table beside the differential one, or the last decision's offset bisected on the held
        arrays. Not done, and listed.
      - Offset bisection on the held arrays in the bit states of codes 511 and 512, not run.
-   * - V4
+   * - W4
      - On a differential input the sampled-error fit's s1 term cancels, so the model carries only a pure delay of
        the slope and cannot show third-order dynamic distortion of the switch.
      - low

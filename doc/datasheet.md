@@ -6,7 +6,7 @@ then drops one bottom plate from vref to vss after each decision, so both top pl
 StrongARM with a NOR SR latch decides ten times per conversion. The sequencer and SAR register are synthesisable
 SystemVerilog.
 
-Every figure below is from the CI run of commit @COMMIT@ on a clean clone (`signoff run` on both configurations in
+Every figure below is from the CI run of commit 8bb5a33 on a clean clone (`signoff run` on both configurations in
 `signoff/`), unless it says otherwise. The comparator and its SR latch are drawn and run from their extracted layouts
 (capacitance only). The other blocks run from schematic netlists with junction areas. The SNDR, SFDR, DNL and INL
 rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner and
@@ -45,15 +45,18 @@ mismatch sample.
 | Decision time, 1 mV | worse common-mode end, -40 / 125 C, extracted | | 7.36 / 6.54 | | ns |
 | Kickback during integration | top plates sampled at a conversion's levels, worst decision | 2.29 | 1.56 | 2.99 | LSB |
 | Switch distortion | -1 dBFS at 484.4 kHz through 1 kohm, harmonics 2 to 5 | -83.5 | -83.6 | -80.9 | dBc |
-| Top-plate droop over the 750 ns hold | worst of six held tops, one of them at 0.25 V | @HOLD_TT@ | @HOLD_SS@ | @HOLD_FF@ | LSB |
+| Top-plate droop over the 750 ns hold | worst of six held tops, one of them at 0.25 V | 0.020 | 0.041 | 0.451 | LSB |
 | Switch device voltage over vdda | edges included | 120 | 105 | 118 | mV |
 
 The comparator takes most of the analog current. At tt it draws 16.2 uA at -40 C and 18.6 uA at 125 C at ten
 decisions a microsecond (decision bench, a run outside CI), against 2.5 uA before the offset work. The kickback is
-worst at decision 1, where 0.45 V lies between the sides, and is 0.007 LSB at the last decision.
+worst at decision 1, where 0.45 V lies between the sides, and is 0.007 LSB at the last decision on that bench. In
+the converter the kick also follows the array's bit pattern, because the bottom plates answer it through their
+drivers, and it reaches several millivolts at the last decisions (design review M1). The model carries that term.
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
-1 + Cp/C. The gain at tt puts the top-plate parasitic at about 1.2 % of the array, inside the 2 % budget. Two figures
+1 + Cp/C. The measured plate capacitance puts the top-plate parasitic at 2.2 % of the array at tt, and the kick of
+the bit pattern takes the measured gain error down to 0.99 %. Two figures
 come from short runs outside the sign-off benches. The comparator's input capacitance at tt is about 12 fF in reset
 and rises to 45 fF during evaluation at the lowest common mode. The switch's on-resistance over a 0 to 1 V input is
 172 to 205 ohm at tt, 208 to 266 ohm at ss and 186 to 222 ohm at ff.
@@ -62,30 +65,37 @@ and rises to 45 fF during evaluation at the lowest common mode. The switch's on-
 
 ![Comparator offset change over the ten decision common modes](img/comparator_offset_cm.png)
 
-The plots are made by `doc/plots.py` from the run folder of the same CI run.
+![Model spectrum of the tt sample with the lowest SNDR](img/model_spectrum.png)
+
+![Model DNL and INL against code for the same sample](img/model_linearity.png)
+
+The plots and the budget table below are made by `doc/plots.py` from the run folder of the same CI run.
 
 ## Error budget
 
-The specification's SNDR row is judged on the model, which is not built yet, so the sum below is not compared with a
-model. It adds the measured block figures in quadrature against a -1 dBFS sine (0.630 V rms). The offset change is
-taken as its spread over the ten decisions divided by the square root of 12.
+The model bench sums the error sources of its own parameters in quadrature against a -1 dBFS sine (0.630 V rms) and
+prints the SNDR that the sum allows beside the model's own. Quantisation is LSB/sqrt(12), kT/C is that of both
+measured plate capacitances, the comparator noise is the worst of the ten decisions' estimates, the offset change is
+the spread of the ten decisions' offsets over the square root of 12, and the capacitor mismatch is the rms error that
+the measured steps add after a best fit of offset and gain. There is no trim, so every offset is untrimmed. The table
+takes at each corner the sample whose model SNDR is lowest.
 
-| Source | Plan | tt, worst sample | ff, worst sample |
+| Source (mV rms) | tt, sample 7 | ss, sample 3 | ff, sample 3 |
 |---|---|---|---|
 | Quantisation | 0.564 | 0.564 | 0.564 |
-| kT/C, 3.27 pF a side | 0.06 | 0.050 | 0.058 |
-| Comparator noise | 0.35 | 0.35 | 0.40 |
-| Offset change with common mode | 0.25 | 0.48 | 0.58 |
-| Capacitor mismatch, 0.5 % unit sigma | 0.3 | 0.3 (not measured) | 0.3 (not measured) |
-| Switch distortion | 0.10 | 0.022 | 0.061 |
-| Reference settling | 0.10 | below 0.001 | not separated from leakage |
-| Total (mV rms) | 0.79 | 0.88 | 0.95 |
-| SNDR | 58.1 dB | 57.1 dB | 56.4 dB |
+| kT/C, both sides | 0.050 | 0.042 | 0.061 |
+| Comparator noise, worst decision | 0.303 | 0.241 | 0.405 |
+| Offset change over the ten decisions | 0.077 | 0.293 | 0.050 |
+| Capacitor mismatch, measured steps | 0.393 | 0.306 | 0.546 |
+| Sum, as SNDR (dB) | 58.4 | 58.5 | 57.0 |
+| Model SNDR (dB) | 58.5 | 58.5 | 57.1 |
 
-The switch distortion is taken from the last release's run, because the sum was not redone for the new switch, whose
-distortion is -83.5 dBc at tt and -80.9 dBc at ff. Hold leakage at ff (0.22 LSB over the hold for a top near 10 mV) is
-not in the sum. The comparator's offset change and its hold leakage at ff are the two lines that still miss their
-budget. There is no trim, so every offset is untrimmed.
+For the sample with the lowest model SNDR the sum agrees with the model within 0.1 dB at every corner. Over all
+samples the sum is lowest where the offset change is largest (56.7 / 57.8 / 55.0 dB at tt / ss / ff), and there the
+model reads higher, because the sum counts the spread of the offsets in full at every code, while in a conversion
+each code's edges see only the offsets of the decisions that set them. Switch distortion (-80.9 dBc
+worst, 0.06 mV rms) and reference settling are below every line of the table and are not in the sum. Hold leakage at ff (0.45 LSB over a hold for a top at 0.25 V) is in the model but
+not in the sum.
 
 ## Area
 
@@ -93,7 +103,8 @@ The comparator is drawn at 43.20 x 41.79 um (1805 um2) and the SR latch at 12.00
 `make` from the layout scripts. Everything else is an estimate, not a drawing. The capacitors and isolated wells alone take about 0.024 mm2: 1024 unit capacitors at an
 assumed 3 um pitch (0.009 mm2), 20 pF of vref decoupling in 26 um squares (0.0135 mm2), the boost capacitors, and
 the wells of the switches. The area budget of about 0.035 mm2 (lagless_sar10 architecture, Budgets) includes
-routing and the transistors.
+routing and the transistors. The logic takes 3250 um2 of standard cells (191 cells) in a 9344 um2 core through the
+stock flow, as recorded in the note on the flow's results.
 
 ## Using the model
 
@@ -132,6 +143,6 @@ kick_bit_i (dp_i - dn_i) - offset(cm) + noise(cm)`. The decision time is `t0 + t
 decision that outlasts the low clock half leaves the SR latch with the previous one.
 
 It does not model DAC settling and reference droop, kick that stays on the plates after reset, the change of the
-bit-pattern kick with common mode (design review V2), the common-mode lift of the plates during evaluation (V3), an
-even dynamic term of the switch (V4), a change of decision time with common mode, or supply and temperature other
+bit-pattern kick with common mode (design review W2), the common-mode lift of the plates during evaluation (W3), an
+even dynamic term of the switch (W4), a change of decision time with common mode, or supply and temperature other
 than through the parameter file.
