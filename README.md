@@ -19,8 +19,8 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit 3bde66d on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
-OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit @EXIT@). A figure is the worst over the
+All figures are from the CI run of commit 8bb5a33 on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
+OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0). A figure is the worst over the
 corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance
 only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff
 labels these runs as schematic. The model rows come from the real-number model, with parameters that the model bench
@@ -176,7 +176,7 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 | logic | make targets, no corners | reset_unknown_outputs (Icarus), bench_failures (self-checking bench around the model) |
 | flow | `flow/run_flow.sh`, no corners | worst_setup_slack_ns, worst_hold_slack_ns, route_violations |
 
-The whole of `.ci/run` took about @CI_MIN@ minutes on 8 cores, most of it the @SPEC_MIN@ minutes of the converter configuration's specification rows.
+The whole of `.ci/run` took about 34 minutes on 8 cores, most of it the 32 minutes of the converter configuration's specification rows.
 
 ## Model
 
