@@ -24,7 +24,8 @@ module sar10_model #(
     localparam real InputCommonMode = 0.5;  // x = vin - 0.5 V in the sampling-error fit
     localparam real FitHalfRange = 0.5;     // the fit covers vin 0 to 1 V
     localparam real DecisionReference = 1e-3;  // decision_t0 is taken at 1 mV
-    localparam int  Names = 143;
+    localparam int  Names = 181;
+    localparam int  KickPoints = 5;         // decisions 2, 3, 4, 7 and 10 of the bit-pattern tables
     localparam int  P = 0;
     localparam int  N = 1;
 
@@ -63,7 +64,9 @@ module sar10_model #(
     real leak [2][5][3];         // V/s
     real kick_v [5];
     real kick [5][5];
-    real kick_bit [9];           // V, per bit at vss on the p side, the reverse on the n side
+    real kick_bit [9][KickPoints];  // V, differential change, bit at vss on the p side
+    real lift_bit [9][KickPoints];  // V, common-mode change, the same bit
+    real lift [KickPoints];      // V, rise of both plates over the integration window, every bit at vref
 
     string     names [Names];
     real       values [Names];
@@ -86,6 +89,17 @@ module sar10_model #(
     logic      clk_seen = 1'b0;
     logic      sample_seen = 1'b0;
     longint unsigned random_state;
+
+    // BIT-PATTERN TABLES
+    function automatic int kick_decision(int point);
+        case (point)
+            0: return 2;
+            1: return 3;
+            2: return 4;
+            3: return 7;
+            default: return 10;
+        endcase
+    endfunction
 
     // FILE READING
     function automatic bit is_name(string text);
@@ -171,8 +185,14 @@ module sar10_model #(
         for (int i = 0; i < 5; i++)
             for (int j = 0; j < 5; j++)
                 names[count++] = $sformatf("kick_%0d_%0d", i, j);
-        for (int index = 0; index < 9; index++)
-            names[count++] = $sformatf("kick_bit_%0d", index);
+        for (int point = 0; point < KickPoints; point++)
+            for (int index = 8; index >= 10 - kick_decision(point); index--)
+                names[count++] = $sformatf("kick_bit_%0d_at_%0d", index, kick_decision(point));
+        for (int point = 0; point < KickPoints; point++)
+            for (int index = 8; index >= 10 - kick_decision(point); index--)
+                names[count++] = $sformatf("lift_bit_%0d_at_%0d", index, kick_decision(point));
+        for (int point = 0; point < KickPoints; point++)
+            names[count++] = $sformatf("lift_at_%0d", kick_decision(point));
         if (count != Names)
             $fatal(1, "sar10_model: %0d parameter names listed, %0d expected", count, Names);
     endtask
@@ -260,8 +280,16 @@ module sar10_model #(
         end
         for (int j = 0; j < 3; j++)
             leak_vin[j] = value_of($sformatf("leak_vin_%0d", j));
-        for (int index = 0; index < 9; index++)
-            kick_bit[index] = value_of($sformatf("kick_bit_%0d", index));
+        // A bit not yet switched at a decision has no entry there and is never looked up.
+        for (int point = 0; point < KickPoints; point++) begin
+            for (int index = 0; index < 9; index++) begin
+                kick_bit[index][point] = index >= 10 - kick_decision(point)
+                    ? value_of($sformatf("kick_bit_%0d_at_%0d", index, kick_decision(point))) : 0.0;
+                lift_bit[index][point] = index >= 10 - kick_decision(point)
+                    ? value_of($sformatf("lift_bit_%0d_at_%0d", index, kick_decision(point))) : 0.0;
+            end
+            lift[point] = value_of($sformatf("lift_at_%0d", kick_decision(point)));
+        end
     endtask
 
     // Interpolation needs ordered grids, and the noise and kT/C terms need a positive root.
@@ -282,6 +310,15 @@ module sar10_model #(
         for (int j = 0; j < 2; j++)
             if (leak_vin[j + 1] <= leak_vin[j])
                 $fatal(1, "sar10_model: %s: leak_vin does not rise at point %0d", path, j + 1);
+        // The bits combine in the reciprocal of each plate's rise, which must stay above zero.
+        for (int point = 0; point < KickPoints; point++)
+            for (int index = 0; index < 9; index++)
+                for (int own = 0; own < 2; own++)
+                    if (plate_change(index, point, own == 1) != 0.0)
+                        for (int other = 0; other < KickPoints; other++)
+                            if (lift[other] <= 0.0 || lift[other] + plate_change(index, point, own == 1) <= 0.0)
+                                $fatal(1, "sar10_model: %s: lift_at_%0d with bit %0d at vss is not above zero",
+                                       path, kick_decision(other), index);
     endtask
 
     initial begin
@@ -403,6 +440,71 @@ module sar10_model #(
         return (1.0 - cm_weight(k, common)) * noise_rms[k] + cm_weight(k, common) * noise_rms[k + 1];
     endfunction
 
+    // Bit i is first switched before decision 10 - i.
+    function automatic int first_point(int index);
+        int point;
+        for (point = 0; point < KickPoints - 1 && kick_decision(point) < 10 - index; point++)
+            ;
+        return point;
+    endfunction
+
+    // Rows 0 to 8 are kick_bit, rows 9 to 17 lift_bit and row 18 the lift with every bit at vref.
+    function automatic real table_value(int row, int point);
+        if (row < 9)
+            return kick_bit[row][point];
+        if (row < 18)
+            return lift_bit[row - 9][point];
+        return lift[point];
+    endfunction
+
+    // Linear in common mode from point first on, held beyond the ends, as offset_at
+    function automatic real along_cm(int row, int first, real common);
+        real upper;
+        real lower;
+        real w;
+        if (common >= cm[kick_decision(first)])
+            return table_value(row, first);
+        for (int point = first; point < KickPoints - 1; point++) begin
+            upper = cm[kick_decision(point)];
+            lower = cm[kick_decision(point + 1)];
+            if (common >= lower) begin
+                w = (upper - common) / (upper - lower);
+                return (1.0 - w) * table_value(row, point) + w * table_value(row, point + 1);
+            end
+        end
+        return table_value(row, KickPoints - 1);
+    endfunction
+
+    // Change of a plate's rise when one bit sits at vss, in its own array or in the other one
+    function automatic real plate_change(int index, int point, bit own);
+        return lift_bit[index][point] + (own ? 0.5 : -0.5) * kick_bit[index][point];
+    endfunction
+
+    // Every switched bit adds its own term to the reciprocal of the plate's rise, as admittances add. A bit of the
+    // n array at vss acts as the same bit of the p array with the plates exchanged.
+    function automatic real plate_rise(int side, real common);
+        real base;
+        real admittance;
+        real change;
+        int  first;
+        base = along_cm(18, 0, common);
+        admittance = 0.0;
+        for (int index = 0; index < 9; index++) begin
+            if (dp[index] || dn[index]) begin
+                first = first_point(index);
+                change = along_cm(9 + index, first, common)
+                         + ((side == P) == (dp[index] == 1'b1) ? 0.5 : -0.5) * along_cm(index, first, common);
+                if (change != 0.0)
+                    admittance += 1.0 / (base + change) - 1.0 / base;
+            end
+        end
+        if (admittance == 0.0)
+            return base;
+        if (1.0 / base + admittance <= 0.0)
+            $fatal(1, "sar10_model: the bit pattern leaves no positive admittance on plate %s", side_name(side));
+        return 1.0 / (1.0 / base + admittance);
+    endfunction
+
     // ANALOG CORE
     function automatic real source(int side);
         return side == P ? vinp : vinn;
@@ -475,30 +577,29 @@ module sar10_model #(
             history_count++;
     endtask
 
-    // A bottom plate held at vss answers the kick through another driver than one at vref, so the array's bit
-    // pattern adds to the kick of the plates alone.
-    function automatic real kick_of_bits();
-        real sum;
-        sum = 0.0;
-        for (int index = 0; index < 9; index++)
-            sum += kick_bit[index] * ((dp[index] ? 1.0 : 0.0) - (dn[index] ? 1.0 : 0.0));
-        return sum;
-    endfunction
-
-    // The SR latch keeps the last decision when regeneration outlasts the low clock half.
+    // The SR latch keeps the last decision when regeneration outlasts the low clock half. A bottom plate held
+    // at vss answers the kick through another driver than one at vref, so each plate's rise follows its array's
+    // bit pattern. The kick tables are taken at the held plates' common mode, and offset and noise at the common
+    // mode that evaluation lifts the plates to, because they were measured on stiff sources.
     task automatic decide(real now);
         real vp;
         real vn;
         real common;
+        real rise_p;
+        real rise_n;
+        real lifted;
         real input_v;
         real available;
         real needed;
         vp = top_plate(P);
         vn = top_plate(N);
         common = 0.5 * (vp + vn);
-        input_v = vp - vn + kick_at(vp, vn) + kick_of_bits() - offset_at(common);
+        rise_p = plate_rise(P, common);
+        rise_n = plate_rise(N, common);
+        lifted = common + 0.5 * (rise_p + rise_n);
+        input_v = vp - vn + kick_at(vp, vn) + rise_p - rise_n - offset_at(lifted);
         if (noise_on)
-            input_v += gaussian() * noise_at(common);
+            input_v += gaussian() * noise_at(lifted);
         if (input_v == 0.0 || period <= 0.0)
             return;
         available = rise_t + period - now;

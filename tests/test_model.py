@@ -109,11 +109,91 @@ def test_positive_kick_raises_code(tmp_path):
     assert codes == [code + 1 for code in CODES_UNDER_TEST]
 
 
+KICK_DECISIONS = (2, 3, 4, 7, 10)
+
+
+def kick_table(name, value, decisions=KICK_DECISIONS):
+    return {f"{name}_at_{decision}": value for decision in decisions}
+
+
+def pattern_reference(value, kick):
+    """Ideal successive approximation with kick(decision, p bits, n bits) added to vp - vn."""
+    residue, p_bits, n_bits, decisions = value, [], [], []
+    for decision in range(1, 11):
+        higher = residue + kick(decision, p_bits, n_bits) > 0
+        decisions.append(int(higher))
+        if decision < 10:
+            (p_bits if higher else n_bits).append(9 - decision)
+            residue += -(2 ** (9 - decision)) * LSB if higher else (2 ** (9 - decision)) * LSB
+    return int("".join(map(str, decisions)), 2)
+
+
 def test_bit_pattern_kick_follows_the_switched_side(tmp_path):
     # Bit 8 falls on the p side for an input above mid-scale and on the n side below it, so a kick of 2 LSB for a
     # p bit at vss lifts the codes above mid-scale by 2 and lowers those below it by 2.
     inputs = [mid_code(code) for code in (300, 700)]
-    assert shifted_codes(tmp_path, {"kick_bit_8": 2 * LSB}, inputs) == [298, 702]
+    changes = kick_table("kick_bit_8", 2 * LSB) | kick_table("lift", 20e-3)
+    assert shifted_codes(tmp_path, changes, inputs) == [298, 702]
+
+
+def test_bit_pattern_kick_follows_common_mode(tmp_path):
+    # The ideal plates sit at cm_k = 2^-k at decision k. A bit-8 kick of 4 LSB at cm_4 and none elsewhere is
+    # 4 LSB at decision 4, 12/7 LSB at decision 5, 4/7 LSB at decision 6 (on the way down to cm_7) and zero
+    # at the others.
+    changes = kick_table("kick_bit_8", 0.0) | {"kick_bit_8_at_4": 4 * LSB} | kick_table("lift", 20e-3)
+    weights = {4: 4.0, 5: 12 / 7, 6: 4 / 7}
+
+    def kick(decision, p_bits, n_bits):
+        side = 1 if 8 in p_bits else -1
+        return side * weights.get(decision, 0.0) * LSB
+
+    inputs = [446 * LSB, 479 * LSB, 495.3 * LSB, -446 * LSB, -479 * LSB, 0.2]
+    codes = shifted_codes(tmp_path, changes, inputs)
+    assert codes == [pattern_reference(value, kick) for value in inputs]
+    assert [codes[0], codes[1], codes[3], codes[4]] != [ideal_code(inputs[i]) for i in (0, 1, 3, 4)]
+
+
+def test_bits_on_one_side_combine_in_the_reciprocal(tmp_path):
+    # With every bit at vref both plates rise 10 mV. Bits 8 and 7 each take 5 mV off their own plate alone, so
+    # together they leave it 1 / (1/10 + 2 (1/5 - 1/10)) = 3.33 mV, a change of -6.67 mV and not -10 mV.
+    changes = kick_table("lift", 10e-3)
+    for bit in (8, 7):
+        changes |= kick_table(f"kick_bit_{bit}", -5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
+        changes |= kick_table(f"lift_bit_{bit}", -2.5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
+
+    def rise(bits, reciprocal=True):
+        count = len({8, 7} & set(bits))
+        return 1 / (1 / 10e-3 + count * (1 / 5e-3 - 1 / 10e-3)) if reciprocal else 10e-3 - 5e-3 * count
+
+    def kick(decision, p_bits, n_bits):
+        return rise(p_bits) - rise(n_bits)
+
+    def linear(decision, p_bits, n_bits):
+        return rise(p_bits, False) - rise(n_bits, False)
+
+    inputs = [(384 + 4.2) * LSB, -(384 + 4.2) * LSB, (384 - 7.3) * LSB, (128 + 2.0) * LSB]
+    codes = shifted_codes(tmp_path, changes, inputs)
+    assert codes == [pattern_reference(value, kick) for value in inputs]
+    assert codes[:2] != [pattern_reference(value, linear) for value in inputs[:2]]
+
+
+def test_bit_kick_without_a_positive_lift_stops_the_run(tmp_path):
+    parameters = read_parameters() | {"kick_bit_8_at_2": 1e-3}
+    with pytest.raises(SimulationError):
+        run_record(write_parameters(tmp_path / "no_lift.params", parameters), "sine", tmp_path, noise=False)
+
+
+def test_lift_moves_the_offset_look_up(tmp_path):
+    # Offsets of 2 LSB below cm_5 and none above. Lifted by cm_5 - cm_10, even the last decision looks them up at
+    # cm_5 or above and the codes are ideal. Without the lift, or with it taken downwards, they are not.
+    offsets = {f"offset_{k}": (2 * LSB if k > 5 else 0.0) for k in range(1, 11)}
+    lifts = kick_table("lift", 2.0 ** -5 - 2.0 ** -10)
+    inputs = [mid_code(code) + 0.25 * LSB for code in (100, 511, 512, 900)]
+    ideal = [ideal_code(value) for value in inputs]
+    assert shifted_codes(tmp_path, offsets | lifts, inputs) == ideal
+    assert shifted_codes(tmp_path, offsets, inputs) != ideal
+    lowered = {name: -value for name, value in lifts.items()}
+    assert shifted_codes(tmp_path, offsets | lowered, inputs) != ideal
 
 
 def test_sampling_error_moves_its_own_side(tmp_path):
@@ -236,7 +316,7 @@ def test_bad_parameter_file_stops_icarus(tmp_path, case):
 
 def test_example_parameter_file_has_every_name():
     assert read_parameters(EXAMPLE).keys() == read_parameters(IDEAL).keys()
-    assert len(read_parameters(IDEAL)) == 143
+    assert len(read_parameters(IDEAL)) == 181
 
 
 def test_bad_dc_inputs_stop_the_run(tmp_path):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sar10_extract.ngspice import SimulationError
-from sar10_model import blocks
+from sar10_model import blocks, parameters
 
 COEFFICIENTS = {"c0": -1.5e-3, "c1": 2.0e-3, "c2": -1.2e-3, "c3": 0.4e-3, "s0": -5.0e-9, "s1": 0.8e-9}
 
@@ -232,9 +232,13 @@ def fake_parts(monkeypatch, calls):
     monkeypatch.setattr(blocks, "measure_leakage", lambda env, ctop: {
         side: {(i, j): -10.0 * (i + 1) for i in range(5) for j in range(3)} for side in "pn"})
     monkeypatch.setattr(blocks, "measure_kick", lambda env: {(i, j): 1e-3 * (i - j) for i in range(5) for j in range(5)})
-    monkeypatch.setattr(blocks, "measure_kick_bits", lambda env, cm: {bit: -1e-4 * 2 ** bit for bit in range(9)})
+    monkeypatch.setattr(blocks, "measure_kick_bits", lambda env, cm: (
+        {k: {bit: -1e-5 * 2 ** bit * k for bit in parameters.switched_bits(k)} for k in parameters.KICK_DECISIONS},
+        {k: {bit: -0.6e-5 * 2 ** bit for bit in parameters.switched_bits(k)} for k in parameters.KICK_DECISIONS},
+        {k: 0.03 - 0.001 * k for k in parameters.KICK_DECISIONS}))
     monkeypatch.setattr(blocks, "measure_offsets", lambda env, cm: ({k: 1e-4 * k for k in cm}, 64))
-    monkeypatch.setattr(blocks, "measure_decision_time", lambda env, cm, offset: ((3e-9, 0.25e-9), {}))
+    monkeypatch.setattr(blocks, "measure_decision_time", lambda env, cm, offset: (
+        calls.append(("decision", cm, offset)) or ((3e-9, 0.25e-9), {})))
     monkeypatch.setattr(blocks, "measure_noise", lambda env, cm: calls.append(cm) or {k: 2e-4 for k in cm})
 
 
@@ -245,7 +249,7 @@ def test_measure_fills_every_name(monkeypatch):
     calls = []
     fake_parts(monkeypatch, calls)
     values = blocks.measure(ENV)
-    assert len(calls) == 1
+    assert len(calls) == 2
     assert values["noise_4"] == 2e-4
     assert values["temperature"] == pytest.approx(300.15)
     assert values["cm_1"] == pytest.approx(0.5 + COEFFICIENTS["c0"])
@@ -257,5 +261,110 @@ def test_measure_without_noise_writes_zeros(monkeypatch):
     calls = []
     fake_parts(monkeypatch, calls)
     values = blocks.measure(ENV, noise=False)
-    assert calls == []
+    assert [call[0] for call in calls] == ["decision"]
     assert all(values[f"noise_{k}"] == 0.0 for k in range(1, 11))
+
+
+def test_measure_fills_the_bit_pattern_tables(monkeypatch):
+    calls = []
+    fake_parts(monkeypatch, calls)
+    values = blocks.measure(ENV, noise=False)
+    assert values["kick_bit_8_at_2"] == pytest.approx(-1e-5 * 256 * 2)
+    assert values["kick_bit_0_at_10"] == pytest.approx(-1e-5 * 10)
+    assert values["lift_bit_7_at_3"] == pytest.approx(-0.6e-5 * 128)
+    assert values["lift_at_4"] == pytest.approx(0.026) and values["lift_at_10"] == pytest.approx(0.02)
+    assert "kick_bit_7_at_2" not in values and "lift_bit_2_at_7" not in values
+
+
+def test_decision_time_is_taken_at_the_lifted_last_common_mode(monkeypatch):
+    calls = []
+    fake_parts(monkeypatch, calls)
+    values = blocks.measure(ENV, noise=False)
+    (_, cm, offset), = calls
+    kicks = {bit: values[f"kick_bit_{bit}_at_10"] for bit in range(9)}
+    lifts = {bit: values[f"lift_bit_{bit}_at_10"] for bit in range(9)}
+    lifted = values["cm_10"] + blocks.pattern_kick(kicks, lifts, 0.02, range(8), [8])[1]
+    assert cm == pytest.approx(lifted)
+    assert values["cm_10"] < cm < values["cm_10"] + 0.02
+    common_modes = {k: values[f"cm_{k}"] for k in range(1, 11)}
+    offsets = {k: 1e-4 * k for k in range(1, 11)}
+    assert offset == pytest.approx(blocks.along_common_mode(offsets, common_modes, lifted))
+    assert offset < 1e-3
+
+
+# TABLES IN COMMON MODE
+def test_along_common_mode_interpolates_and_holds_the_ends():
+    common_modes = {2: 0.25, 4: 0.07, 7: 0.02, 10: 0.01}
+    table = {2: 4.0, 4: 1.0, 7: 3.0, 10: -1.0}
+    assert blocks.along_common_mode(table, common_modes, 0.16) == pytest.approx(2.5)
+    assert blocks.along_common_mode(table, common_modes, 0.015) == pytest.approx(1.0)
+    assert blocks.along_common_mode(table, common_modes, 0.4) == 4.0
+    assert blocks.along_common_mode(table, common_modes, 0.0) == -1.0
+    assert blocks.along_common_mode(table, common_modes, 0.07) == pytest.approx(1.0)
+
+
+def test_along_common_mode_ignores_the_order_of_the_table():
+    common_modes = {2: 0.25, 4: 0.07, 7: 0.02, 10: 0.01}
+    forward = {2: 4.0, 4: 1.0, 7: 3.0, 10: -1.0}
+    backward = dict(reversed(list(forward.items())))
+    for common in (0.3, 0.2, 0.05, 0.012, 0.001):
+        assert blocks.along_common_mode(backward, common_modes, common) == \
+            blocks.along_common_mode(forward, common_modes, common)
+    with pytest.raises(SimulationError):
+        blocks.along_common_mode({}, common_modes, 0.1)
+
+
+def test_switched_bits_follow_the_decisions():
+    assert parameters.switched_bits(1) == []
+    assert parameters.switched_bits(2) == [8]
+    assert parameters.switched_bits(4) == [8, 7, 6]
+    assert parameters.switched_bits(10) == list(range(8, -1, -1))
+
+
+# BIT-PATTERN KICK
+KICKS = {8: -5.0e-3, 7: -5.0e-3, 6: -1.0e-3}
+LIFTS = {8: -2.5e-3, 7: -2.5e-3, 6: -0.4e-3}
+
+
+def test_pattern_kick_of_one_bit_is_its_own_change():
+    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8], []) == pytest.approx((-5.0e-3, 10e-3 - 2.5e-3))
+    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [], [8]) == pytest.approx((5.0e-3, 10e-3 - 2.5e-3))
+    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [], []) == pytest.approx((0.0, 10e-3))
+
+
+def test_pattern_kick_combines_own_bits_in_the_reciprocal():
+    # Bits 8 and 7 each leave their plate at 5 mV of 10 mV, so together they leave 1 / (1/10 + 2/10) mV.
+    differential, lift = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8, 7], [])
+    assert differential == pytest.approx(10e-3 / 3 - 10e-3)
+    assert lift == pytest.approx((10e-3 / 3 + 10e-3) / 2)
+
+
+def test_pattern_kick_takes_the_other_array_in_the_reciprocal_too():
+    # Bit 6 alone moves its own plate by -0.9 mV and the other by +0.1 mV.
+    differential, _ = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8], [6])
+    rise_p = 1 / (1 / 10e-3 + (1 / 5e-3 - 1 / 10e-3) + (1 / 10.1e-3 - 1 / 10e-3))
+    rise_n = 9.1e-3
+    assert differential == pytest.approx(rise_p - rise_n)
+    assert differential != pytest.approx((5e-3 + 0.1e-3) - (10e-3 - 0.9e-3), abs=1e-7)
+    swapped, _ = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [6], [8])
+    assert swapped == pytest.approx(-differential)
+
+
+def test_pattern_kick_refuses_a_lift_that_is_not_positive():
+    with pytest.raises(SimulationError):
+        blocks.pattern_kick(KICKS, LIFTS, 0.0, [8], [])
+    with pytest.raises(SimulationError):
+        blocks.pattern_kick(KICKS, LIFTS, 4e-3, [8], [])
+
+
+# KICK READING
+def test_read_kick_needs_both_figures():
+    assert blocks.read_kick("got_kick = -5.4e-3\ngot_lift = 2.9e-2\n", 0.01, 0.01) == (-5.4e-3, 2.9e-2)
+    with pytest.raises(SimulationError):
+        blocks.read_kick("got_kick = -5.4e-3\n", 0.01, 0.01)
+
+
+def test_read_kick_of_a_point_that_did_not_evaluate():
+    assert blocks.read_kick("echo no_evaluation\nno_evaluation\n", 0.75, 0.75) is None
+    with pytest.raises(SimulationError, match="did not evaluate"):
+        blocks.read_kick("echo no_evaluation\nno_evaluation\n", 0.5, 0.25)

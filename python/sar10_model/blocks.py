@@ -444,7 +444,8 @@ wrdata {data.name} {' '.join(currents)}
 
 # KICK
 def kick_commands(vp, vn):
-    """One evaluation from plates held at vp and vn, echoing the differential kick averaged over the window."""
+    """One evaluation from plates held at vp and vn, echoing the differential kick and the common-mode lift,
+    each averaged over the integration window less its value before the clock."""
     return [
         f"alter vkp dc={vp:.6f}",
         f"alter vkn dc={vn:.6f}",
@@ -452,16 +453,21 @@ def kick_commands(vp, vn):
         "let half = v(vdda)[0]/2",
         "let tenth = v(vdda)[0]/10",
         "let diff = v(topp) - v(topn)",
+        "let common = (v(topp) + v(topn))/2",
         "let mean_out = (v(outp) + v(outn))/2",
         "meas tran tclk when v(clkc)=half rise=1",
         "let tbase = tclk - 0.3e-9",
         "meas tran base find diff at=$&tbase",
+        "meas tran base_common find common at=$&tbase",
         "let top = vecmax(mean_out)",
         "if top > tenth",
         "meas tran trip when mean_out=tenth rise=1",
         "meas tran during avg diff from=$&tclk to=$&trip",
+        "meas tran during_common avg common from=$&tclk to=$&trip",
         "let kick = during - base",
+        "let lift = during_common - base_common",
         f"echo {READ_PREFIX}kick = $&kick",
+        f"echo {READ_PREFIX}lift = $&lift",
         "else",
         "echo no_evaluation",
         "end",
@@ -470,13 +476,15 @@ def kick_commands(vp, vn):
 
 
 def read_kick(text, vp, vn):
-    """The kick (V) that kick_commands printed, or None for a point beyond any conversion that did not evaluate."""
+    """(kick, lift) in V that kick_commands printed, or None for a point beyond any conversion that did not
+    evaluate."""
     # The session echoes every command, so the command's own text is taken out first.
     if "no_evaluation" in text.replace("echo no_evaluation", ""):
         if vp + vn > 1.0 + 1e-9:
             return None
         raise SimulationError(f"kick at {vp:g}, {vn:g} V: the comparator did not evaluate")
-    return read_values(text, ["kick"])["kick"]
+    found = read_values(text, ["kick", "lift"])
+    return found["kick"], found["lift"]
 
 
 def kick_points():
@@ -502,89 +510,129 @@ def fill_kicks(kicks):
     return filled
 
 
-def measure_kick(env):
-    deck = head(env, "model parameters: comparator kick against both plates") + f"""
+def kick_deck(env, title, plates, shunt=False):
+    """Comparator, SR latch and buffer clocked once, their inputs on two held plates.
+
+    plates is the deck text of the load on topp and topn.
+    """
+    return head(env, title, shunt=shunt) + f"""
 * CLOCK
 vclk clkin 0 pulse(0 {{vdd}} {comparator.CLOCK_EDGE_NS}n 200p 200p 30n 60n)
 xclkbuf clkc clkin vddd vss sg13g2_buf_4
 cclk clkc vss 5f
 
 * HELD PLATES
-* Each plate is one array's 3.27 pF, held on 1 Gohm to its own source, which gives the operating point a DC
-* path and moves the plate by microvolts over one evaluation.
+* Each plate is held on 1 Gohm to its own source, which gives the operating point a DC path and moves the
+* plate by microvolts over one evaluation.
 vkp sourcep 0 dc 0.5
 vkn sourcen 0 dc 0.5
 rdcp sourcep topp 1g
 rdcn sourcen topn 1g
-xplatep topp vss cap_cmim {PLATE_WL}
-xplaten topn vss cap_cmim {PLATE_WL}
-
+{plates}
 * COMPARATOR AND LOAD
 xcmp vdda vss clkc topp topn outp outn sar10_comparator
 xlatch vdda vss outp outn q qb sar10_srlatch
 xqbuf cmp q vddd vss sg13g2_buf_1
 .end
 """
+
+
+def bare_plates():
+    """One array's 3.27 pF of cap_cmim on each plate."""
+    return f"xplatep topp vss cap_cmim {PLATE_WL}\nxplaten topn vss cap_cmim {PLATE_WL}\n"
+
+
+def held_arrays():
+    """Both arrays, every bit of the n array at vref, each bit of the p array on its own source (vbpI, 0 for vref)."""
+    lines = []
+    for bit in range(parameters.BITS - 1, -1, -1):
+        lines.append(f"vbp{bit} bp{bit}_in 0 dc 0")
+        lines.append(f"xbp{bit} dp{bit} bp{bit}_in vddd vss sg13g2_buf_1")
+        lines.append(f"xbn{bit} dn{bit} vss vddd vss sg13g2_buf_1")
+    order = " ".join(f"{{side}}{bit}" for bit in range(parameters.BITS - 1, -1, -1))
+    lines.append(f"xdacp topp vref vss {order.format(side='dp')} sar10_cdac")
+    lines.append(f"xdacn topn vref vss {order.format(side='dn')} sar10_cdac")
+    return "\n".join(lines) + "\n"
+
+
+def measure_kick(env):
+    deck = kick_deck(env, "model parameters: comparator kick against both plates", bare_plates())
     session = comparator.Session(deck, Path(env["dir"]) / "kick", "kick")
     kicks = {}
     try:
         for i, j in kick_points():
             vp, vn = KICK_V[i], KICK_V[j]
-            kick = read_kick(session.command(kick_commands(vp, vn)), vp, vn)
-            if kick is not None:
-                kicks[(i, j)] = kick
+            found = read_kick(session.command(kick_commands(vp, vn)), vp, vn)
+            if found is not None:
+                kicks[(i, j)] = found[0]
     finally:
         session.close()
     return fill_kicks(kicks)
 
 
-def measure_kick_bits(env, cm):
-    """{bit: V}, the change of the differential kick when bit i of the p array alone sits at vss, plates at cm.
+def measure_kick_bits(env, common_modes):
+    """({k: {bit: V}}, {k: {bit: V}}, {k: V}) at each decision k of KICK_DECISIONS, plates held at cm_k on the
+    real arrays.
 
-    The bottom plates answer the fast kick of evaluation through their drivers, and a driver holding vss is another
-    device than the one holding vref, so the kick follows the bit pattern as well as the plates. The real arrays are
-    used here, every other bit at vref. A bit of the n array at vss is taken to give the same change with the
-    opposite sign.
+    The first two are the changes of the differential kick and of the common-mode lift when bit i of the p array
+    alone sits at vss, for every bit switched before decision k. The bottom plates answer the fast kick of
+    evaluation through their drivers, and a driver holding vss is another device than the one holding vref, so the
+    kick follows the bit pattern as well as the plates. The third is the lift with every bit at vref.
     """
     vdd = float(env["vdd"])
-    drives = []
-    for bit in range(parameters.BITS - 1, -1, -1):
-        drives.append(f"vbp{bit} bp{bit}_in 0 dc 0")
-        drives.append(f"xbp{bit} dp{bit} bp{bit}_in vddd vss sg13g2_buf_1")
-        drives.append(f"xbn{bit} dn{bit} vss vddd vss sg13g2_buf_1")
-    order = " ".join(f"{{side}}{bit}" for bit in range(parameters.BITS - 1, -1, -1))
-    deck = head(env, "model parameters: comparator kick against the bit pattern", shunt=True) + f"""
-* CLOCK
-vclk clkin 0 pulse(0 {{vdd}} {comparator.CLOCK_EDGE_NS}n 200p 200p 30n 60n)
-xclkbuf clkc clkin vddd vss sg13g2_buf_4
-cclk clkc vss 5f
-
-* HELD PLATES ON THEIR ARRAYS
-vkp sourcep 0 dc {cm:.6f}
-vkn sourcen 0 dc {cm:.6f}
-rdcp sourcep topp 1g
-rdcn sourcen topn 1g
-{chr(10).join(drives)}
-xdacp topp vref vss {order.format(side="dp")} sar10_cdac
-xdacn topn vref vss {order.format(side="dn")} sar10_cdac
-
-* COMPARATOR AND LOAD
-xcmp vdda vss clkc topp topn outp outn sar10_comparator
-xlatch vdda vss outp outn q qb sar10_srlatch
-xqbuf cmp q vddd vss sg13g2_buf_1
-.end
-"""
+    deck = kick_deck(env, "model parameters: comparator kick against the bit pattern", held_arrays(), shunt=True)
     session = comparator.Session(deck, Path(env["dir"]) / "kick_bits", "kick_bits")
-    found = {}
+    kicks, lifts, bases = {}, {}, {}
     try:
-        base = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
-        for bit in range(parameters.BITS):
-            session.command([f"alter vbp{bit} dc={vdd:.6f}"])
-            found[bit] = read_kick(session.command(kick_commands(cm, cm)), cm, cm) - base
-            session.command([f"alter vbp{bit} dc=0"])
+        for k in parameters.KICK_DECISIONS:
+            cm = common_modes[k]
+            base_kick, bases[k] = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
+            kicks[k], lifts[k] = {}, {}
+            for bit in parameters.switched_bits(k):
+                session.command([f"alter vbp{bit} dc={vdd:.6f}"])
+                kick, lift = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
+                session.command([f"alter vbp{bit} dc=0"])
+                kicks[k][bit] = kick - base_kick
+                lifts[k][bit] = lift - bases[k]
     finally:
         session.close()
-    return found
+    return kicks, lifts, bases
+
+
+def pattern_kick(kicks, lifts, base, p_bits, n_bits):
+    """(differential kick, lift) in V of a bit pattern, from the single-bit changes at one common mode.
+
+    Every switched bit adds its own term to the reciprocal of each plate's rise, as admittances add. A bit of the
+    n array at vss acts as the same bit of the p array with the plates exchanged.
+    """
+    if not base > 0:
+        raise SimulationError(f"lift {base * 1e3:.3f} mV with every bit at vref: must be positive")
+    own = {bit: lifts[bit] + kicks[bit] / 2 for bit in kicks}
+    other = {bit: lifts[bit] - kicks[bit] / 2 for bit in kicks}
+    if any(not base + change > 0 for change in list(own.values()) + list(other.values())):
+        raise SimulationError("a single bit leaves a plate's lift at or below zero")
+
+    def plate(bits, across):
+        admittance = 1 / base + sum(1 / (base + own[bit]) - 1 / base for bit in bits)
+        admittance += sum(1 / (base + other[bit]) - 1 / base for bit in across)
+        return 1 / admittance
+
+    rise_p, rise_n = plate(p_bits, n_bits), plate(n_bits, p_bits)
+    return rise_p - rise_n, (rise_p + rise_n) / 2
+
+
+def along_common_mode(table, common_modes, common):
+    """table {k: value} taken linearly in common mode between the cm_k of its decisions, held beyond the ends."""
+    points = sorted(table, key=lambda k: -common_modes[k])
+    if not points:
+        raise SimulationError("no point to interpolate in common mode")
+    if common >= common_modes[points[0]]:
+        return table[points[0]]
+    for upper, lower in zip(points, points[1:]):
+        if common >= common_modes[lower]:
+            weight = (common_modes[upper] - common) / (common_modes[upper] - common_modes[lower])
+            return (1 - weight) * table[upper] + weight * table[lower]
+    return table[points[-1]]
 
 
 # OFFSET
@@ -824,9 +872,14 @@ def measure_all(env, noise_on=True, timer=None):
     steps["cm"] = decision_common_modes(cm_first, steps["steps"])
     leakage = timer.part("leakage", measure_leakage, env, steps["ctop"])
     kicks = timer.part("kick", measure_kick, env)
-    kick_bits = timer.part("kick_bits", measure_kick_bits, env, steps["cm"][10])
+    kick_bits, lift_bits, lifts = timer.part("kick_bits", measure_kick_bits, env, steps["cm"])
     offsets, decisions = timer.part("offset", measure_offsets, env, steps["cm"])
-    (t0, tau), _ = timer.part("decision_time", measure_decision_time, env, steps["cm"][10], offsets[10])
+    # Decision time runs on stiff sources, so it is taken where evaluation lifts the plates at the last decision
+    # of code 511 (bit 8 on the n side, bits 7 to 0 on the p side).
+    last = parameters.DECISIONS
+    lifted = steps["cm"][last] + pattern_kick(kick_bits[last], lift_bits[last], lifts[last], range(8), [8])[1]
+    (t0, tau), _ = timer.part("decision_time", measure_decision_time, env, lifted,
+                              along_common_mode(offsets, steps["cm"], lifted))
     if noise_on:
         noises = timer.part("noise", measure_noise, env, steps["cm"])
     else:
@@ -851,9 +904,12 @@ def measure_all(env, noise_on=True, timer=None):
     result.update({f"leak_vin_{j}": v for j, v in enumerate(LEAK_VIN_V)})
     result.update({f"kick_v_{i}": v for i, v in enumerate(KICK_V)})
     result.update({f"kick_{i}_{j}": kick for (i, j), kick in kicks.items()})
-    result.update({f"kick_bit_{bit}": kick for bit, kick in kick_bits.items()})
+    for k in parameters.KICK_DECISIONS:
+        result.update({f"kick_bit_{bit}_at_{k}": kick for bit, kick in kick_bits[k].items()})
+        result.update({f"lift_bit_{bit}_at_{k}": lift for bit, lift in lift_bits[k].items()})
+        result[f"lift_at_{k}"] = lifts[k]
     parameters.check(result)
-    return result, {"decisions": decisions, "sampled": sampled}
+    return result, {"decisions": decisions, "sampled": sampled, "decision_cm": lifted}
 
 
 def measure(env, noise=True):
@@ -883,8 +939,13 @@ def summary(values_, extras, seconds):
         "decision_tau_ns": values_["decision_tau"] * 1e9,
         "leak_max_lsb_per_us": abs(worst(leaks)[1]) * 1e-6 / LSB_V,
         "kick_max_lsb": abs(worst(kicks)[1]) / LSB_V,
-        "kick_bits_max_lsb": abs(worst([(f"kick_bit_{bit}", values_[f"kick_bit_{bit}"])
-                                        for bit in range(parameters.BITS)])[1]) / LSB_V,
+        "kick_bits_max_lsb": abs(worst([(name, value) for name, value in values_.items()
+                                        if name.startswith("kick_bit_")])[1]) / LSB_V,
+        "kick_bit_8_change_pct": 100 * (values_[f"kick_bit_8_at_{parameters.KICK_DECISIONS[0]}"] /
+                                        values_[f"kick_bit_8_at_{parameters.DECISIONS}"] - 1),
+        "lift_first_mv": values_[f"lift_at_{parameters.KICK_DECISIONS[0]}"] * 1e3,
+        "lift_last_mv": values_[f"lift_at_{parameters.DECISIONS}"] * 1e3,
+        "decision_cm_v": extras["decision_cm"],
     }
     for side in parameters.SIDES:
         fit = extras["sampled"][side]

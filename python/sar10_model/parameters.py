@@ -9,6 +9,7 @@ DECISIONS = 10
 LEAK_VTOP = 5
 LEAK_VIN = 3
 KICK_POINTS = 5
+KICK_DECISIONS = (2, 3, 4, 7, 10)
 SIDES = ("p", "n")
 
 NAME = re.compile(r"[a-z0-9_]+")
@@ -17,6 +18,11 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 class ParameterError(ValueError):
     """A parameter file, or a set of values, that breaks the format."""
+
+
+def switched_bits(decision):
+    """Bits already switched, on one side or the other, when decision 1 to 10 is taken, highest first."""
+    return list(range(BITS - 1, DECISIONS - decision - 1, -1))
 
 
 def names():
@@ -34,7 +40,9 @@ def names():
     found += [f"leak_{side}_{i}_{j}" for side in SIDES for i in range(LEAK_VTOP) for j in range(LEAK_VIN)]
     found += [f"kick_v_{i}" for i in range(KICK_POINTS)]
     found += [f"kick_{i}_{j}" for i in range(KICK_POINTS) for j in range(KICK_POINTS)]
-    found += [f"kick_bit_{bit}" for bit in range(BITS)]
+    found += [f"kick_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
+    found += [f"lift_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
+    found += [f"lift_at_{k}" for k in KICK_DECISIONS]
     return found
 
 

@@ -27,3 +27,33 @@ capacitor error on top.
 
 None in the model, which carries the measured offsets as they are. The rows stay open with these figures until the
 comparator's offset change is brought within its design target (design review D1).
+
+## With the bit-pattern tables in common mode and the lifted common mode
+
+The model now takes the kick of the bit pattern at five decision common modes, combines the bits of one array in
+the reciprocal of its plate's rise, and looks up offset and noise at the lifted common mode (notes on the bit-pattern
+kick against common mode and on the lifted common mode). The same runs (`signoff sim signoff/sar10.toml model
+--corner C --samples 8`, outside CI, `-j 2` at tt and `-j 1` at ss and ff) gave:
+
+| Corner | sndr_db, worst | dnl_lsb, worst | inl_lsb, worst | sfdr_db, worst | Samples outside the DNL limit |
+|---|---|---|---|---|---|
+| tt | 57.60 | 1.128 | 0.805 | 65.5 | 4 of 8 |
+| ss | 57.87 | 1.148 | 0.745 | 65.0 | 4 of 8 |
+| ff | 56.95 | 0.961 | 0.928 | 66.1 | 1 of 8 |
+
+To separate the change of model from the block runs, each sample's parameter file was also run on the model of the
+previous commit, with `kick_bit_i` taken from the cm_10 column and the new names left out. That reproduces the
+earlier figures exactly (worst DNL 0.907 / 1.037 / 0.992 LSB, INL 0.880 / 0.658 / 1.044 LSB, SNDR 58.49 / 58.47 /
+57.11 dB at tt / ss / ff), so the change comes from the model alone. With every offset set to offset_1, worst DNL
+reads 0.459 / 0.557 / 0.713 LSB before and 0.763 / 0.721 / 0.712 LSB after.
+
+The worst codes are still 511 and 512. Their edges at decision 10 have bit 8 alone on one array and bits 7 to 0 on
+the other, whose kick the earlier sum put at +0.35 mV in tt sample 4 and the reciprocal puts at +0.97 mV, so both
+codes grow wider by about 0.3 LSB (+0.865 mV at tt without mismatch on the real arrays, note on the bit-pattern kick
+against common mode). The lift takes about 10 % off the offset step. Where the worst code of the pair is wide, the
+kick makes it wider, as in tt sample 4 (code 511 from 0.907 to 1.128 LSB, code 512 from -0.853 to -0.489 LSB).
+Where it is narrow, the kick helps, as in ff sample 4 (code 512 from -0.992 to -0.961 LSB). INL now meets its limit
+at every corner (ff sample 4 from 1.044 to 0.928 LSB).
+
+The rows stay open. The comparator's offset change is still the largest part of the step at codes 511 and 512, and
+the kick of the bit pattern is now a second part of the same size at tt and ss.

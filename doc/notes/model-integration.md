@@ -18,8 +18,14 @@ Each side (p, n) has one held top-plate voltage.
 - While `sample` is low, `leaked` grows at every clock edge by the leakage rate times the time since the last edge.
   The rate is interpolated bilinearly in (top plate, own input) and clamped to the table's grid.
 - At each falling clock edge with `clkc_en` high (clkc rising), the comparator input is
-  `vp - vn + kick(vp, vn) + sum(kick_bit_i (dp_i - dn_i)) - offset(cm) + n`, where `cm = (vp + vn) / 2`. Offset and noise are interpolated linearly
-  in cm between the `cm_k` points and clamped at both ends, and `n` is a Gaussian draw of that rms.
+  `vp - vn + kick(vp, vn) + rp - rn - offset(cm + (rp + rn) / 2) + n`, where `cm = (vp + vn) / 2`. `rp` and `rn` are
+  the rises of the plates during evaluation. Each is `1 / (1 / lift + sum over switched bits of (1 / (lift + c_i) -
+  1 / lift))`, where `c_i` is `lift_bit_i + kick_bit_i / 2` for a bit at vss on the plate's own array and
+  `lift_bit_i - kick_bit_i / 2` for one on the other array. `lift`, `lift_bit_i` and `kick_bit_i` are interpolated
+  linearly in cm between the decisions of their tables (2, 3, 4, 7 and 10), clamped at both ends, and a bit is held
+  at its first entry above the decision where it is first switched. Offset and noise are interpolated linearly in
+  the lifted common mode between the `cm_k` points and clamped at both ends, and `n` is a Gaussian draw of that
+  rms.
 - The decision takes `decision_t0 + decision_tau ln(1 mV / |input|)`. If that is longer than the time left to the
   next rising edge (the last clock period less the time since the last rising edge), or the input is exactly zero,
   `cmp` keeps its previous value, as the SR latch does. Otherwise `cmp` is 1 for a positive input.
@@ -55,7 +61,7 @@ A plusarg, where given, overrides the parameter in every instance. The module's 
 
 ## Parameter file
 
-The file is read at time 0 and checked strictly. Every one of the 143 names must be given exactly once, each line is
+The file is read at time 0 and checked strictly. Every one of the 181 names must be given exactly once, each line is
 `name value` with one space, the name is `[a-z0-9_]+`, and the value has the exact `%.9e` form (`-1.234567890e-03`).
 A blank line, a second space, a carriage return, an unknown or repeated name, a missing name, `nan`, `inf`, a short
 form such as `1.0` or a cut exponent stops the simulation with `$fatal`, so the run exits non-zero. A last line
@@ -64,12 +70,15 @@ on anything else:
 
 - `cm_1` to `cm_10` strictly falling,
 - `leak_vtop_*`, `leak_vin_*` and `kick_v_*` strictly rising,
-- `vref`, `ctop_p` and `ctop_n` positive, `temperature`, `noise_*`, `decision_t0` and `decision_tau` not negative.
+- `vref`, `ctop_p` and `ctop_n` positive, `temperature`, `noise_*`, `decision_t0` and `decision_tau` not negative,
+- every `lift_at_*` above zero, also with any single bit's change of either plate added, unless every bit term is
+  zero.
 
 `tests/cases/model_ideal.params` is the ideal converter (steps of vref 2^i / 512, `cm_k = 2^-k`, every error,
-offset, noise, leakage and kick zero, decision time zero). `tests/cases/model_example.params` is a non-ideal example
+offset, noise, leakage, kick and lift zero, decision time zero). `tests/cases/model_example.params` is a non-ideal example
 with a 2 % top-plate parasitic, 0.5 % unit mismatch, an offset that rises by 0.66 mV from decision 1 to decision 10,
-0.30 to 0.35 mV rms of comparator noise, a sampling pedestal near -1.8 mV, leakage and kick. Its numbers are made up
+0.30 to 0.35 mV rms of comparator noise, a sampling pedestal near -1.8 mV, leakage, kick and a lift of 23 to 27 mV
+without a bit-pattern kick. Its numbers are made up
 to exercise every term and are not a corner of the design.
 
 ## Record testbench
@@ -145,8 +154,10 @@ synchronous register reset, the first conversion discarded) and requires a non-z
 
 - DAC settling and reference droop, because each step is applied in full at the edge that switches it.
 - Kick that stays on the plates after the comparator resets, since the kick enters only its own decision.
-- Noise on the decision time, its change with common mode (t0 and tau are taken at cm_10 and used for every
-  decision), and any memory of the comparator beyond the SR latch.
+- Noise on the decision time, its change with common mode (t0 and tau are taken at the lifted common mode of
+  decision 10 and used for every decision), and any memory of the comparator beyond the SR latch.
+- A kick of the bit pattern that changes with the plates' difference. The bit-pattern tables are taken with both
+  plates at cm_k, where the code edges are.
 - Any limit on the held top plate. A side outside 0 to 1.0 V is held as it is, and the code clips because the search
   cannot go further. The sampling-error fit is clamped at its range instead of being extrapolated.
 - Supply and temperature other than through the parameter file.

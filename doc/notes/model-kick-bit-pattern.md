@@ -28,11 +28,11 @@ decisions it is larger than the residue.
 
 ## Fix
 
-The block runs now also measure the kick on the real arrays at cm_10 with every bit at vref, and again with each bit
-of the p array alone at vss. The difference is `kick_bit_i` (V) in the parameter file, and the model adds
-`sum over i of kick_bit_i (dp_i - dn_i)` to the comparator input, with the n side taken as the mirror of the p side.
-At tt the terms run from -0.009 mV for bit 0 to -5.48 mV for bit 8 (in the experiment run, 12.8 s). The term is
-linear in the bits and taken at one common mode; at 0.1 V the same pattern gave 20 % less.
+The block runs now also measure the kick on the real arrays with every bit at vref, and again with each bit of the p
+array alone at vss, with the n side taken as the mirror of the p side. At cm_10 and tt the terms run from -0.009 mV
+for bit 0 to -5.48 mV for bit 8. The first version took them at cm_10 only and added them linearly. They are now
+taken at five decision common modes and combined in the reciprocal of each plate's rise, because bits on one array
+do not add (note on the bit-pattern kick against common mode).
 
 The converter itself keeps the fault. The best-fit DC error (row dc_inputs) hides it because it acts as a gain error.
 It also explains why the measured gain error is 0.99 % where the measured top-plate capacitance alone gives 2.2 %. A comparator change that reduces the pair's gate capacitance seen by the plates during the
