@@ -89,7 +89,31 @@ The figures of this note come from sessions on the deck of the block runs (both 
 the n array's bits given their own sources), run outside CI on the header of
 `signoff sim signoff/sar10.toml model --corner tt --samples 0`. The session scripts were not kept.
 
+## Check with mismatch
+
+We repeated nine patterns on the same draw as sample 4 of the 8-sample runs at tt and at ff, on the header and
+parameter file of that sample (the single bit 8 of the p array reproduces its `kick_bit_8_at_10` exactly, so the
+draw is the same). Differential kick in mV:
+
+| Pattern | tt measured | tt model | tt sum | ff measured | ff model | ff sum |
+|---|---|---|---|---|---|---|
+| n: 8, p: 7 to 0, cm_10 | +0.674 | +0.968 | +0.354 | +0.688 | +0.885 | +0.665 |
+| p: 8, n: 7 to 0, cm_10 | -1.067 | -0.968 | -0.354 | -1.216 | -0.885 | -0.665 |
+| n: 8 and 7, p: 6 to 0, cm_10 | +4.469 | +4.742 | +5.496 | +3.353 | +3.855 | +4.093 |
+| n: 8, 6 to 0, p: 7, cm_10 | +4.284 | +4.573 | +5.598 | +3.047 | +3.472 | +3.853 |
+| p: 8 and 7, cm_10 | -7.266 | -7.174 | -8.117 | -5.257 | -5.237 | -5.687 |
+| p: all nine, cm_10 | -8.626 | -8.517 | -10.739 | -6.227 | -6.482 | -7.281 |
+| p: 8, 7, 6, 1, n: 5 to 2, 0, cm_10 | -6.720 | -6.611 | -8.082 | -5.019 | -5.074 | -5.577 |
+| n: 8 and 7, cm_3 | +6.435 | +6.628 | +7.537 | +4.603 | +5.035 | +5.430 |
+
+The reciprocal holds with mismatch where the bits sit on the p array, within 0.26 mV. The mirror does not. The
+patterns of codes 511 and 512 kick +0.674 and -1.067 mV at tt, where the model gives +-0.968 mV, and +0.688 and
+-1.216 mV at ff, where it gives +-0.885 mV. Every pattern with its larger bits on the n array is over-read by 0.2 to
+0.3 mV at tt and 0.2 to 0.5 mV at ff. The n array's bits are most likely answered by their own drivers and the
+comparator's other half, whose mismatch the p array's runs do not see, so the mirror leaves up to 0.5 mV (0.26 LSB)
+at ff. Measuring the n array's bits as well would remove it, at about 20 s more a run.
+
 ## What stays open
 
-- The combination is checked at tt without mismatch only.
+- The n array's bits are taken as the mirror of the p array's, which leaves up to 0.5 mV with mismatch.
 - A transistor bisection of the converter's input at codes 511 and 512, against the model's edges, was not run.
