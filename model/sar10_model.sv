@@ -24,7 +24,7 @@ module sar10_model #(
     localparam real InputCommonMode = 0.5;  // x = vin - 0.5 V in the sampling-error fit
     localparam real FitHalfRange = 0.5;     // the fit covers vin 0 to 1 V
     localparam real DecisionReference = 1e-3;  // decision_t0 is taken at 1 mV
-    localparam int  Names = 143;
+    localparam int  Names = 145;
     localparam int  P = 0;
     localparam int  N = 1;
 
@@ -52,7 +52,7 @@ module sar10_model #(
     real ctop [2];
     real step [2][9];
     real sample_c [2][4];        // V, V/V, V/V^2, V/V^3
-    real sample_s [2][2];        // s, s/V
+    real sample_s [2][3];        // s, s/V, s/V^2
     real cm [1:10];
     real offset [1:10];
     real noise_rms [1:10];
@@ -148,7 +148,7 @@ module sar10_model #(
         for (int side = 0; side < 2; side++) begin
             for (int i = 0; i < 4; i++)
                 names[count++] = $sformatf("sample_%s_c%0d", side_name(side), i);
-            for (int i = 0; i < 2; i++)
+            for (int i = 0; i < 3; i++)
                 names[count++] = $sformatf("sample_%s_s%0d", side_name(side), i);
         end
         for (int k = 1; k <= 10; k++) begin
@@ -241,7 +241,7 @@ module sar10_model #(
                 step[side][i] = value_of($sformatf("step_%s_%0d", side_name(side), i));
             for (int i = 0; i < 4; i++)
                 sample_c[side][i] = value_of($sformatf("sample_%s_c%0d", side_name(side), i));
-            for (int i = 0; i < 2; i++)
+            for (int i = 0; i < 3; i++)
                 sample_s[side][i] = value_of($sformatf("sample_%s_s%0d", side_name(side), i));
             for (int i = 0; i < 5; i++)
                 for (int j = 0; j < 3; j++)
@@ -441,7 +441,7 @@ module sar10_model #(
         x = vin - InputCommonMode;
         x = x < -FitHalfRange ? -FitHalfRange : (x > FitHalfRange ? FitHalfRange : x);
         return sample_c[side][0] + x * (sample_c[side][1] + x * (sample_c[side][2] + x * sample_c[side][3]))
-               + (sample_s[side][0] + sample_s[side][1] * x) * slope;
+               + (sample_s[side][0] + x * (sample_s[side][1] + x * sample_s[side][2])) * slope;
     endfunction
 
     task automatic take_sample();

@@ -137,6 +137,16 @@ def test_module_prints_figures(tmp_path):
     assert "i_analog_ua = 12\n" in done.stdout
 
 
+def test_module_fails_without_the_supply(tmp_path):
+    write(waves(INPUTS, [ideal_code(value) for value in INPUTS]), tmp_path / adc_dc.WAVES)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PYTHONPATH": str(ROOT / "python"), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, "-m", "sar10_extract.adc_dc"], env=environment, capture_output=True,
+                          text=True)
+    assert done.returncode == 2
+    assert "SIGNOFF_DIR and SIGNOFF_VDD must be set" in done.stderr
+    assert done.stdout == ""
+
+
 def test_module_fails_on_missing_file(tmp_path):
     assert run_module(tmp_path).returncode != 0
 

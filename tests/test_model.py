@@ -122,6 +122,37 @@ def test_sampling_error_moves_its_own_side(tmp_path):
     assert shifted_codes(tmp_path, {"sample_n_c0": 2 * LSB}, inputs) == [code - 2 for code in CODES_UNDER_TEST]
 
 
+def signed_third_harmonic(codes):
+    """In-phase part of the third harmonic against the cube of the fundamental's phase, over the fundamental.
+
+    A differential error of -h cos(3 phase) on a sine of phase `phase` reads h / (2 A) for a sine of 2 A peak.
+    """
+    spectrum = np.fft.fft(codes - np.mean(codes))
+    fundamental = spectrum[SINE_CYCLES]
+    third = spectrum[3 * SINE_CYCLES % SINE_CONVERSIONS]
+    turn = (fundamental / abs(fundamental)) ** 3
+    return float(np.imag(third / turn)) / abs(fundamental)
+
+
+@pytest.mark.parametrize("s2", [6.5e-9, -6.5e-9])
+def test_even_slope_term_gives_its_third_harmonic(tmp_path, s2):
+    # Each side holds (s2 x^2) slope with x = +-a, so the difference carries 2 s2 a^2 a', whose third harmonic is
+    # s2 A^2 w / 4 of a sine of 2 A peak. With 6.5 ns/V^2 that is -60 dBc, well above the quantisation floor.
+    changes = {"sample_p_s2": s2, "sample_n_s2": s2}
+    path = write_parameters(tmp_path / "even_slope.params", read_parameters() | changes)
+    codes = read_record(run_record(path, "sine", tmp_path, noise=False), "sine", SINE_CONVERSIONS)
+    side_peak = 0.891250938 / 2
+    omega = 2 * math.pi * SINE_CYCLES / SINE_CONVERSIONS * 1e6
+    assert signed_third_harmonic(codes) == pytest.approx(s2 * side_peak ** 2 * omega / 4, rel=0.1)
+
+
+def test_odd_slope_term_cancels_between_the_sides(tmp_path):
+    changes = {"sample_p_s1": 6.5e-9, "sample_n_s1": 6.5e-9}
+    path = write_parameters(tmp_path / "odd_slope.params", read_parameters() | changes)
+    codes = read_record(run_record(path, "sine", tmp_path, noise=False), "sine", SINE_CONVERSIONS)
+    assert abs(signed_third_harmonic(codes)) < 5e-5
+
+
 def sar_reference(difference, drift):
     """Ideal successive approximation with drift[k] added to vp - vn at decision k."""
     residue = difference
@@ -236,7 +267,7 @@ def test_bad_parameter_file_stops_icarus(tmp_path, case):
 
 def test_example_parameter_file_has_every_name():
     assert read_parameters(EXAMPLE).keys() == read_parameters(IDEAL).keys()
-    assert len(read_parameters(IDEAL)) == 143
+    assert len(read_parameters(IDEAL)) == 145
 
 
 def test_bad_dc_inputs_stop_the_run(tmp_path):

@@ -2,11 +2,12 @@ import math
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 from sar10_extract.ngspice import SimulationError
 from sar10_model import blocks
 
-COEFFICIENTS = {"c0": -1.5e-3, "c1": 2.0e-3, "c2": -1.2e-3, "c3": 0.4e-3, "s0": -5.0e-9, "s1": 0.8e-9}
+COEFFICIENTS = {"c0": -1.5e-3, "c1": 2.0e-3, "c2": -1.2e-3, "c3": 0.4e-3, "s0": -5.0e-9, "s1": 0.8e-9, "s2": -0.6e-9}
 
 
 def instants(count=blocks.SAMPLE_INSTANTS):
@@ -31,6 +32,37 @@ def test_fit_keeps_the_sign_of_the_slope_term():
     assert abs(fit["c0"]) < 1e-12
 
 
+def lagged_plate(tau_at_middle, tau_curvature, sign=1):
+    """Held error of a plate that follows the source through a time constant that grows as (vin - 0.5)^2."""
+    times = instants()
+
+    def rate(t, plate):
+        source, _ = blocks.source_wave([t], sign)
+        return (source[0] - plate) / (tau_at_middle + tau_curvature * (source[0] - 0.5) ** 2)
+
+    plate = solve_ivp(rate, (0, times[-1]), [0.5], t_eval=times, rtol=1e-10, atol=1e-13, max_step=2e-9).y[0]
+    vin, slope = blocks.source_wave(times, sign)
+    return vin, slope, plate - vin
+
+
+@pytest.mark.parametrize("curvature", [0.8e-9, -0.8e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fit_recovers_the_even_slope_term_of_a_lag(curvature, sign):
+    # The lag is tau(vin) times the slope, so s2 is minus the curvature of tau. The plate also carries the source's
+    # second derivative, which the form has no term for, and which leaves about 28 uV of residual.
+    vin, slope, error = lagged_plate(4.9e-9, curvature, sign)
+    fit = blocks.fit_sampled_error(vin, slope, error)
+    assert fit["s2"] == pytest.approx(-curvature, rel=0.1)
+    assert fit["s0"] == pytest.approx(-4.9e-9, rel=0.01)
+    assert abs(fit["s1"]) < 0.05e-9
+    assert fit["residual_rms"] < 40e-6
+
+
+def test_fit_of_a_constant_lag_has_no_even_slope_term():
+    vin, slope, error = lagged_plate(4.9e-9, 0.0)
+    assert abs(blocks.fit_sampled_error(vin, slope, error)["s2"]) < 0.05e-9
+
+
 def test_fit_rejects_instants_that_do_not_separate_slope():
     vin = np.linspace(0.1, 0.9, 20)
     with pytest.raises(SimulationError, match="separate"):
@@ -38,7 +70,7 @@ def test_fit_rejects_instants_that_do_not_separate_slope():
 
 
 def test_fit_rejects_too_few_and_broken_inputs():
-    vin, slope = blocks.source_wave(instants(8), 1)
+    vin, slope = blocks.source_wave(instants(13), 1)
     with pytest.raises(SimulationError, match="too few"):
         blocks.fit_sampled_error(vin, slope, np.zeros_like(vin))
     vin, slope = blocks.source_wave(instants(), 1)

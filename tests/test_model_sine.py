@@ -45,3 +45,25 @@ def test_short_record_fails(tmp_path):
 def test_cut_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         sine.codes(waves(tmp_path / "w.txt", [5, 6, 7], cut=True), VDD, count=3)
+
+
+@pytest.mark.parametrize("variables", [{"SIGNOFF_VDD": "1.2"}, {"SIGNOFF_DIR": "."}, {"SIGNOFF_DIR": ".", "SIGNOFF_VDD": "x"}])
+def test_main_needs_folder_and_supply(monkeypatch, capsys, variables):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    for name, value in variables.items():
+        monkeypatch.setenv(name, value)
+    assert sine.main() == 2
+    assert "adc_sine: SIGNOFF_DIR and SIGNOFF_VDD must be set" in capsys.readouterr().err
+
+
+def test_main_reads_the_record_in_the_run_folder(monkeypatch, capsys, tmp_path):
+    expected = [512 + round(400 * math.sin(2 * math.pi * sine.SINE_CYCLES * k / sine.CONVERSIONS))
+                for k in range(sine.CONVERSIONS)]
+    waves(tmp_path / sine.WAVES, expected)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert sine.main() == 0
+    out = capsys.readouterr().out
+    assert out.startswith("record: " + " ".join(map(str, expected)) + "\n")
+    assert "sndr_db = " in out

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from sar10_extract import comparator
-from sar10_extract.ngspice import SimulationError, first_error, number, read_columns, run, values
+from sar10_extract.ngspice import SimulationError, first_error, number, post_environment, read_columns, run, values
 
 CASES = Path(__file__).parent / "cases"
 
@@ -94,3 +94,26 @@ def test_empty_file_raises(tmp_path):
     (tmp_path / "empty.txt").write_text("\n")
     with pytest.raises(SimulationError, match="empty"):
         read_columns(tmp_path / "empty.txt", 2)
+
+
+# RUNNER VARIABLES OF A SCRIPT AFTER A DECK
+def test_post_environment_reads_folder_and_supply(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert post_environment("adc_dc") == (tmp_path, 1.08)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_post_environment_refuses_a_missing_variable(monkeypatch, capsys, tmp_path, missing):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv(missing)
+    assert post_environment("adc_sine") is None
+    assert "adc_sine: SIGNOFF_DIR and SIGNOFF_VDD must be set" in capsys.readouterr().err
+
+
+def test_post_environment_refuses_a_garbled_supply(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2 V")
+    assert post_environment("adc_dc") is None
+    assert "must be set" in capsys.readouterr().err

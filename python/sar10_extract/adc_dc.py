@@ -1,12 +1,10 @@
 """Codes, best-fit error and analog current of the whole-converter DC bench."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .ngspice import SimulationError, read_columns
+from .ngspice import SimulationError, post_environment, read_columns
 
 WAVES = "adc_dc_waves.txt"
 CONVERSIONS = 8
@@ -111,12 +109,10 @@ def measure(waves, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("adc_dc: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    found = post_environment("adc_dc")
+    if found is None:
         return 2
+    folder, vdd = found
     try:
         figures, found = measure(load(folder / WAVES), vdd)
     except SimulationError as error:

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -29,6 +30,18 @@ def environment():
         raise SimulationError("not run by the bench runner: " + ", ".join(missing) + " unset")
     return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names} | {
         "seed": os.environ.get("SIGNOFF_SEED", ""), "vref": os.environ.get("SIGNOFF_VREF", "1.0")}
+
+
+def post_environment(program):
+    """(run folder, vdd) that the bench runner sets for a script reading a deck's output.
+
+    A missing or garbled variable is printed under the program's name, and the answer is None.
+    """
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print(f"{program}: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return None
 
 
 def run(deck, folder, name, timeout_s=900):

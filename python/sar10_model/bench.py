@@ -22,7 +22,7 @@ def main():
         path = folder / "model.params"
         parameters.write(path, values)
         figures = simulate.model_figures(path, folder / "records", seed=noise_seed(env))
-        sources, sndr_budget = budget(parameters.read(path))
+        sources, sndr_budget = budget(values)
     except (SimulationError, parameters.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,7 @@ HOLD_READ_NS = 10
 SAMPLE_STEP_NS = 2  # largest step
 SINE_HZ = 489e3
 ENVELOPE_PEAK_V = 0.49
+SAMPLED_ERROR_TERMS = ("c0", "c1", "c2", "c3", "s0", "s1", "s2")
 
 # LEAKAGE
 LEAK_VTOP_V = (0.0, 0.25, 0.5, 0.75, 1.0)
@@ -271,34 +272,42 @@ def source_expression(sign):
 
 
 def fit_sampled_error(vin, slope, error):
-    """{c0, c1, c2, c3, s0, s1} of error = c0 + c1 x + c2 x^2 + c3 x^3 + s0 slope + s1 x slope, x = vin - 0.5."""
+    """{c0, c1, c2, c3, s0, s1, s2} of error = c0 + c1 x + c2 x^2 + c3 x^3 + (s0 + s1 x + s2 x^2) slope.
+
+    vin is the source ahead of the 1 kohm at the sampling instant, and x = vin - 0.5.
+    """
     x = np.asarray(vin, dtype=float) - 0.5
     slope = np.asarray(slope, dtype=float)
     error = np.asarray(error, dtype=float)
     if not x.shape == slope.shape == error.shape or x.ndim != 1:
         raise SimulationError("sampled error needs one value, slope and error per instant")
-    if x.size < 12:
-        raise SimulationError(f"{x.size} instants are too few for six coefficients")
+    if x.size < 14:
+        raise SimulationError(f"{x.size} instants are too few for seven coefficients")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(slope)) and np.all(np.isfinite(error))):
         raise SimulationError("sampled error holds a value that is not finite")
     # Slopes are scaled to V/us so the columns have like sizes.
     scale = 1e-6
-    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, slope * scale, x * slope * scale])
+    columns = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3,
+                               slope * scale, x * slope * scale, x ** 2 * slope * scale])
     if np.linalg.matrix_rank(columns) < columns.shape[1]:
         raise SimulationError("the sampling instants do not separate value and slope")
     solution, *_ = np.linalg.lstsq(columns, error, rcond=None)
-    names = ("c0", "c1", "c2", "c3", "s0", "s1")
-    result = dict(zip(names, (float(value) for value in solution)))
-    result["s0"] *= scale
-    result["s1"] *= scale
+    result = dict(zip(SAMPLED_ERROR_TERMS, (float(value) for value in solution)))
+    for name in ("s0", "s1", "s2"):
+        result[name] *= scale
     residual = error - columns @ solution
     result["residual_rms"] = float(np.sqrt(np.mean(residual ** 2)))
+
+    # Standard error of s2 if the residual were white, to show whether the instants resolve it
+    spread = np.sum(residual ** 2) / (x.size - columns.shape[1])
+    result["s2_standard_error"] = float(np.sqrt(spread * np.linalg.inv(columns.T @ columns)[6, 6])) * scale
     return result
 
 
 def sampled_error_at(fit, vin, slope=0.0):
     x = vin - 0.5
-    return fit["c0"] + fit["c1"] * x + fit["c2"] * x ** 2 + fit["c3"] * x ** 3 + (fit["s0"] + fit["s1"] * x) * slope
+    return (fit["c0"] + fit["c1"] * x + fit["c2"] * x ** 2 + fit["c3"] * x ** 3
+            + (fit["s0"] + fit["s1"] * x + fit["s2"] * x ** 2) * slope)
 
 
 def measure_sampled_error(env):
@@ -837,7 +846,7 @@ def measure_all(env, noise_on=True, timer=None):
         result[f"ctop_{side}"] = steps["ctop"][side]
         for bit in range(parameters.BITS):
             result[f"step_{side}_{bit}"] = steps["steps"][side][bit]
-        for name in ("c0", "c1", "c2", "c3", "s0", "s1"):
+        for name in SAMPLED_ERROR_TERMS:
             result[f"sample_{side}_{name}"] = sampled[side][name]
         for (i, j), rate in leakage[side].items():
             result[f"leak_{side}_{i}_{j}"] = rate
@@ -890,6 +899,9 @@ def summary(values_, extras, seconds):
         fit = extras["sampled"][side]
         figures[f"sample_{side}_c0_mv"] = fit["c0"] * 1e3
         figures[f"sample_{side}_s0_ps"] = fit["s0"] * 1e12
+        figures[f"sample_{side}_s1_ps_per_v"] = fit["s1"] * 1e12
+        figures[f"sample_{side}_s2_ps_per_v2"] = fit["s2"] * 1e12
+        figures[f"sample_{side}_s2_error_ps_per_v2"] = fit["s2_standard_error"] * 1e12
         figures[f"sample_{side}_residual_uv"] = fit["residual_rms"] * 1e6
     figures.update({f"seconds_{name}": value for name, value in seconds.items()})
     figures["seconds_total"] = sum(seconds.values())

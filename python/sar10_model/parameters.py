@@ -25,7 +25,7 @@ def names():
     found += [f"step_{side}_{bit}" for side in SIDES for bit in range(BITS)]
     for side in SIDES:
         found += [f"sample_{side}_c{power}" for power in range(4)]
-        found += [f"sample_{side}_s0", f"sample_{side}_s1"]
+        found += [f"sample_{side}_s{power}" for power in range(3)]
     for kind in ("cm", "offset", "noise"):
         found += [f"{kind}_{k}" for k in range(1, DECISIONS + 1)]
     found += ["decision_t0", "decision_tau"]

@@ -1,13 +1,11 @@
 """SNDR of the short transistor sine record, for the datasheet beside the model's."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sar10_extract.adc_dc import BITS, CYCLES, READ_DELAY, logic_level, rising_edges
-from sar10_extract.ngspice import SimulationError, read_columns
+from sar10_extract.ngspice import SimulationError, post_environment, read_columns
 from sar10_model.record import sine_figures
 
 WAVES = "adc_sine_waves.txt"
@@ -34,12 +32,10 @@ def codes(path, vdd, count=CONVERSIONS):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("adc_sine: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    found = post_environment("adc_sine")
+    if found is None:
         return 2
+    folder, vdd = found
     try:
         record = codes(folder / WAVES, vdd)
         figures = sine_figures(record, SINE_CYCLES, CONVERSIONS)
