@@ -49,13 +49,13 @@ def lagged_plate(tau_at_middle, tau_curvature, sign=1):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_fit_recovers_the_even_slope_term_of_a_lag(curvature, sign):
     # The lag is tau(vin) times the slope, so s2 is minus the curvature of tau. The plate also carries the source's
-    # second derivative, which the form has no term for, and which leaves about 28 uV of residual.
+    # second derivative, which the form has no term for, and which leaves about 13 uV of residual.
     vin, slope, error = lagged_plate(4.9e-9, curvature, sign)
     fit = blocks.fit_sampled_error(vin, slope, error)
     assert fit["s2"] == pytest.approx(-curvature, rel=0.1)
     assert fit["s0"] == pytest.approx(-4.9e-9, rel=0.01)
     assert abs(fit["s1"]) < 0.05e-9
-    assert fit["residual_rms"] < 40e-6
+    assert fit["residual_rms"] < 20e-6
 
 
 def test_fit_of_a_constant_lag_has_no_even_slope_term():

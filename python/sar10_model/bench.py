@@ -30,6 +30,8 @@ def main():
         print(f"cm_{k}_v = {values[f'cm_{k}']:.6f}")
         print(f"offset_{k}_mv = {values[f'offset_{k}'] * 1e3:.4f}")
         print(f"noise_{k}_mv = {values[f'noise_{k}'] * 1e3:.4f}")
+    for side in ("p", "n"):
+        print(f"sample_{side}_s2_ps_per_v2 = {values[f'sample_{side}_s2'] * 1e12:.2f}")
     for name, value in sources.items():
         print(f"budget_{name}_mv = {value * 1e3:.4f}")
     print(f"budget_sndr_db = {sndr_budget:.3f}")

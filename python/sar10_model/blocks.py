@@ -28,8 +28,10 @@ READ_BEFORE_NS = 2
 STEP_SOURCE_V = 1.0
 
 # SAMPLED ERROR
-SAMPLE_PERIOD_NS = 200
-SAMPLE_INSTANTS = 28
+SAMPLE_PERIOD_NS = 350
+# The converter tracks for four 62.5 ns cycles. At ff a 100 ns track read half the even slope term of a 250 ns one.
+TRACK_NS = 250
+SAMPLE_INSTANTS = 32
 HOLD_READ_NS = 10
 SAMPLE_STEP_NS = 2  # largest step
 SINE_HZ = 489e3
@@ -314,7 +316,7 @@ def measure_sampled_error(env):
     count = SAMPLE_INSTANTS
     stop_ns = 250 + count * SAMPLE_PERIOD_NS
     deck = head(env, "model parameters: sampled error against value and slope", shunt=True) + \
-        sample_clock(SAMPLE_PERIOD_NS, SAMPLE_PERIOD_NS / 2 - 0.5) + f"""
+        sample_clock(SAMPLE_PERIOD_NS, TRACK_NS - 0.5) + f"""
 * INPUTS AND SWITCHES
 * A 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the record, so the instants spread
 * over the values and slopes that a sine of up to full scale at that frequency reaches.

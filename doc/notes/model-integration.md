@@ -10,9 +10,11 @@ It builds in Verilator and in Icarus, and both give the same codes for the same 
 Each side (p, n) has one held top-plate voltage.
 
 - At the sampling instant (the falling edge of `sample`, from the sequencer or from an asynchronous reset) the plate
-  takes `vin + e`, with `e = c0 + c1 x + c2 x^2 + c3 x^3 + (s0 + s1 x) slope`, `x = vin - 0.5 V` clamped to the
-  fit's range of ±0.5 V, and `slope` from a quadratic through the input at the last three clock edges. With noise on,
-  a Gaussian draw of `sqrt(k T / ctop)` is added.
+  takes `vin + e`, with `e = c0 + c1 x + c2 x^2 + c3 x^3 + (s0 + s1 x + s2 x^2) slope`, `x = vin - 0.5 V` clamped to
+  the fit's range of ±0.5 V, and `slope` from a quadratic through the input at the last three clock edges. Here `vin`
+  is the side's input (`vinp` or `vinn`) at that instant, as the fit takes the source ahead of the 1 kohm. On a
+  differential input the s1 term is the same on both sides and cancels, and s2 is the term that gives the switch's
+  third-order dynamic distortion. With noise on, a Gaussian draw of `sqrt(k T / ctop)` is added.
 - The plate is `held - sum(step_i over every d_i high) + leaked`, so a rising d lowers it by its step and a falling
   d raises it by the same step.
 - While `sample` is low, `leaked` grows at every clock edge by the leakage rate times the time since the last edge.
@@ -55,7 +57,7 @@ A plusarg, where given, overrides the parameter in every instance. The module's 
 
 ## Parameter file
 
-The file is read at time 0 and checked strictly. Every one of the 143 names must be given exactly once, each line is
+The file is read at time 0 and checked strictly. Every one of the 145 names must be given exactly once, each line is
 `name value` with one space, the name is `[a-z0-9_]+`, and the value has the exact `%.9e` form (`-1.234567890e-03`).
 A blank line, a second space, a carriage return, an unknown or repeated name, a missing name, `nan`, `inf`, a short
 form such as `1.0` or a cut exponent stops the simulation with `$fatal`, so the run exits non-zero. A last line
@@ -69,8 +71,8 @@ on anything else:
 `tests/cases/model_ideal.params` is the ideal converter (steps of vref 2^i / 512, `cm_k = 2^-k`, every error,
 offset, noise, leakage and kick zero, decision time zero). `tests/cases/model_example.params` is a non-ideal example
 with a 2 % top-plate parasitic, 0.5 % unit mismatch, an offset that rises by 0.66 mV from decision 1 to decision 10,
-0.30 to 0.35 mV rms of comparator noise, a sampling pedestal near -1.8 mV, leakage and kick. Its numbers are made up
-to exercise every term and are not a corner of the design.
+0.30 to 0.35 mV rms of comparator noise, a sampling pedestal near -1.8 mV, an even slope term of 20 ps/V^2 on each
+side, leakage and kick. Its numbers are made up to exercise every term and are not a corner of the design.
 
 ## Record testbench
 

@@ -14,12 +14,12 @@ Note that a mismatch sample draws each instance in the order the deck parses it.
 | offset_k | comparator, SR latch and buffer, stiff sources through 100 ohm (the offset bench's testbench) | bisection over noiseless decisions at each cm_k, each window centred on the previous decision's offset |
 | noise_k | the noise bench's two circuits | the estimate of the noise bench at each cm_k |
 | decision_t0, decision_tau | the offset testbench with a 40 ns clock | five evaluations at cm_10 with offset_10 plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 |
-| sample_*_c0 to c3, s0, s1 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 28 instants, fitted by least squares |
+| sample_*_c0 to c3, s0 to s2 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 28 instants, fitted by least squares |
 | leak_p_I_J, leak_n_I_J | 15 switches a side, each plate on a source at its level | mean current over the hold into the plate source, plus the comparator's input current, over ctop of that side |
 | kick_bit_i | comparator, SR latch and buffer on both real arrays, plates at cm_10 on 1 Gohm, every bit at vref and then bit i of the p array alone at vss | the kick as for kick_I_J, less its value with every bit at vref (note on the kick and the bit pattern) |
 | kick_I_J | comparator, SR latch and buffer on two 3.27 pF cap_cmim plates, each on 1 Gohm to its own source | one evaluation a point, the differential plate voltage averaged from clkc through vdd/2 to the mean output through 0.1 vdd, less its value 0.3 ns before clkc |
 
-The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge.
+The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge. The fit's x is the source ahead of the 1 kohm less 0.5 V. The even slope term s2 is the part of that lag that grows with x^2, and it is the only slope term that survives on a differential input besides the delay. It reads -96 to -155 ps/V^2 over the eight mismatch samples at tt and -254 to -411 ps/V^2 at ff (note on the even slope term).
 
 ## Choices
 
