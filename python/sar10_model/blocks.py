@@ -315,8 +315,11 @@ def sampled_error_at(fit, vin, slope=0.0):
 def measure_sampled_error(env):
     count = SAMPLE_INSTANTS
     stop_ns = 250 + count * SAMPLE_PERIOD_NS
-    deck = head(env, "model parameters: sampled error against value and slope", shunt=True) + \
-        sample_clock(SAMPLE_PERIOD_NS, TRACK_NS - 0.5) + f"""
+    deck = head(env, "model parameters: sampled error against value and slope", shunt=True) + """
+* Gear stopped with too small a time step at one turn-off on the switch's isolation diode (tt, sample 4).
+* Trapezoidal integration runs it, and on another sample it moves c0 by 4 uV and s2 by at most 26 ps/V^2.
+.option method=trap
+""" + sample_clock(SAMPLE_PERIOD_NS, TRACK_NS - 0.5) + f"""
 * INPUTS AND SWITCHES
 * A 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the record, so the instants spread
 * over the values and slopes that a sine of up to full scale at that frequency reaches.

@@ -14,7 +14,7 @@ Note that a mismatch sample draws each instance in the order the deck parses it.
 | offset_k | comparator, SR latch and buffer, stiff sources through 100 ohm (the offset bench's testbench) | bisection over noiseless decisions at each cm_k, each window centred on the previous decision's offset |
 | noise_k | the noise bench's two circuits | the estimate of the noise bench at each cm_k |
 | decision_t0, decision_tau | the offset testbench with a 40 ns clock | five evaluations at cm_10 with offset_10 plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 |
-| sample_*_c0 to c3, s0 to s2 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 28 instants, fitted by least squares |
+| sample_*_c0 to c3, s0 to s2 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 32 instants, fitted by least squares |
 | leak_p_I_J, leak_n_I_J | 15 switches a side, each plate on a source at its level | mean current over the hold into the plate source, plus the comparator's input current, over ctop of that side |
 | kick_bit_i | comparator, SR latch and buffer on both real arrays, plates at cm_10 on 1 Gohm, every bit at vref and then bit i of the p array alone at vss | the kick as for kick_I_J, less its value with every bit at vref (note on the kick and the bit pattern) |
 | kick_I_J | comparator, SR latch and buffer on two 3.27 pF cap_cmim plates, each on 1 Gohm to its own source | one evaluation a point, the differential plate voltage averaged from clkc through vdd/2 to the mean output through 0.1 vdd, less its value 0.3 ns before clkc |
@@ -25,7 +25,7 @@ The sampling instant of the fit is `sample` (the output of the kit buffer that d
 
 - Steps are read with the plates sampled at 1.0 V, so every bit can fall in turn and the plate ends near 20 mV. A plate sampled at 0.5 V is driven below vss by bit 6 (note on steps below ground).
 - ctop comes from a known charge and not from a small-signal run, because a held plate has no operating point of its own. The ideal current source is a probe on the plate and carries nothing between blocks.
-- The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 5.6 us record, with a rising zero crossing at the envelope's peak. At its 28 instants the p side covers 0.02 to 0.99 V and -1.45 to +1.49 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). The sample period is 200 ns (100 ns track, 100 ns hold), faster than the converter's 1 us. The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
+- The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 11.2 us record, with a rising zero crossing at the envelope's peak. At its 32 instants the p side covers 0.01 to 0.99 V and -1.42 to +1.42 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). Each instant tracks for 250 ns, as the converter does, and holds for 100 ns. A 100 ns track missed most of the switch's third-order distortion (note on the sampled-error track time). The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
 - Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources.
 - Offsets use a window of +-16 mV at cm_1 and +-1 mV around the previous offset after that, and stop at 40 uV. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. That costs 10 decisions at cm_1 and 6 at each later one, 64 in all. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
 - Noise is the noise bench's estimate at each cm_k, with both of its circuits kept loaded in two ngspice sessions and the transients stopped at 4 ns once the window has closed 1 ns before the stop (at 8 ns, and at the noise bench's 15 ns, where it closes later). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
@@ -47,7 +47,7 @@ Seconds of each part on one ngspice thread at one corner without mismatch, from 
 | noise | 29.2 | 36.6 | 27.6 |
 | total | 132.7 | 141.2 | 125.8 |
 
-With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt and 153.5 to 153.8 s at ss. Without noise (noise=False, for the model-agreement bench) the set takes 28 to 37 s less. At ss the window of cm_1 closes at 4.4 ns, so that common mode's transients run to 8 ns.
+The table is of the earlier 5.6 us sampled-error run with 28 instants. Run alone at tt and ff without mismatch, the 11.2 us run with 32 instants took 38.1 and 36.7 s against 31.5 and 30.1 s for the earlier one on the same machine. With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt and 153.5 to 153.8 s at ss. Without noise (noise=False, for the model-agreement bench) the set takes 28 to 37 s less. At ss the window of cm_1 closes at 4.4 ns, so that common mode's transients run to 8 ns.
 
 ## Figures
 
@@ -62,6 +62,8 @@ With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt an
 | largest kick (LSB) | 3.31 | 2.29 | 4.71 |
 | sample_p_c0 (mV), s0 (ns) | -1.458, -4.95 | -0.674, -5.66 | -2.551, -4.50 |
 | fit residual, p and n (uV rms) | 30, 37 | 36, 46 | 41, 44 |
+
+The last two rows come from the run with 100 ns of track. With 250 ns of track the sampled-error run alone gave sample_p_c0 -1.475 mV, s0 -4.97 ns and residuals of 29 and 22 uV at tt, and -2.468 mV, -4.56 ns, 48 and 31 uV at ff. It was not run at ss.
 
 Without mismatch every offset is within one 40 uV step of zero. With `--samples 2` the offset change over the ten decisions is 0.063 and 0.391 mV at tt and 0.047 and 0.516 mV at ss, and ctop_p and ctop_n of one sample differ by about 0.1 %. The largest leakage is at a 0.25 V plate, where the switch's middle-node follower leaves its output-side device leaking (note on the hold leakage at a 0.25 V plate). At ff it is -1194 V/s, 0.46 LSB over a 750 ns hold. The hold-droop bench holds its tops at 10 mV, 0.5 V and 1.0 V and reads 0.218 LSB, so the model sees a larger droop than that bench reports.
 
