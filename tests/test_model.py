@@ -123,9 +123,10 @@ def test_sampling_error_moves_its_own_side(tmp_path):
 
 
 def signed_third_harmonic(codes):
-    """In-phase part of the third harmonic against the cube of the fundamental's phase, over the fundamental.
+    """Part of the third harmonic in quadrature with sin(3 phase), phase being the fundamental's, over the fundamental.
 
-    A differential error of -h cos(3 phase) on a sine of phase `phase` reads h / (2 A) for a sine of 2 A peak.
+    A differential error of -h cos(3 phase) on 2 A sin(phase) reads h / (2 A). A static cubic gives sin(3 phase) and
+    reads zero.
     """
     spectrum = np.fft.fft(codes - np.mean(codes))
     fundamental = spectrum[SINE_CYCLES]

@@ -15,57 +15,71 @@ In the block run `vin` is the source ahead of the 1 kohm at the fall of `sample`
 source's slope at the same instant. In the model `vin` is the side's input at the sampling instant. A time constant
 that grows as `x^2` gives each side `s2 x^2 slope`, which does not cancel. On a sine of `A` a side (`2 A` peak
 differential) at angular frequency `w` the difference carries `2 s2 a^2 a'`, whose third harmonic is `s2 A^2 w / 4`
-of the fundamental. At -1 dBFS and 489 kHz, 100 ps/V^2 is -96 dBc.
+of the fundamental, in quadrature with the one of a static cubic. At -1 dBFS and 489 kHz, 100 ps/V^2 is -96 dBc.
 
 The parameter file gains `sample_p_s2` and `sample_n_s2`, each right after its side's `s1`, so it holds 145 names.
+While checking the term against the switch's own bench we found that the run's 100 ns track was too short, and it
+now tracks for 250 ns (note on the sampled-error track time).
 
 ## Does the run resolve s2
 
-The sampled-error run was kept at 28 instants. With seven coefficients the fit's residual stays at 30 to 37 uV rms
-at tt, as it was with six. That residual is not noise. A first-order lag of 4.9 ns on the same source and instants,
-integrated exactly, leaves 28 uV, which is the source's second derivative that the form has no term for. The
-standard error of s2 that a white residual would give (120 to 190 ps/V^2) therefore overstates the scatter.
+The run has 32 instants 350 ns apart. Its residual is 22 to 48 uV rms without mismatch, and much of it is not noise.
+A first-order lag of 4.9 ns on the same source and instants, integrated exactly, leaves 13 uV, which is the source's
+second derivative that the form has no term for. The standard error of s2 that a white residual would give (140 to
+300 ps/V^2) therefore overstates the scatter. We checked the resolution in these ways:
 
-We checked the resolution three ways:
+- On the synthetic lag the fit returns s2 within 1.5 % of minus the curvature of the time constant (+-0.8 ns/V^2),
+  and 5 ps/V^2 for a constant time constant. This is now a pytest case, with a bound of 10 %.
+- Two instant sets with the same 250 ns track, 28 instants and 32, gave s2 = -186 and -256 ps/V^2 (p), -266 and
+  -185 ps/V^2 (n) at tt, and -603 and -732 ps/V^2 (p), -668 and -560 ps/V^2 (n) at ff, without mismatch.
+- The trapezoidal rule against gear on one sample moved s2 by 15 and 26 ps/V^2 (note on the sampled-error time
+  step).
 
-- On the synthetic lag the fit returns s2 within 2 % of minus the curvature of the time constant (+-0.8 ns/V^2), and
-  -17 ps/V^2 for a constant time constant. This is now a pytest case.
-- The sampled-error run alone, with 28 and with 36 instants at tt without mismatch, gave s2 = -118 and -153 ps/V^2 on
-  the p side and -125 and -133 ps/V^2 on the n side. The difference of at most 35 ps/V^2 is an HD3 near -107 dBc.
-- Over the eight mismatch samples the model bench reads s2 from -96 to -125 ps/V^2 (p) and -112 to -155 ps/V^2 (n)
-  at tt, and from -283 to -411 ps/V^2 (p) and -254 to -340 ps/V^2 (n) at ff.
-
-A 36-instant run takes 40 s against 31 s, and it would not change any figure of the model, so it was not adopted.
-The two single-part runs used `blocks.measure_sampled_error` from a scratch script on the netlists that the bench
-runner wrote for a model run, with the kit's nominal tt and ff sections (ff at 1.32 V, 125 C, bcs resistors and
-capacitors). At ff the same run gave -312 ps/V^2 (p) and -289 ps/V^2 (n).
+The sum of the two sides, which is what reaches the differential input, moved by 11 ps/V^2 at tt and 21 ps/V^2 at
+ff between the two instant sets, 2 % of its value at ff. More instants would take about 1 s each, and the run
+already takes about 7 s more than before, so we kept 32.
 
 ## Figures
 
-`signoff sim signoff/sar10.toml model --corner C --samples 8 -j 2` after the change, against the CI run of 8bb5a33:
+`signoff sim signoff/sar10.toml model --corner C --samples 8 -j 1` after the change, against the CI run of 8bb5a33:
 
 | Corner | sndr_db, worst | sfdr_db, worst | dnl_lsb, worst | inl_lsb, worst |
 |---|---|---|---|---|
 | tt, before | 58.49 | 68.2 | 0.91 | 0.88 |
-| tt, with s2 | 58.50 | 68.15 | 0.907 | 0.880 |
+| tt, now | 58.54 | 68.62 | 0.907 | 0.892 |
 | ff, before | 57.11 | 66.9 | 0.99 | 1.04 |
-| ff, with s2 | 57.09 | 66.72 | 0.992 | 1.044 |
+| ff, now | 57.12 | 66.59 | 0.992 | 1.052 |
 
-The term hardly moves the worst figures. We ran the sine record again on each sample's parameter file, as written
-and with s2 set to zero, with the sample's own noise seed and with noise off:
+Over the eight samples s2 reads -212 to -274 ps/V^2 (p) and -135 to -197 ps/V^2 (n) at tt, and -668 to -852 ps/V^2
+(p) and -559 to -667 ps/V^2 (n) at ff. The p side reads more negative than the n side in every sample, so the
+difference is part of the fit on the two mirrored instant sets and not mismatch.
+
+We ran the sine record again on each sample's parameter file, as written and with s2 set to zero, with noise off and
+with the sample's own noise seed:
 
 | Corner | HD3 with s2, noise off (dBc) | HD3 without s2, noise off (dBc) | Largest SFDR change |
 |---|---|---|---|
-| tt | -93.2 to -98.5 | -99.5 to -119.5 | 0.5 dB |
-| ff | -85.5 to -89.3 | -96.8 to -110.0 | 0.9 dB |
+| tt | -86.7 to -94.0 | -101.3 to -141.8 | 0.4 dB |
+| ff | -78.5 to -81.1 | -94.1 to -145.3 | 2.1 dB |
 
-HD3 is the in-phase part of the third harmonic against the cube of the fundamental's phase, the same reading as the
-pytest case on a known s2. The worst ff sample (sample 1) reads 66.72 dB of SFDR with s2 and 66.93 dB without, so
-the largest spur is not the third harmonic, and the SFDR row stays set by other spurs.
+HD3 here is the part of the third harmonic in quadrature with `sin 3 phase`, which the slope terms give, the same
+reading as the pytest case on a known s2. The largest SFDR change at ff is on sample 5, whose SFDR is 73.8 dB with s2 and 75.9 dB
+without. The worst ff sample (sample 1) reads 66.59 dB with s2 and 66.88 dB without, so the SFDR row stays set by
+other spurs.
+
+## Transistor sine record
+
+The datasheet gives only the SNDR of the short transistor sine record (59.08 dB at tt without mismatch), and no
+SFDR, HD3 or codes of it are kept in the repository, so its third harmonic could not be compared without running it
+again (about 80 minutes), which we did not do. A 64-conversion record could not show it anyway. An ideal 10-bit
+quantiser on the same 31 cycles in 64 points gives an SFDR of 65 to 71 dB, depending on the sine's phase (four
+phases computed), so its quantisation spurs hide any harmonic below about -70 dBc, and the switch's HD3 is -80 to
+-86 dBc. Its SNDR lies within the model's 58.54 to 59.50 dB over the eight tt samples. The comparison that can
+resolve the switch's third harmonic is the one against `bootstrap_sine`, in the note on the sampled-error track
+time.
 
 ## Case files
 
-`model_ideal.params` takes s2 = 0 on both sides and `model_example.params` a made-up 20 ps/V^2 on each.
-`model_parameters_whole.txt` came from the ff run at sample 1, so it takes that sample's s2 from the run after the
-change (-312.6 ps/V^2 p, -314.4 ps/V^2 n). Its other sampled-error terms are still those of the six-term fit, which
-differ from the seven-term fit by less than 1 uV in c0.
+`model_ideal.params` takes s2 = 0 on both sides, and `model_example.params` a made-up 20 ps/V^2 on each.
+`model_parameters_whole.txt` is now the parameter file of the ff run at sample 1 after the change, as written by the
+model bench, because the new track time changes every sampled-error term and with them cm_1 to cm_10.
