@@ -109,10 +109,10 @@ def measure(waves, vdd):
 
 
 def main():
-    found = post_environment("adc_dc")
-    if found is None:
+    runner = post_environment("adc_dc")
+    if runner is None:
         return 2
-    folder, vdd = found
+    folder, vdd = runner
     try:
         figures, found = measure(load(folder / WAVES), vdd)
     except SimulationError as error:

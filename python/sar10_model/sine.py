@@ -32,10 +32,10 @@ def codes(path, vdd, count=CONVERSIONS):
 
 
 def main():
-    found = post_environment("adc_sine")
-    if found is None:
+    runner = post_environment("adc_sine")
+    if runner is None:
         return 2
-    folder, vdd = found
+    folder, vdd = runner
     try:
         record = codes(folder / WAVES, vdd)
         figures = sine_figures(record, SINE_CYCLES, CONVERSIONS)
