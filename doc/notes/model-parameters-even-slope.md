@@ -47,12 +47,18 @@ already takes about 7 s more than before, so we kept 32.
 |---|---|---|---|---|
 | tt, before | 58.49 | 68.2 | 0.91 | 0.88 |
 | tt, now | 58.54 | 68.62 | 0.907 | 0.892 |
+| ss, before | 58.47 | 67.2 | 1.04 | 0.66 |
+| ss, now | 58.50 | 67.65 | 1.044 | 0.670 |
 | ff, before | 57.11 | 66.9 | 0.99 | 1.04 |
 | ff, now | 57.12 | 66.59 | 0.992 | 1.052 |
 
-Over the eight samples s2 reads -212 to -274 ps/V^2 (p) and -135 to -197 ps/V^2 (n) at tt, and -668 to -852 ps/V^2
-(p) and -559 to -667 ps/V^2 (n) at ff. The p side reads more negative than the n side in every sample, so the
-difference is part of the fit on the two mirrored instant sets and not mismatch.
+Over the eight samples s2 reads -212 to -274 ps/V^2 (p) and -135 to -197 ps/V^2 (n) at tt, -73 to -147 ps/V^2 (p)
+and -66 to -110 ps/V^2 (n) at ss, and -668 to -852 ps/V^2 (p) and -559 to -667 ps/V^2 (n) at ff. At tt and ff the
+p side reads more negative than the n side in every sample, so that difference is part of the fit on the two
+mirrored instant sets and not mismatch.
+
+`signoff sim signoff/sar10.toml model_agreement --corner tt -j 1` after the change read a largest code difference of
+1 LSB (578 on transistors against 579 on the model at 0.13 V), as before. It was not run at ss or ff.
 
 We ran the sine record again on each sample's parameter file, as written and with s2 set to zero, with noise off and
 with the sample's own noise seed:

@@ -19,7 +19,7 @@ Note that a mismatch sample draws each instance in the order the deck parses it.
 | kick_bit_i | comparator, SR latch and buffer on both real arrays, plates at cm_10 on 1 Gohm, every bit at vref and then bit i of the p array alone at vss | the kick as for kick_I_J, less its value with every bit at vref (note on the kick and the bit pattern) |
 | kick_I_J | comparator, SR latch and buffer on two 3.27 pF cap_cmim plates, each on 1 Gohm to its own source | one evaluation a point, the differential plate voltage averaged from clkc through vdd/2 to the mean output through 0.1 vdd, less its value 0.3 ns before clkc |
 
-The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge. The fit's x is the source ahead of the 1 kohm less 0.5 V. The even slope term s2 is the part of that lag that grows with x^2, and it is the only slope term that survives on a differential input besides the delay. It reads -135 to -274 ps/V^2 over the eight mismatch samples at tt and -559 to -852 ps/V^2 at ff (note on the even slope term).
+The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge. The fit's x is the source ahead of the 1 kohm less 0.5 V. The even slope term s2 is the part of that lag that grows with x^2, and it is the only slope term that survives on a differential input besides the delay. It reads -135 to -274 ps/V^2 over the eight mismatch samples at tt, -66 to -147 ps/V^2 at ss and -559 to -852 ps/V^2 at ff (note on the even slope term).
 
 ## Choices
 
