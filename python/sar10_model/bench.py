@@ -22,7 +22,7 @@ def main():
         path = folder / "model.params"
         parameters.write(path, values)
         figures = simulate.model_figures(path, folder / "records", seed=noise_seed(env))
-        sources, sndr_budget = budget(parameters.read(path))
+        sources, sndr_budget = budget(values)
     except (SimulationError, parameters.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -30,6 +30,8 @@ def main():
         print(f"cm_{k}_v = {values[f'cm_{k}']:.6f}")
         print(f"offset_{k}_mv = {values[f'offset_{k}'] * 1e3:.4f}")
         print(f"noise_{k}_mv = {values[f'noise_{k}'] * 1e3:.4f}")
+    for side in ("p", "n"):
+        print(f"sample_{side}_s2_ps_per_v2 = {values[f'sample_{side}_s2'] * 1e12:.2f}")
     for name, value in sources.items():
         print(f"budget_{name}_mv = {value * 1e3:.4f}")
     print(f"budget_sndr_db = {sndr_budget:.3f}")
