@@ -364,23 +364,33 @@ simulation. It did not see the model's source, the flow's constraints or any ben
        reads -0.06, and codes 127, 767, 959 and their mirrors follow. The eight DC inputs of model_agreement need
        not fall in that 1.6 mV band.
      - high
-     - Measure the term at each decision common mode where its bit is already switched and interpolate it in cm,
-       and check superposition on one two-bit state. Not done in this release, and listed.
-     - A transistor bisection of the input at those code edges against the model's, not run.
+     - The term is measured at the common modes of decisions 2, 3, 4, 7 and 10 and interpolated in cm. It is 17 %
+       smaller at decision 2 and 7 % smaller at decision 3 than at decision 10, and within 2 % from decision 5 on.
+       Bits on one array do not add (two bits together fall 11 % short of their sum at cm_10), so the model combines
+       the switched bits in the reciprocal of each plate's rise, as admittances add (case K1).
+     - ``model`` and ``model_agreement`` (1 LSB at tt). Note on the bit-pattern kick against common mode. A
+       transistor bisection of the input at those code edges against the model's was not run.
    * - W3
      - The evaluation lifts both plates by 25 to 40 mV, so at decision 10 the comparator works near 27 to 42 mV
        while the model looks up offset, noise and decision time at 10.8 mV. The latch PMOS referral there is 10 to
        21 % lower, so the model's offset change may be that much too large.
      - medium
-     - A common-mode kick table beside the differential one, or the last decision's offset bisected on the held
-       arrays. Not done, and listed.
-     - Offset bisection on the held arrays in the bit states of codes 511 and 512, not run.
+     - The offsets, noise and decision time were measured on stiff 100 ohm sources, so the lift was in none of
+       them. The same bit-pattern runs read each plate's lift (18 to 29 mV at tt), and the model looks up offset and
+       noise at the lifted common mode. Decision time is measured at cm_10 plus the lift of code 511's pattern. The
+       lift moves only the look-up, so no term is counted twice.
+     - ``model``. Note on the lifted common mode. Offset bisection on the held arrays in the bit states of codes
+       511 and 512 was not run.
    * - W4
      - On a differential input the sampled-error fit's s1 term cancels, so the model carries only a pure delay of
        the slope and cannot show third-order dynamic distortion of the switch.
      - low
-     - Fit an even slope term, (s0 + s2 x^2) slope. Not done, and listed.
-     - ``make sine`` against the model's HD3, and a pytest case with a synthetic lag, neither run.
+     - The fit carries (s0 + s1 x + s2 x^2) slope on each side, and its run tracks for the converter's 250 ns. With
+       the earlier 100 ns track it read s2 at half its value at ff (case K3).
+     - pytest cases: the fit recovers s2 of a synthetic lag, and the model's third harmonic follows a known s2, both
+       within 10 % in both signs. The fit's switch HD3 is within 0.6 / 1.0 dB of ``bootstrap_sine`` at tt / ff, but
+       at tt its slope part is 50 % above the bench's and its static part 28 % below. ``make sine`` was not compared,
+       because only its SNDR is recorded and 64 points resolve no harmonic below about -70 dBc.
 
 The review found no fault in the 29.9 ns sum itself, in the cmp input delay (about 20 ns of setup slack left), in
 the decision-time model, or in the plate kick table's behaviour on the diagonal. It left open whether leakage is
