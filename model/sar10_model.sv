@@ -24,7 +24,7 @@ module sar10_model #(
     localparam real InputCommonMode = 0.5;  // x = vin - 0.5 V in the sampling-error fit
     localparam real FitHalfRange = 0.5;     // the fit covers vin 0 to 1 V
     localparam real DecisionReference = 1e-3;  // decision_t0 is taken at 1 mV
-    localparam int  Names = 181;
+    localparam int  Names = 223;
     localparam int  KickPoints = 5;         // decisions 2, 3, 4, 7 and 10 of the bit-pattern tables
     localparam int  P = 0;
     localparam int  N = 1;
@@ -64,8 +64,8 @@ module sar10_model #(
     real leak [2][5][3];         // V/s
     real kick_v [5];
     real kick [5][5];
-    real kick_bit [9][KickPoints];  // V, differential change, bit at vss on the p side
-    real lift_bit [9][KickPoints];  // V, common-mode change, the same bit
+    real kick_bit [2][9][KickPoints];  // V, differential change, bit alone at vss on array P or N
+    real lift_bit [2][9][KickPoints];  // V, common-mode change, the same bit
     real lift [KickPoints];      // V, rise of both plates over the integration window, every bit at vref
 
     string     names [Names];
@@ -149,6 +149,15 @@ module sar10_model #(
         return side == P ? "p" : "n";
     endfunction
 
+    // kick_bit_I_at_K and lift_bit_I_at_K for the p array, kick_n_bit_I_at_K and lift_n_bit_I_at_K for the n array
+    function automatic string bit_table_name(int kind, int side, int index, int point);
+        string table_name;
+        table_name = kind == 0 ? "kick" : "lift";
+        if (side == N)
+            table_name = {table_name, "_n"};
+        return $sformatf("%s_bit_%0d_at_%0d", table_name, index, kick_decision(point));
+    endfunction
+
     task automatic list_names();
         int count;
         count = 0;
@@ -185,12 +194,11 @@ module sar10_model #(
         for (int i = 0; i < 5; i++)
             for (int j = 0; j < 5; j++)
                 names[count++] = $sformatf("kick_%0d_%0d", i, j);
-        for (int point = 0; point < KickPoints; point++)
-            for (int index = 8; index >= 10 - kick_decision(point); index--)
-                names[count++] = $sformatf("kick_bit_%0d_at_%0d", index, kick_decision(point));
-        for (int point = 0; point < KickPoints; point++)
-            for (int index = 8; index >= 10 - kick_decision(point); index--)
-                names[count++] = $sformatf("lift_bit_%0d_at_%0d", index, kick_decision(point));
+        for (int side = 0; side < 2; side++)
+            for (int kind = 0; kind < 2; kind++)
+                for (int point = 0; point < KickPoints; point++)
+                    for (int index = 8; index >= 10 - kick_decision(point); index--)
+                        names[count++] = bit_table_name(kind, side, index, point);
         for (int point = 0; point < KickPoints; point++)
             names[count++] = $sformatf("lift_at_%0d", kick_decision(point));
         if (count != Names)
@@ -282,12 +290,13 @@ module sar10_model #(
             leak_vin[j] = value_of($sformatf("leak_vin_%0d", j));
         // A bit not yet switched at a decision has no entry there and is never looked up.
         for (int point = 0; point < KickPoints; point++) begin
-            for (int index = 0; index < 9; index++) begin
-                kick_bit[index][point] = index >= 10 - kick_decision(point)
-                    ? value_of($sformatf("kick_bit_%0d_at_%0d", index, kick_decision(point))) : 0.0;
-                lift_bit[index][point] = index >= 10 - kick_decision(point)
-                    ? value_of($sformatf("lift_bit_%0d_at_%0d", index, kick_decision(point))) : 0.0;
-            end
+            for (int side = 0; side < 2; side++)
+                for (int index = 0; index < 9; index++) begin
+                    kick_bit[side][index][point] = index >= 10 - kick_decision(point)
+                        ? value_of(bit_table_name(0, side, index, point)) : 0.0;
+                    lift_bit[side][index][point] = index >= 10 - kick_decision(point)
+                        ? value_of(bit_table_name(1, side, index, point)) : 0.0;
+                end
             lift[point] = value_of($sformatf("lift_at_%0d", kick_decision(point)));
         end
     endtask
@@ -312,13 +321,15 @@ module sar10_model #(
                 $fatal(1, "sar10_model: %s: leak_vin does not rise at point %0d", path, j + 1);
         // The bits combine in the reciprocal of each plate's rise, which must stay above zero.
         for (int point = 0; point < KickPoints; point++)
-            for (int index = 0; index < 9; index++)
-                for (int own = 0; own < 2; own++)
-                    if (plate_change(index, point, own == 1) != 0.0)
-                        for (int other = 0; other < KickPoints; other++)
-                            if (lift[other] <= 0.0 || lift[other] + plate_change(index, point, own == 1) <= 0.0)
-                                $fatal(1, "sar10_model: %s: lift_at_%0d with bit %0d at vss is not above zero",
-                                       path, kick_decision(other), index);
+            for (int side = 0; side < 2; side++)
+                for (int index = 0; index < 9; index++)
+                    for (int plate = 0; plate < 2; plate++)
+                        if (plate_change(side, index, point, plate) != 0.0)
+                            for (int other = 0; other < KickPoints; other++)
+                                if (lift[other] <= 0.0
+                                    || lift[other] + plate_change(side, index, point, plate) <= 0.0)
+                                    $fatal(1, "sar10_model: %s: lift_at_%0d with bit %0d of array %s at vss %s",
+                                           path, kick_decision(other), index, side_name(side), "is not above zero");
     endtask
 
     initial begin
@@ -448,52 +459,55 @@ module sar10_model #(
         return point;
     endfunction
 
-    // Rows 0 to 8 are kick_bit, rows 9 to 17 lift_bit and row 18 the lift with every bit at vref.
-    function automatic real table_value(int row, int point);
-        if (row < 9)
-            return kick_bit[row][point];
-        if (row < 18)
-            return lift_bit[row - 9][point];
-        return lift[point];
+    // Kind 0 is kick_bit, 1 lift_bit and 2 the lift with every bit at vref.
+    function automatic real table_value(int kind, int side, int index, int point);
+        case (kind)
+            0: return kick_bit[side][index][point];
+            1: return lift_bit[side][index][point];
+            default: return lift[point];
+        endcase
     endfunction
 
     // Linear in common mode from point first on, held beyond the ends, as offset_at
-    function automatic real along_cm(int row, int first, real common);
+    function automatic real along_cm(int kind, int side, int index, int first, real common);
         real upper;
         real lower;
         real w;
         if (common >= cm[kick_decision(first)])
-            return table_value(row, first);
+            return table_value(kind, side, index, first);
         for (int point = first; point < KickPoints - 1; point++) begin
             upper = cm[kick_decision(point)];
             lower = cm[kick_decision(point + 1)];
             if (common >= lower) begin
                 w = (upper - common) / (upper - lower);
-                return (1.0 - w) * table_value(row, point) + w * table_value(row, point + 1);
+                return (1.0 - w) * table_value(kind, side, index, point)
+                       + w * table_value(kind, side, index, point + 1);
             end
         end
-        return table_value(row, KickPoints - 1);
+        return table_value(kind, side, index, KickPoints - 1);
     endfunction
 
-    // Change of a plate's rise when one bit sits at vss, in its own array or in the other one
-    function automatic real plate_change(int index, int point, bit own);
-        return lift_bit[index][point] + (own ? 0.5 : -0.5) * kick_bit[index][point];
+    // Change of a plate's rise when one bit of array side sits at vss
+    function automatic real plate_change(int side, int index, int point, int plate);
+        return lift_bit[side][index][point] + (plate == P ? 0.5 : -0.5) * kick_bit[side][index][point];
     endfunction
 
-    // Every switched bit adds its own term to the reciprocal of the plate's rise, as admittances add. A bit of the
-    // n array at vss acts as the same bit of the p array with the plates exchanged.
+    // Every switched bit adds its own term to the reciprocal of the plate's rise, as admittances add. Each array's
+    // bits are taken from that array's own tables.
     function automatic real plate_rise(int side, real common);
         real base;
         real admittance;
         real change;
         int  first;
-        base = along_cm(18, 0, common);
+        int  array;
+        base = along_cm(2, P, 0, 0, common);
         admittance = 0.0;
         for (int index = 0; index < 9; index++) begin
             if (dp[index] || dn[index]) begin
                 first = first_point(index);
-                change = along_cm(9 + index, first, common)
-                         + ((side == P) == (dp[index] == 1'b1) ? 0.5 : -0.5) * along_cm(index, first, common);
+                array = dp[index] ? P : N;
+                change = along_cm(1, array, index, first, common)
+                         + (side == P ? 0.5 : -0.5) * along_cm(0, array, index, first, common);
                 if (change != 0.0)
                     admittance += 1.0 / (base + change) - 1.0 / base;
             end

@@ -130,10 +130,12 @@ def pattern_reference(value, kick):
 
 def test_bit_pattern_kick_follows_the_switched_side(tmp_path):
     # Bit 8 falls on the p side for an input above mid-scale and on the n side below it, so a kick of 2 LSB for a
-    # p bit at vss lifts the codes above mid-scale by 2 and lowers those below it by 2.
+    # p bit at vss lifts the codes above mid-scale by 2, and one of -2 LSB for an n bit lowers those below it.
     inputs = [mid_code(code) for code in (300, 700)]
-    changes = kick_table("kick_bit_8", 2 * LSB) | kick_table("lift", 20e-3)
-    assert shifted_codes(tmp_path, changes, inputs) == [298, 702]
+    lift = kick_table("lift", 20e-3)
+    assert shifted_codes(tmp_path, kick_table("kick_bit_8", 2 * LSB) | lift, inputs) == [300, 702]
+    assert shifted_codes(tmp_path, kick_table("kick_n_bit_8", -2 * LSB) | lift, inputs) == [298, 700]
+    assert shifted_codes(tmp_path, kick_table("kick_n_bit_8", 3 * LSB) | lift, inputs) == [303, 700]
 
 
 def test_bit_pattern_kick_follows_common_mode(tmp_path):
@@ -141,6 +143,7 @@ def test_bit_pattern_kick_follows_common_mode(tmp_path):
     # 4 LSB at decision 4, 12/7 LSB at decision 5, 4/7 LSB at decision 6 (on the way down to cm_7) and zero
     # at the others.
     changes = kick_table("kick_bit_8", 0.0) | {"kick_bit_8_at_4": 4 * LSB} | kick_table("lift", 20e-3)
+    changes |= kick_table("kick_n_bit_8", 0.0) | {"kick_n_bit_8_at_4": -4 * LSB}
     weights = {4: 4.0, 5: 12 / 7, 6: 4 / 7}
 
     def kick(decision, p_bits, n_bits):
@@ -160,6 +163,8 @@ def test_bits_on_one_side_combine_in_the_reciprocal(tmp_path):
     for bit in (8, 7):
         changes |= kick_table(f"kick_bit_{bit}", -5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
         changes |= kick_table(f"lift_bit_{bit}", -2.5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
+        changes |= kick_table(f"kick_n_bit_{bit}", 5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
+        changes |= kick_table(f"lift_n_bit_{bit}", -2.5e-3, [d for d in KICK_DECISIONS if d >= 10 - bit])
 
     def rise(bits, reciprocal=True):
         count = len({8, 7} & set(bits))
@@ -177,8 +182,9 @@ def test_bits_on_one_side_combine_in_the_reciprocal(tmp_path):
     assert codes[:2] != [pattern_reference(value, linear) for value in inputs[:2]]
 
 
-def test_bit_kick_without_a_positive_lift_stops_the_run(tmp_path):
-    parameters = read_parameters() | {"kick_bit_8_at_2": 1e-3}
+@pytest.mark.parametrize("name", ["kick_bit_8_at_2", "kick_n_bit_8_at_2"])
+def test_bit_kick_without_a_positive_lift_stops_the_run(tmp_path, name):
+    parameters = read_parameters() | {name: 1e-3}
     with pytest.raises(SimulationError):
         run_record(write_parameters(tmp_path / "no_lift.params", parameters), "sine", tmp_path, noise=False)
 
@@ -316,7 +322,7 @@ def test_bad_parameter_file_stops_icarus(tmp_path, case):
 
 def test_example_parameter_file_has_every_name():
     assert read_parameters(EXAMPLE).keys() == read_parameters(IDEAL).keys()
-    assert len(read_parameters(IDEAL)) == 181
+    assert len(read_parameters(IDEAL)) == 223
 
 
 def test_bad_dc_inputs_stop_the_run(tmp_path):

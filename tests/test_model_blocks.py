@@ -232,9 +232,14 @@ def fake_parts(monkeypatch, calls):
     monkeypatch.setattr(blocks, "measure_leakage", lambda env, ctop: {
         side: {(i, j): -10.0 * (i + 1) for i in range(5) for j in range(3)} for side in "pn"})
     monkeypatch.setattr(blocks, "measure_kick", lambda env: {(i, j): 1e-3 * (i - j) for i in range(5) for j in range(5)})
+    # The n array's kicks are 10 % larger than the mirror of the p array's, and its lifts 20 % smaller.
     monkeypatch.setattr(blocks, "measure_kick_bits", lambda env, cm: (
-        {k: {bit: -1e-5 * 2 ** bit * k for bit in parameters.switched_bits(k)} for k in parameters.KICK_DECISIONS},
-        {k: {bit: -0.6e-5 * 2 ** bit for bit in parameters.switched_bits(k)} for k in parameters.KICK_DECISIONS},
+        {k: {"p": {bit: -1e-5 * 2 ** bit * k for bit in parameters.switched_bits(k)},
+             "n": {bit: 1.1e-5 * 2 ** bit * k for bit in parameters.switched_bits(k)}}
+         for k in parameters.KICK_DECISIONS},
+        {k: {"p": {bit: -0.6e-5 * 2 ** bit for bit in parameters.switched_bits(k)},
+             "n": {bit: -0.48e-5 * 2 ** bit for bit in parameters.switched_bits(k)}}
+         for k in parameters.KICK_DECISIONS},
         {k: 0.03 - 0.001 * k for k in parameters.KICK_DECISIONS}))
     monkeypatch.setattr(blocks, "measure_offsets", lambda env, cm: ({k: 1e-4 * k for k in cm}, 64))
     monkeypatch.setattr(blocks, "measure_decision_time", lambda env, cm, offset: (
@@ -276,16 +281,33 @@ def test_measure_fills_the_bit_pattern_tables(monkeypatch):
     assert "kick_bit_7_at_2" not in values and "lift_bit_2_at_7" not in values
 
 
+def test_measure_keeps_the_n_array_apart(monkeypatch):
+    calls = []
+    fake_parts(monkeypatch, calls)
+    values = blocks.measure(ENV, noise=False)
+    assert values["kick_n_bit_8_at_2"] == pytest.approx(1.1e-5 * 256 * 2)
+    assert values["kick_n_bit_0_at_10"] == pytest.approx(1.1e-5 * 10)
+    assert values["lift_n_bit_7_at_3"] == pytest.approx(-0.48e-5 * 128)
+    assert values["kick_bit_8_at_2"] == pytest.approx(-1e-5 * 256 * 2)
+    assert "kick_n_bit_7_at_2" not in values and "lift_n_bit_2_at_7" not in values
+
+
 def test_decision_time_is_taken_at_the_lifted_last_common_mode(monkeypatch):
     calls = []
     fake_parts(monkeypatch, calls)
     values = blocks.measure(ENV, noise=False)
     (_, cm, offset), = calls
-    kicks = {bit: values[f"kick_bit_{bit}_at_10"] for bit in range(9)}
-    lifts = {bit: values[f"lift_bit_{bit}_at_10"] for bit in range(9)}
+    kicks = {side: {bit: values[f"kick_{prefix}bit_{bit}_at_10"] for bit in range(9)}
+             for side, prefix in (("p", ""), ("n", "n_"))}
+    lifts = {side: {bit: values[f"lift_{prefix}bit_{bit}_at_10"] for bit in range(9)}
+             for side, prefix in (("p", ""), ("n", "n_"))}
     lifted = values["cm_10"] + blocks.pattern_kick(kicks, lifts, 0.02, range(8), [8])[1]
+    mirrored = {"p": kicks["p"], "n": {bit: -kick for bit, kick in kicks["p"].items()}}
+    lifted_mirror = values["cm_10"] + blocks.pattern_kick(mirrored, {"p": lifts["p"], "n": lifts["p"]}, 0.02,
+                                                           range(8), [8])[1]
     assert cm == pytest.approx(lifted)
     assert values["cm_10"] < cm < values["cm_10"] + 0.02
+    assert cm != pytest.approx(lifted_mirror, abs=1e-7)
     common_modes = {k: values[f"cm_{k}"] for k in range(1, 11)}
     offsets = {k: 1e-4 * k for k in range(1, 11)}
     assert offset == pytest.approx(blocks.along_common_mode(offsets, common_modes, lifted))
@@ -326,35 +348,72 @@ KICKS = {8: -5.0e-3, 7: -5.0e-3, 6: -1.0e-3}
 LIFTS = {8: -2.5e-3, 7: -2.5e-3, 6: -0.4e-3}
 
 
+def mirror(kicks, lifts):
+    """Tables of both arrays with the n array's bits as the mirror of the p array's."""
+    return {"p": kicks, "n": {bit: -kick for bit, kick in kicks.items()}}, {"p": lifts, "n": dict(lifts)}
+
+
 def test_pattern_kick_of_one_bit_is_its_own_change():
-    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8], []) == pytest.approx((-5.0e-3, 10e-3 - 2.5e-3))
-    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [], [8]) == pytest.approx((5.0e-3, 10e-3 - 2.5e-3))
-    assert blocks.pattern_kick(KICKS, LIFTS, 10e-3, [], []) == pytest.approx((0.0, 10e-3))
+    kicks, lifts = mirror(KICKS, LIFTS)
+    assert blocks.pattern_kick(kicks, lifts, 10e-3, [8], []) == pytest.approx((-5.0e-3, 10e-3 - 2.5e-3))
+    assert blocks.pattern_kick(kicks, lifts, 10e-3, [], [8]) == pytest.approx((5.0e-3, 10e-3 - 2.5e-3))
+    assert blocks.pattern_kick(kicks, lifts, 10e-3, [], []) == pytest.approx((0.0, 10e-3))
 
 
 def test_pattern_kick_combines_own_bits_in_the_reciprocal():
     # Bits 8 and 7 each leave their plate at 5 mV of 10 mV, so together they leave 1 / (1/10 + 2/10) mV.
-    differential, lift = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8, 7], [])
+    differential, lift = blocks.pattern_kick(*mirror(KICKS, LIFTS), 10e-3, [8, 7], [])
     assert differential == pytest.approx(10e-3 / 3 - 10e-3)
     assert lift == pytest.approx((10e-3 / 3 + 10e-3) / 2)
 
 
 def test_pattern_kick_takes_the_other_array_in_the_reciprocal_too():
     # Bit 6 alone moves its own plate by -0.9 mV and the other by +0.1 mV.
-    differential, _ = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [8], [6])
+    kicks, lifts = mirror(KICKS, LIFTS)
+    differential, _ = blocks.pattern_kick(kicks, lifts, 10e-3, [8], [6])
     rise_p = 1 / (1 / 10e-3 + (1 / 5e-3 - 1 / 10e-3) + (1 / 10.1e-3 - 1 / 10e-3))
     rise_n = 9.1e-3
     assert differential == pytest.approx(rise_p - rise_n)
     assert differential != pytest.approx((5e-3 + 0.1e-3) - (10e-3 - 0.9e-3), abs=1e-7)
-    swapped, _ = blocks.pattern_kick(KICKS, LIFTS, 10e-3, [6], [8])
+    swapped, _ = blocks.pattern_kick(kicks, lifts, 10e-3, [6], [8])
     assert swapped == pytest.approx(-differential)
+
+
+def test_pattern_kick_takes_the_n_array_from_its_own_tables():
+    # Bit 8 of the n array alone takes 6 mV off the n plate and 1 mV off the p plate, where the mirror of the p
+    # array's bit 8 gives 5 mV and none.
+    kicks = {"p": KICKS, "n": {8: 5.0e-3, 7: 5.0e-3, 6: 1.0e-3}}
+    lifts = {"p": LIFTS, "n": {8: -3.5e-3, 7: -2.5e-3, 6: -0.4e-3}}
+    assert blocks.pattern_kick(kicks, lifts, 10e-3, [], [8]) == pytest.approx((5.0e-3, 10e-3 - 3.5e-3))
+    differential, lift = blocks.pattern_kick(kicks, lifts, 10e-3, [7], [8])
+    rise_p = 1 / (1 / 5e-3 + (1 / 9e-3 - 1 / 10e-3))
+    rise_n = 1 / (1 / 4e-3 + (1 / 10e-3 - 1 / 10e-3))
+    assert differential == pytest.approx(rise_p - rise_n)
+    assert lift == pytest.approx((rise_p + rise_n) / 2)
+    mirrored, _ = blocks.pattern_kick(*mirror(KICKS, LIFTS), 10e-3, [7], [8])
+    assert mirrored == pytest.approx(0.0, abs=1e-12)
+    assert differential > 0.5e-3
+    reversed_sides, _ = blocks.pattern_kick(kicks, lifts, 10e-3, [8], [7])
+    assert reversed_sides != pytest.approx(-differential, abs=1e-6)
 
 
 def test_pattern_kick_refuses_a_lift_that_is_not_positive():
     with pytest.raises(SimulationError):
-        blocks.pattern_kick(KICKS, LIFTS, 0.0, [8], [])
+        blocks.pattern_kick(*mirror(KICKS, LIFTS), 0.0, [8], [])
     with pytest.raises(SimulationError):
-        blocks.pattern_kick(KICKS, LIFTS, 4e-3, [8], [])
+        blocks.pattern_kick(*mirror(KICKS, LIFTS), 4e-3, [8], [])
+    lifts = {"p": LIFTS, "n": {8: -8.0e-3, 7: -2.5e-3, 6: -0.4e-3}}
+    with pytest.raises(SimulationError):
+        blocks.pattern_kick(mirror(KICKS, LIFTS)[0], lifts, 10e-3, [], [])
+
+
+def test_held_arrays_give_every_bit_of_both_arrays_its_own_source():
+    deck = blocks.held_arrays()
+    for side in "pn":
+        for bit in range(9):
+            assert f"vb{side}{bit} b{side}{bit}_in 0 dc 0" in deck
+            assert f"xb{side}{bit} d{side}{bit} b{side}{bit}_in vddd vss sg13g2_buf_1" in deck
+    assert "dn8 vss vddd" not in deck
 
 
 # KICK READING

@@ -23,7 +23,7 @@ def write_case(tmp_path, text):
 def test_case_file_holds_every_name_once():
     values = parameters.read(WHOLE)
     assert set(values) == set(parameters.NAMES)
-    assert len(parameters.NAMES) == len(set(parameters.NAMES)) == 181
+    assert len(parameters.NAMES) == len(set(parameters.NAMES)) == 223
 
 
 def test_round_trip_keeps_values(tmp_path):

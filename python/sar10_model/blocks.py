@@ -543,12 +543,12 @@ def bare_plates():
 
 
 def held_arrays():
-    """Both arrays, every bit of the n array at vref, each bit of the p array on its own source (vbpI, 0 for vref)."""
+    """Both arrays, each bit on its own source (vbpI and vbnI, 0 for vref)."""
     lines = []
     for bit in range(parameters.BITS - 1, -1, -1):
-        lines.append(f"vbp{bit} bp{bit}_in 0 dc 0")
-        lines.append(f"xbp{bit} dp{bit} bp{bit}_in vddd vss sg13g2_buf_1")
-        lines.append(f"xbn{bit} dn{bit} vss vddd vss sg13g2_buf_1")
+        for side in parameters.SIDES:
+            lines.append(f"vb{side}{bit} b{side}{bit}_in 0 dc 0")
+            lines.append(f"xb{side}{bit} d{side}{bit} b{side}{bit}_in vddd vss sg13g2_buf_1")
     order = " ".join(f"{{side}}{bit}" for bit in range(parameters.BITS - 1, -1, -1))
     lines.append(f"xdacp topp vref vss {order.format(side='dp')} sar10_cdac")
     lines.append(f"xdacn topn vref vss {order.format(side='dn')} sar10_cdac")
@@ -571,10 +571,10 @@ def measure_kick(env):
 
 
 def measure_kick_bits(env, common_modes):
-    """({k: {bit: V}}, {k: {bit: V}}, {k: V}) at each decision k of KICK_DECISIONS, plates held at cm_k on the
-    real arrays.
+    """({k: {side: {bit: V}}}, {k: {side: {bit: V}}}, {k: V}) at each decision k of KICK_DECISIONS, plates held at
+    cm_k on the real arrays.
 
-    The first two are the changes of the differential kick and of the common-mode lift when bit i of the p array
+    The first two are the changes of the differential kick and of the common-mode lift when bit i of one array
     alone sits at vss, for every bit switched before decision k. The bottom plates answer the fast kick of
     evaluation through their drivers, and a driver holding vss is another device than the one holding vref, so the
     kick follows the bit pattern as well as the plates. The third is the lift with every bit at vref.
@@ -587,13 +587,16 @@ def measure_kick_bits(env, common_modes):
         for k in parameters.KICK_DECISIONS:
             cm = common_modes[k]
             base_kick, bases[k] = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
-            kicks[k], lifts[k] = {}, {}
-            for bit in parameters.switched_bits(k):
-                session.command([f"alter vbp{bit} dc={vdd:.6f}"])
-                kick, lift = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
-                session.command([f"alter vbp{bit} dc=0"])
-                kicks[k][bit] = kick - base_kick
-                lifts[k][bit] = lift - bases[k]
+            kicks[k], lifts[k] = {side: {} for side in parameters.SIDES}, {side: {} for side in parameters.SIDES}
+            # Only bits switched before decision k are measured there, on each array, because no conversion
+            # reaches decision k with a later bit at vss.
+            for side in parameters.SIDES:
+                for bit in parameters.switched_bits(k):
+                    session.command([f"alter vb{side}{bit} dc={vdd:.6f}"])
+                    kick, lift = read_kick(session.command(kick_commands(cm, cm)), cm, cm)
+                    session.command([f"alter vb{side}{bit} dc=0"])
+                    kicks[k][side][bit] = kick - base_kick
+                    lifts[k][side][bit] = lift - bases[k]
     finally:
         session.close()
     return kicks, lifts, bases
@@ -602,22 +605,25 @@ def measure_kick_bits(env, common_modes):
 def pattern_kick(kicks, lifts, base, p_bits, n_bits):
     """(differential kick, lift) in V of a bit pattern, from the single-bit changes at one common mode.
 
-    Every switched bit adds its own term to the reciprocal of each plate's rise, as admittances add. A bit of the
-    n array at vss acts as the same bit of the p array with the plates exchanged.
+    kicks and lifts are {side: {bit: V}}, each array's bits measured on that array. Every switched bit adds its
+    own term to the reciprocal of each plate's rise, as admittances add.
     """
     if not base > 0:
         raise SimulationError(f"lift {base * 1e3:.3f} mV with every bit at vref: must be positive")
-    own = {bit: lifts[bit] + kicks[bit] / 2 for bit in kicks}
-    other = {bit: lifts[bit] - kicks[bit] / 2 for bit in kicks}
-    if any(not base + change > 0 for change in list(own.values()) + list(other.values())):
+    changes = {side: {plate: {bit: lifts[side][bit] + sign * kicks[side][bit] / 2 for bit in kicks[side]}
+                      for plate, sign in (("p", 1), ("n", -1))}
+               for side in parameters.SIDES}
+    if any(not base + change > 0
+           for side in changes.values() for plate in side.values() for change in plate.values()):
         raise SimulationError("a single bit leaves a plate's lift at or below zero")
 
-    def plate(bits, across):
-        admittance = 1 / base + sum(1 / (base + own[bit]) - 1 / base for bit in bits)
-        admittance += sum(1 / (base + other[bit]) - 1 / base for bit in across)
+    def rise(plate):
+        admittance = 1 / base
+        for side, bits in (("p", p_bits), ("n", n_bits)):
+            admittance += sum(1 / (base + changes[side][plate][bit]) - 1 / base for bit in bits)
         return 1 / admittance
 
-    rise_p, rise_n = plate(p_bits, n_bits), plate(n_bits, p_bits)
+    rise_p, rise_n = rise("p"), rise("n")
     return rise_p - rise_n, (rise_p + rise_n) / 2
 
 
@@ -905,8 +911,9 @@ def measure_all(env, noise_on=True, timer=None):
     result.update({f"kick_v_{i}": v for i, v in enumerate(KICK_V)})
     result.update({f"kick_{i}_{j}": kick for (i, j), kick in kicks.items()})
     for k in parameters.KICK_DECISIONS:
-        result.update({f"kick_bit_{bit}_at_{k}": kick for bit, kick in kick_bits[k].items()})
-        result.update({f"lift_bit_{bit}_at_{k}": lift for bit, lift in lift_bits[k].items()})
+        for side, prefix in (("p", ""), ("n", "n_")):
+            result.update({f"kick_{prefix}bit_{bit}_at_{k}": kick for bit, kick in kick_bits[k][side].items()})
+            result.update({f"lift_{prefix}bit_{bit}_at_{k}": lift for bit, lift in lift_bits[k][side].items()})
         result[f"lift_at_{k}"] = lifts[k]
     parameters.check(result)
     return result, {"decisions": decisions, "sampled": sampled, "decision_cm": lifted}
@@ -940,9 +947,11 @@ def summary(values_, extras, seconds):
         "leak_max_lsb_per_us": abs(worst(leaks)[1]) * 1e-6 / LSB_V,
         "kick_max_lsb": abs(worst(kicks)[1]) / LSB_V,
         "kick_bits_max_lsb": abs(worst([(name, value) for name, value in values_.items()
-                                        if name.startswith("kick_bit_")])[1]) / LSB_V,
+                                        if name.startswith(("kick_bit_", "kick_n_bit_"))])[1]) / LSB_V,
         "kick_bit_8_change_pct": 100 * (values_[f"kick_bit_8_at_{parameters.KICK_DECISIONS[0]}"] /
                                         values_[f"kick_bit_8_at_{parameters.DECISIONS}"] - 1),
+        "kick_n_bit_8_off_mirror_pct": 100 * (-values_[f"kick_n_bit_8_at_{parameters.DECISIONS}"] /
+                                              values_[f"kick_bit_8_at_{parameters.DECISIONS}"] - 1),
         "lift_first_mv": values_[f"lift_at_{parameters.KICK_DECISIONS[0]}"] * 1e3,
         "lift_last_mv": values_[f"lift_at_{parameters.DECISIONS}"] * 1e3,
         "decision_cm_v": extras["decision_cm"],

@@ -42,6 +42,8 @@ def names():
     found += [f"kick_{i}_{j}" for i in range(KICK_POINTS) for j in range(KICK_POINTS)]
     found += [f"kick_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
     found += [f"lift_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
+    found += [f"kick_n_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
+    found += [f"lift_n_bit_{bit}_at_{k}" for k in KICK_DECISIONS for bit in switched_bits(k)]
     found += [f"lift_at_{k}" for k in KICK_DECISIONS]
     return found
 

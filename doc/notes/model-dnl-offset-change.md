@@ -57,3 +57,11 @@ at every corner (ff sample 4 from 1.044 to 0.928 LSB).
 
 The rows stay open. The comparator's offset change is still the largest part of the step at codes 511 and 512, and
 the kick of the bit pattern is now a second part of the same size at tt and ss.
+
+## With the n array's own bit-pattern tables
+
+The n array's bits now have tables of their own in place of the mirror of the p array's (note on the n array's own
+bit-pattern tables). The same runs at tt and ff (`signoff sim signoff/sar10.toml model --corner C --samples 8`,
+outside CI, `-j 1` each, side by side) gave worst SNDR 57.56 / 57.19 dB, DNL 1.013 / 0.922 LSB, INL 0.782 /
+0.804 LSB and SFDR 66.0 / 66.3 dB at tt / ff, with 4 and 1 of 8 samples outside the DNL limit. The worst DNL is
+still sample 4, at code 511 at tt and code 512 at ff. ss was not run.

@@ -20,8 +20,9 @@ Each side (p, n) has one held top-plate voltage.
 - At each falling clock edge with `clkc_en` high (clkc rising), the comparator input is
   `vp - vn + kick(vp, vn) + rp - rn - offset(cm + (rp + rn) / 2) + n`, where `cm = (vp + vn) / 2`. `rp` and `rn` are
   the rises of the plates during evaluation. Each is `1 / (1 / lift + sum over switched bits of (1 / (lift + c_i) -
-  1 / lift))`, where `c_i` is `lift_bit_i + kick_bit_i / 2` for a bit at vss on the plate's own array and
-  `lift_bit_i - kick_bit_i / 2` for one on the other array. `lift`, `lift_bit_i` and `kick_bit_i` are interpolated
+  1 / lift))`, where `c_i` is `lift_bit_i + kick_bit_i / 2` on the p plate and `lift_bit_i - kick_bit_i / 2` on
+  the n plate, both from the tables of the array whose bit i is at vss (`kick_bit_i` and `lift_bit_i` for the p
+  array, `kick_n_bit_i` and `lift_n_bit_i` for the n array). The tables and `lift` are interpolated
   linearly in cm between the decisions of their tables (2, 3, 4, 7 and 10), clamped at both ends, and a bit is held
   at its first entry above the decision where it is first switched. Offset and noise are interpolated linearly in
   the lifted common mode between the `cm_k` points and clamped at both ends, and `n` is a Gaussian draw of that
@@ -61,7 +62,7 @@ A plusarg, where given, overrides the parameter in every instance. The module's 
 
 ## Parameter file
 
-The file is read at time 0 and checked strictly. Every one of the 181 names must be given exactly once, each line is
+The file is read at time 0 and checked strictly. Every one of the 223 names must be given exactly once, each line is
 `name value` with one space, the name is `[a-z0-9_]+`, and the value has the exact `%.9e` form (`-1.234567890e-03`).
 A blank line, a second space, a carriage return, an unknown or repeated name, a missing name, `nan`, `inf`, a short
 form such as `1.0` or a cut exponent stops the simulation with `$fatal`, so the run exits non-zero. A last line

@@ -29,8 +29,8 @@ decisions it is larger than the residue.
 ## Fix
 
 The block runs now also measure the kick on the real arrays with every bit at vref, and again with each bit of the p
-array alone at vss, with the n side taken as the mirror of the p side. At cm_10 and tt the terms run from -0.009 mV
-for bit 0 to -5.48 mV for bit 8. The first version took them at cm_10 only and added them linearly. They are now
+array alone at vss, and each bit of the n array alone at vss (note on the n array's own bit-pattern tables). At cm_10
+and tt the p array's terms run from -0.009 mV for bit 0 to -5.48 mV for bit 8. The first version took them at cm_10 only and added them linearly. They are now
 taken at five decision common modes and combined in the reciprocal of each plate's rise, because bits on one array
 do not add (note on the bit-pattern kick against common mode).
 

@@ -47,7 +47,8 @@ against 21.36 mV from the single-bit runs combined as admittances, and all nine 
 
 The block runs measure, at the common modes of decisions 2, 3, 4, 7 and 10 and for every bit switched before that
 decision, the change of the differential kick (`kick_bit_i_at_k`) and of the lift (`lift_bit_i_at_k`) with bit i of
-the p array alone at vss, and the lift with every bit at vref (`lift_at_k`). Decisions 2, 3 and 4 are where bits 8,
+the p array alone at vss, and the lift with every bit at vref (`lift_at_k`). The n array's bits have tables of their
+own (note on the n array's own bit-pattern tables). Decisions 2, 3 and 4 are where bits 8,
 7 and 6 are first switched and where the terms still change with common mode. Decisions 5 to 10 lie within 30 mV
 of each other, where the terms change by less than 2 %, so 7 and 10 bound them. Bit 5 is first switched at
 decision 5 and takes its value at decision 7 there, 8 uV off.
@@ -111,9 +112,9 @@ patterns of codes 511 and 512 kick +0.674 and -1.067 mV at tt, where the model g
 -1.216 mV at ff, where it gives +-0.885 mV. Every pattern with its larger bits on the n array is over-read by 0.2 to
 0.3 mV at tt and 0.2 to 0.5 mV at ff. The n array's bits are most likely answered by their own drivers and the
 comparator's other half, whose mismatch the p array's runs do not see, so the mirror leaves up to 0.5 mV (0.26 LSB)
-at ff. Measuring the n array's bits as well would remove it, at about 20 s more a run.
+at ff. The n array's bits are now measured as well, which brings the patterns of codes 511 and 512 within 0.07 mV
+(note on the n array's own bit-pattern tables).
 
 ## What stays open
 
-- The n array's bits are taken as the mirror of the p array's, which leaves up to 0.5 mV with mismatch.
 - A transistor bisection of the converter's input at codes 511 and 512, against the model's edges, was not run.

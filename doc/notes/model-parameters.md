@@ -16,7 +16,7 @@ Note that a mismatch sample draws each instance in the order the deck parses it.
 | decision_t0, decision_tau | the offset testbench with a 40 ns clock | five evaluations at cm_10 plus the lift of code 511's pattern at decision 10, with the offset interpolated there plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 (note on the lifted common mode) |
 | sample_*_c0 to c3, s0, s1 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 28 instants, fitted by least squares |
 | leak_p_I_J, leak_n_I_J | 15 switches a side, each plate on a source at its level | mean current over the hold into the plate source, plus the comparator's input current, over ctop of that side |
-| kick_bit_i_at_k, lift_bit_i_at_k, lift_at_k | comparator, SR latch and buffer on both real arrays, plates at cm_k on 1 Gohm for k of 2, 3, 4, 7 and 10, every bit at vref and then each bit i switched before decision k alone at vss on the p array | the kick as for kick_I_J and the common mode of the plates averaged over the same window, less its value 0.3 ns before clkc (the lift), each bit's change of both from its value with every bit at vref, and that lift itself (notes on the bit-pattern kick against common mode and on the lifted common mode) |
+| kick_bit_i_at_k, lift_bit_i_at_k, kick_n_bit_i_at_k, lift_n_bit_i_at_k, lift_at_k | comparator, SR latch and buffer on both real arrays, plates at cm_k on 1 Gohm for k of 2, 3, 4, 7 and 10, every bit at vref and then each bit i switched before decision k alone at vss, first on the p array and then on the n array | the kick as for kick_I_J and the common mode of the plates averaged over the same window, less its value 0.3 ns before clkc (the lift), each bit's change of both from its value with every bit at vref, and that lift itself (notes on the bit-pattern kick against common mode and on the lifted common mode) |
 | kick_I_J | comparator, SR latch and buffer on two 3.27 pF cap_cmim plates, each on 1 Gohm to its own source | one evaluation a point, the differential plate voltage averaged from clkc through vdd/2 to the mean output through 0.1 vdd, less its value 0.3 ns before clkc |
 
 The sampling instant of the fit is `sample` (the output of the kit buffer that drives both switches) falling through vdd/2. The slope term s0 is about -4.9 ns at tt. It is mostly the plate's lag behind the source through 1 kohm and the switch into the array, so the model must take its sampling instant at that same edge.
@@ -43,12 +43,13 @@ Seconds of each part on one ngspice thread at one corner without mismatch, from 
 | leakage | 14.1 | 15.1 | 14.0 |
 | kick | 10.9 | 10.7 | 9.5 |
 | kick of the bit pattern (26 evaluations on the arrays) | 31 | | |
+| kick of the bit pattern, both arrays (47 evaluations) | 57 to 73 | | 51 to 63 |
 | offsets (64 decisions) | 31.6 | 31.0 | 27.4 |
 | decision time | 8.1 | 8.4 | 8.5 |
 | noise | 29.2 | 36.6 | 27.6 |
 | total | 132.7 | 141.2 | 125.8 |
 
-The kick of the bit pattern took 12 s for its 10 evaluations at cm_10 before the tables in common mode, and is not in the totals above. Its 31 s at tt is from `signoff sim signoff/sar10.toml model --corner tt --samples 0`, in which the whole set took 168 s against 151 s before.
+The kick of the bit pattern took 12 s for its 10 evaluations at cm_10 before the tables in common mode, and is not in the totals above. Its 31 s at tt is from `signoff sim signoff/sar10.toml model --corner tt --samples 0`, in which the whole set took 168 s against 151 s before. With the n array's own tables it takes 51 to 73 s, read from the run folders of `signoff sim signoff/sar10.toml model --corner C --samples 8` at tt and ff, which ran side by side (note on the n array's own bit-pattern tables).
 
 With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt and 153.5 to 153.8 s at ss. Without noise (noise=False, for the model-agreement bench) the set takes 28 to 37 s less. At ss the window of cm_1 closes at 4.4 ns, so that common mode's transients run to 8 ns.
 
@@ -76,5 +77,5 @@ Without mismatch every offset is within one 40 uV step of zero. With `--samples 
 - The comparator's input current is taken in reset, with both inputs at the same level, and not in evaluation.
 - The kick is read on 3.27 pF plates without the switch's junctions, which the model's plates carry (ctop is 3.3 pF at tt). It acts as a voltage on the plates and is not scaled to ctop.
 - Decision time comes from stiff sources at one common mode, the lifted one of decision 10.
-- The bit-pattern tables are taken with both plates at cm_k, and their combination is checked at tt without mismatch only (note on the bit-pattern kick against common mode).
+- The bit-pattern tables are taken with both plates at cm_k. Their combination is checked at tt without mismatch (note on the bit-pattern kick against common mode) and on one mismatch sample at tt and ff (note on the n array's own bit-pattern tables).
 - Noise is the .noise estimate of the noise bench, not a transient noise run.
