@@ -11,8 +11,8 @@ over-read by 0.2 to 0.5 mV.
 
 ## Cause
 
-The n array's bits are answered by their own drivers and by the comparator's other half, whose mismatch the p array's
-runs do not see. Over the 8 samples of the runs below, the kick of bit 8 of the n array at cm_10 is 0.81 to 1.05
+The n array's bits are most likely answered by their own drivers and by the comparator's other half, whose mismatch
+the p array's runs do not see. Over the 8 samples of the runs below, the kick of bit 8 of the n array at cm_10 is 0.81 to 1.05
 times the mirror of the p array's at ff and 0.88 to 1.02 times at tt (0.953 at tt sample 4, 0.929 at ff sample 4).
 
 ## Fix
@@ -31,11 +31,11 @@ model. On that file the new model gives the same figures as the previous one to 
 
 ## Check with mismatch
 
-The nine patterns of the note on the bit-pattern kick were measured on the real arrays of sample 4 and are compared
-with the model's combination of the new tables, taken from the parameter files of sample 4 of
-`signoff sim signoff/sar10.toml model --corner C --samples 8`. The p array's `kick_bit_8_at_10` of these files is
-the one of the earlier runs (the patterns with every bit on the p array give the same figure as before), so the draw
-is the same. Differential kick in mV:
+The patterns of the note on the bit-pattern kick against common mode, measured there on the real arrays of sample 4,
+are compared with the model's combination of the new tables, taken from the parameter files of sample 4 of
+`signoff sim signoff/sar10.toml model --corner C --samples 8`. The patterns with every bit on the p array give the
+earlier model's figures to the last digit, so the draw is the same. The patterns were not measured again.
+Differential kick in mV:
 
 | Pattern | tt measured | tt model | tt mirror | ff measured | ff model | ff mirror |
 |---|---|---|---|---|---|---|
