@@ -13,6 +13,11 @@ Every attempt is a sizes file for `xschem/gen_comparator.py --sizes`, typed into
 netlisted by xschem with the Makefile's command and copied over `build/netlist/sar10_comparator.spice` before the
 runs. The sizes files are not kept, so their content is given in the tables below.
 
+The model runs of these attempts used the model of commit 223cf5a, which takes the bit-pattern kick at the last
+decision's common mode only and mirrors the p array's bits onto the n array. The later model reads the kick of codes
+511 and 512 about 0.3 LSB wider (note on the bit-pattern kick against common mode), so its DNL figures are not
+comparable with the ones below. The attempts are compared with each other, on the same model.
+
 The schematic carries estimated wire loads (`wire_ff`, each a kit `cparasitic` to vss). The estimate starts from the
 drawn cell's extracted totals per net (note on decision time after extraction, pass B): dp and dn 40 fF, outp and
 outn 52 fF, tail 39 fF, clkb 28 fF, clkc 20 fF, inp and inn 17.6 fF. For a new sizing each total is scaled by the
