@@ -321,16 +321,14 @@ changes the plan's blocks or timing beyond case M3.
      - ``cdac_settle`` (row ``dac_settling``, 0.030 LSB at ff) and the flow (rows ``setup_slack`` and
        ``hold_slack``). Note on the output budget of the bit drives.
    * - M4
-     - The model's DNL misses 0.8 LSB in 7 of 24 runs (0.91 / 1.04 / 0.99 LSB worst at tt / ss / ff in the CI run
-       of 8bb5a33), at codes 511 and 512, whose edges are set by decisions 1 and 10. This is case R2 with the comparator's offset change as it stands
-       (1.67 mV worst at tt).
+     - The model's DNL misses 0.8 LSB at codes 511 and 512, whose edges are set by decisions 1 and 10. This is case R2
+       with the comparator's offset change as it stands (1.67 mV worst at tt), and since case K1 with the bit-pattern
+       kick of decision 10 on top.
      - high
-     - None in the model. The rows stay open until the comparator's offset change meets its design target (case
-       D1).
-     - ``model`` (rows ``dnl`` and ``inl``, listed with their best figures). The planted DAC fault, which misses
-       dnl in every run, is not a fault entry while dnl fails without it. Note on the model's DNL and the offset
-       change.
-
+     - None in the model. Three sizing attempts on the comparator did not land (case K5). The planted DAC fault is a
+       fault entry on the inl row, which the model's bit-pattern tables bring within its limit.
+     - ``model`` (row ``dnl``, listed with its best figures; row ``inl``). Notes on the model's DNL and the offset
+       change and on the offset-change attempts.
 
 Review of the model change
 --------------------------
@@ -396,3 +394,65 @@ The review found no fault in the 29.9 ns sum itself, in the cmp input delay (abo
 the decision-time model, or in the plate kick table's behaviour on the diagonal. It left open whether leakage is
 counted twice over the first 10 ns after turn-off, whether the leakage grid is fine enough, and whether ff is the
 worst corner for settling.
+
+The kick tables and the comparator's sizing attempts
+----------------------------------------------------
+
+Building cases W2 to W4 and three further attempts on the DNL row brought the cases below. They were found by the
+project's own runs and were not read by a reviewer outside the work. None of them changes the plan's blocks or
+timing. Case K5 points at a change of the comparator's topology, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Bits switched on one array do not add their kicks. At cm_10 bits 8 and 7 of the p array together kick
+       -7.26 mV against a sum of -8.15 mV, and all nine -8.57 mV against -10.65 mV. The code 511 pattern of decision
+       10 (bit 8 on one array, bits 7 to 0 on the other) kicks +0.87 mV at tt without mismatch, where the sum gave
+       0.32 mV, so codes 511 and 512 are about 0.3 LSB wider than the earlier model read.
+     - high
+     - Each plate's rise combines the switched bits in its reciprocal, as admittances add. Over 18 measured
+       patterns at tt this lies within 0.50 mV, against 2.08 mV for the sum. The model's DNL rises with it.
+     - ``model`` (row ``dnl``) and ``model_agreement``. Note on the bit-pattern kick against common mode.
+   * - K2
+     - The n array is not the mirror of the p array under mismatch. Its bit 8 reads 0.81 to 1.05 times the mirrored
+       p value at ff, and on sample 4 the code 511 and 512 patterns kick +0.674 / -1.067 mV at tt where the mirror
+       gives +-0.968 mV.
+     - medium
+     - The n array's bits are measured on their own, in the same deck. The model then reads +0.707 / -1.089 mV. The
+       block run takes about 30 s longer.
+     - ``model``. Note on the n array's own bit-pattern tables.
+   * - K3
+     - The sampled-error run tracked for 100 ns, where the converter tracks for 250 ns, and read the even slope term
+       at half its value at ff.
+     - medium
+     - The run tracks for 250 ns, at 32 instants 350 ns apart. Its deck integrates by the trapezoidal rule, because
+       gear stopped on a time step at one turn-off of the tt sample 4.
+     - The fit's switch HD3 against ``bootstrap_sine`` (within 0.6 / 1.0 dB at tt / ff). Notes on the track time
+       and the time step of the sampled-error run.
+   * - K4
+     - With the lift of case W3 the comparator decides at 23 to 33 mV at decision 10, not 10.8 mV, and its offset
+       change there is about 10 % smaller.
+     - low
+     - The model looks up offset and noise at the lifted common mode. The comparator rows stay at the plan's
+       common modes.
+     - ``model``. Note on the lifted common mode.
+   * - K5
+     - Three sizing attempts on the schematic comparator (a wider pair with more latch area, a current-limited tail,
+       more latch PMOS area with a stronger tail) screened 17 to 23 % lower in sigma but read 2.09 and 2.25 mV worst
+       of 8 over the ten decisions at tt, and the best went to 1.50 LSB of DNL. The latch PMOS threshold refers at
+       1.1 to 1.3 mV/mV at 10.8 mV for every sizing, because the latch turns on at 0.57 to 0.64 V on the integration
+       nodes, where the pair has already left saturation.
+     - high
+     - None within the plan's StrongARM. Meeting 0.5 mV in 8 samples needs 3 to 4 times less sigma, which by area
+       alone would cost more decision time than ss leaves. A double-tail comparator would put an NMOS threshold of
+       about 0.35 V where the latch PMOS turn on, but it changes the comparator and its interface to the SR latch.
+       It is not built, and it needs this review first.
+     - Note on the offset-change attempts. Rows ``dnl``, ``offset_vs_cm`` and ``offset_all_decisions`` stay open
+       with their best figures.

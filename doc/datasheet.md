@@ -137,12 +137,13 @@ The inputs are read at each clock edge and at the sampling instant, so a testben
 same time step as a clock edge. The module's time unit is 1 ps, because Verilator returns `$realtime` in whole units.
 
 The model takes the held value of each top plate with the switch's sampled error (a fit against input value and
-slope), kT/C noise from the measured plate capacitance, each bit's measured step, the off-switch leakage against plate
-and input voltage integrated along the hold, and a comparator whose input is `vp - vn + kick(vp, vn) + sum of
-kick_bit_i (dp_i - dn_i) - offset(cm) + noise(cm)`. The decision time is `t0 + tau ln(1 mV / |input|)`, and a
+slope, with an even slope term), kT/C noise from the measured plate capacitance, each bit's measured step, and the
+off-switch leakage against plate and input voltage integrated along the hold. The comparator's input is
+`vp - vn + kick(vp, vn) + rp - rn - offset(cm + (rp + rn)/2) + noise`, where `rp` and `rn` are the rises of the two
+plates during evaluation. Each plate's rise combines every switched bit of either array in its reciprocal, as
+admittances add, from that array's own tables measured at the common modes of decisions 2, 3, 4, 7 and 10, and the
+offset and noise are looked up at the lifted common mode. The decision time is `t0 + tau ln(1 mV / |input|)`, and a
 decision that outlasts the low clock half leaves the SR latch with the previous one.
 
-It does not model DAC settling and reference droop, kick that stays on the plates after reset, the change of the
-bit-pattern kick with common mode (design review W2), the common-mode lift of the plates during evaluation (W3), an
-even dynamic term of the switch (W4), a change of decision time with common mode, or supply and temperature other
-than through the parameter file.
+It does not model DAC settling and reference droop, kick that stays on the plates after reset, a change of decision
+time with common mode, or supply and temperature other than through the parameter file.
