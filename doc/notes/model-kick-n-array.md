@@ -24,10 +24,11 @@ same bits. The parameter file carries them as `kick_n_bit_i_at_k` and `lift_n_bi
 plate from the tables of the array it sits on, with no mirror.
 
 The case files were extended, not regenerated. `model_ideal.params` and `model_example.params` take zeros for the
-new names, as for the p array. `model_parameters_whole.txt` takes the mirror of its p array's entries
-(`kick_n_bit` the negative of `kick_bit`, `lift_n_bit` equal to `lift_bit`), so its figures are those of the mirror
-model. On that file the new model gives the same figures as the previous one to the last printed digit (SNDR
-57.328 dB, SFDR 66.517 dB, DNL 0.658 LSB, INL 0.784 LSB, `python3 -m sar10_model.simulate`, noise on, seed 1).
+new names, as for the p array. `model_parameters_whole.txt` is the parameter file of the ff run at sample 1 of the
+merged model (the n array's tables, the even slope term and the 250 ns track), as written by the model bench in
+`signoff sim signoff/sar10.toml model --corner ff`. Before that it took the mirror of its p array's entries, and on
+that file the new model gave the same figures as the mirror model to the last printed digit (SNDR 57.328 dB, SFDR
+66.517 dB, DNL 0.658 LSB, INL 0.784 LSB, `python3 -m sar10_model.simulate`, noise on, seed 1).
 
 ## Check with mismatch
 

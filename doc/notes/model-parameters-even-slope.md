@@ -87,5 +87,5 @@ time.
 ## Case files
 
 `model_ideal.params` takes s2 = 0 on both sides, and `model_example.params` a made-up 20 ps/V^2 on each.
-`model_parameters_whole.txt` is now the parameter file of the ff run at sample 1 after the change, as written by the
+`model_parameters_whole.txt` was then the parameter file of the ff run at sample 1 after the change, as written by the
 model bench, because the new track time changes every sampled-error term and with them cm_1 to cm_10.
