@@ -19,8 +19,8 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit 8bb5a33 on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
-OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0). A figure is the worst over the
+All figures are from the CI run of commit e3ac1ef on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
+OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0, 81 minutes). A figure is the worst over the
 corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance
 only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff
 labels these runs as schematic. The model rows come from the real-number model, with parameters that the model bench
@@ -28,10 +28,10 @@ measures on those blocks at the same corner and sample.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| sndr, -1 dBFS at 489 kHz, 8 samples | at least 55 dB | 58.49 | 58.47 | 57.11 | model | met |
-| dnl, 8 samples | at most 0.8 LSB | 0.91 | 1.04 | 0.99 | model | unmet, open |
-| inl, 8 samples | at most 1.0 LSB | 0.88 | 0.66 | 1.04 | model | unmet at ff, open |
-| sfdr (stretch), 8 samples | at least 70 dB | 68.2 | 67.2 | 66.9 | model | missed, gates nothing |
+| sndr, -1 dBFS at 489 kHz, 8 samples | at least 55 dB | 57.67 | 58.01 | 57.25 | model | met |
+| dnl, 8 samples | at most 0.8 LSB | 1.00 | 0.96 | 0.91 | model | unmet, open |
+| inl, 8 samples | at most 1.0 LSB | 0.80 | 0.66 | 0.81 | model | met |
+| sfdr (stretch), 8 samples | at least 70 dB | 66.2 | 67.3 | 66.2 | model | missed, gates nothing |
 | model_agreement, eight DC inputs, noise off | at most 1 LSB | 1 | 1 | 1 | model and transistors | met |
 | dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.72 | | | extracted comparator | met |
 | dc_inputs, the same at every corner | at most 2 LSB | 0.72 | 0.99 | 0.63 | extracted comparator | met |
@@ -53,20 +53,22 @@ measures on those blocks at the same corner and sample.
 | dac_settling (own row), 29.9 ns | at most 0.05 LSB | 0.0015 | 0.0015 | 0.030 | schematic | met |
 
 The short transistor sine record (`make sine`, 64 conversions at tt without mismatch, outside CI) reads 59.08 dB
-SNDR, beside 58.49 to 59.45 dB for the model's eight samples at tt.
+SNDR, beside 57.67 to 59.09 dB for the model's eight samples at tt.
 
 In `signoff/sar10_comparator.toml` both drawn cells pass DRC (zero errors) and LVS, and the planted layout fault is
 caught. Its decision row is open, because the decision testbench samples through the sampling switch, which is not
 drawn yet. The same row is met in `signoff/sar10.toml` on the extracted comparator. Of the planted faults in
-`signoff/sar10.toml`, the comparator's tail length fails decision_time and the logic's bit-index slip fails
-logic_bench (3219 failures), as they must. The DAC fault (one unit left out of bit 8) makes every dnl run miss, but it
-cannot turn a passing row into a failing one while dnl fails without it, so it is not a fault entry and is listed as open.
+`signoff/sar10.toml`, the comparator's tail length fails decision_time, the logic's bit-index slip fails logic_bench
+(3219 failures) and the DAC fault (one unit left out of bit 8) fails inl, as they must.
 
-The model's DNL misses because the comparator's offset still changes by up to 2 mV over the ten decision common
-modes, and codes 511 and 512 have their edges set by decisions 1 and 10. The model agrees with the transistors within
-1 LSB at every corner only since it carries the comparator's kick against the array's bit pattern, which moves the
-transistor converter's codes by up to 5 LSB and which the best-fit DC rows hide as gain (design review M1). Every open
-row is in `signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
+The model's DNL misses at codes 511 and 512, whose edges are set by decisions 1 and 10. Two terms add there: the
+comparator's offset change over the ten decision common modes (up to 2 mV), and the comparator's kick against the
+arrays' bit pattern at decision 10 (about 0.9 mV at tt without mismatch). Three further sizing attempts on the
+comparator did not bring the offset change down (design review case K5), and only a change of its topology, not yet
+built, would. The model agrees with the transistors within 1 LSB at every corner because it carries the kick against
+the bit pattern, measured at five decision common modes on each array, which moves the transistor converter's codes
+by up to 5 LSB and which the best-fit DC rows hide as gain (design review M1 and K1). Every open row is in
+`signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
 
 ## Layout
 
@@ -176,7 +178,7 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 | logic | make targets, no corners | reset_unknown_outputs (Icarus), bench_failures (self-checking bench around the model) |
 | flow | `flow/run_flow.sh`, no corners | worst_setup_slack_ns, worst_hold_slack_ns, route_violations |
 
-The whole of `.ci/run` took about 34 minutes on 8 cores, most of it the 32 minutes of the converter configuration's specification rows.
+The whole of `.ci/run` took 81 minutes on 8 cores in the run of e3ac1ef, above the 30 minutes that CI aims at. The converter configuration's specification rows took 37 minutes and its planted faults 42, most of that the DAC fault, whose inl row reruns 24 model runs, two at a time.
 
 ## Model
 

@@ -6,7 +6,7 @@ then drops one bottom plate from vref to vss after each decision, so both top pl
 StrongARM with a NOR SR latch decides ten times per conversion. The sequencer and SAR register are synthesisable
 SystemVerilog.
 
-Every figure below is from the CI run of commit 8bb5a33 on a clean clone (`signoff run` on both configurations in
+Every figure below is from the CI run of commit e3ac1ef on a clean clone (`signoff run` on both configurations in
 `signoff/`), unless it says otherwise. The comparator and its SR latch are drawn and run from their extracted layouts
 (capacitance only). The other blocks run from schematic netlists with junction areas. The SNDR, SFDR, DNL and INL
 rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner and
@@ -27,10 +27,10 @@ mismatch sample.
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| SNDR (model) | -1 dBFS at 489.0 kHz, 4096-point coherent record, worst of 8 mismatch samples | 58.49 | 58.47 | 57.11 | dB |
-| SFDR (model) | as above | 68.2 | 67.2 | 66.9 | dB |
-| DNL (model) | ramp code density, about 131 hits a code, worst of 8 samples | 0.91 | 1.04 | 0.99 | LSB |
-| INL (model) | end-point line, worst of 8 samples | 0.88 | 0.66 | 1.04 | LSB |
+| SNDR (model) | -1 dBFS at 489.0 kHz, 4096-point coherent record, worst of 8 mismatch samples | 57.67 | 58.01 | 57.25 | dB |
+| SFDR (model) | as above | 66.2 | 67.3 | 66.2 | dB |
+| DNL (model) | ramp code density, about 131 hits a code, worst of 8 samples | 1.00 | 0.96 | 0.91 | LSB |
+| INL (model) | end-point line, worst of 8 samples | 0.80 | 0.66 | 0.81 | LSB |
 | Model against transistors | eight DC inputs, model with noise off, largest code difference | 1 | 1 | 1 | LSB |
 | SNDR (transistors) | -1 dBFS at 484.4 kHz, 64 conversions, no mismatch, `make sine` outside CI | 59.08 | | | dB |
 | Worst DC error after best-fit offset and gain | eight inputs over ±0.9 V, first conversion after reset included | 0.72 | 0.99 | 0.63 | LSB |
@@ -80,17 +80,17 @@ the spread of the ten decisions' offsets over the square root of 12, and the cap
 the measured steps add after a best fit of offset and gain. There is no trim, so every offset is untrimmed. The table
 takes at each corner the sample whose model SNDR is lowest.
 
-| Source (mV rms) | tt, sample 7 | ss, sample 3 | ff, sample 3 |
+| Source (mV rms) | tt, sample 5 | ss, sample 7 | ff, sample 7 |
 |---|---|---|---|
 | Quantisation | 0.564 | 0.564 | 0.564 |
 | kT/C, both sides | 0.050 | 0.042 | 0.061 |
-| Comparator noise, worst decision | 0.303 | 0.241 | 0.405 |
-| Offset change over the ten decisions | 0.077 | 0.293 | 0.050 |
-| Capacitor mismatch, measured steps | 0.393 | 0.306 | 0.546 |
-| Sum, as SNDR (dB) | 58.4 | 58.5 | 57.0 |
-| Model SNDR (dB) | 58.5 | 58.5 | 57.1 |
+| Comparator noise, worst decision | 0.304 | 0.241 | 0.404 |
+| Offset change over the ten decisions | 0.090 | 0.063 | 0.068 |
+| Capacitor mismatch, measured steps | 0.384 | 0.309 | 0.555 |
+| Sum, as SNDR (dB) | 58.4 | 59.2 | 57.0 |
+| Model SNDR (dB) | 57.7 | 58.0 | 57.3 |
 
-For the sample with the lowest model SNDR the sum agrees with the model within 0.1 dB at every corner. Over all
+For the sample with the lowest model SNDR the model reads 0.7 and 1.2 dB below the sum at tt and ss, and 0.3 dB above it at ff. The sum leaves out the comparator's kick against the arrays' bit pattern, and the model's worst SNDR at tt fell by about 0.9 dB when it took that kick at five decision common modes (note on the bit-pattern kick against common mode). Over all
 samples the sum is lowest where the offset change is largest (56.7 / 57.8 / 55.0 dB at tt / ss / ff), and there the
 model reads higher, because the sum counts the spread of the offsets in full at every code, while in a conversion
 each code's edges see only the offsets of the decisions that set them. Switch distortion (-80.9 dBc

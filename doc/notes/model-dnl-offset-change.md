@@ -65,3 +65,14 @@ bit-pattern tables). The same runs at tt and ff (`signoff sim signoff/sar10.toml
 outside CI, `-j 1` each, side by side) gave worst SNDR 57.56 / 57.19 dB, DNL 1.013 / 0.922 LSB, INL 0.782 /
 0.804 LSB and SFDR 66.0 / 66.3 dB at tt / ff, with 4 and 1 of 8 samples outside the DNL limit. The worst DNL is
 still sample 4, at code 511 at tt and code 512 at ff. ss was not run.
+
+## With the merged model in CI
+
+The CI run of e3ac1ef, with the n array's own tables, the even slope term and the 250 ns track, gave worst DNL
+1.005 / 0.962 / 0.915 LSB at tt / ss / ff (7 of 24 runs outside), worst INL 0.797 / 0.665 / 0.808 LSB, and worst
+SNDR 57.67 / 58.01 / 57.25 dB. INL meets its limit at every corner, so the planted DAC fault is a fault entry on the
+inl row. In a run of our own at ff outside CI (`signoff sim signoff/sar10.toml model --corner ff` on a copy with the
+fault's patch) it read 1.285 LSB worst, with 6 of 8 samples outside.
+
+Three sizing attempts on the comparator aimed at the DNL row did not land (note on the offset-change attempts). The
+row stays open with its best figure.
