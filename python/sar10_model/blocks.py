@@ -643,16 +643,10 @@ def pattern_kick(kicks, lifts, base, p_bits, n_bits):
 
 def along_common_mode(table, common_modes, common):
     """table {k: value} taken linearly in common mode between the cm_k of its decisions, held beyond the ends."""
-    points = sorted(table, key=lambda k: -common_modes[k])
-    if not points:
+    if not table:
         raise SimulationError("no point to interpolate in common mode")
-    if common >= common_modes[points[0]]:
-        return table[points[0]]
-    for upper, lower in zip(points, points[1:]):
-        if common >= common_modes[lower]:
-            weight = (common_modes[upper] - common) / (common_modes[upper] - common_modes[lower])
-            return (1 - weight) * table[upper] + weight * table[lower]
-    return table[points[-1]]
+    points = sorted(table, key=lambda k: common_modes[k])
+    return float(np.interp(common, [common_modes[k] for k in points], [table[k] for k in points]))
 
 
 # OFFSET
