@@ -19,16 +19,18 @@ adc_dc: whole converter on transistors, eight DC inputs from reset release
 .param input1=-0.9 input2=-0.64 input3=-0.37 input4=-0.11 input5=0.13 input6=0.39 input7=0.66 input8=0.9
 
 * SUPPLIES
+* vddd follows vdda unless a row sets it apart, within the same 1.08 to 1.32 V range.
+.param vddd={vdd}
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_source 0 {vref}
 rref vref_source vref_bond 10
 lref vref_bond vref 1n
 
 * CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vdd} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+vclock clock_source 0 pulse(0 {vddd} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
 rclock clock_source clock 50
-vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
+vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vddd})
 rreset reset_source reset 1k
 
 * INPUT SOURCES
@@ -62,13 +64,13 @@ xlogic vddd 0 clock_buffered reset_buffered cmp sample_l clkc_en_l
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar10_logic_cosim
 
 .save v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-+ v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc)
++ v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc) v(vddd)
 .tran 0.5n 8.4u
 
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata adc_dc_waves.txt v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc)
+wrdata adc_dc_waves.txt v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vref) v(inp_source) v(inn_source) v(xcore.clkc) v(vddd)
 .endc
 .end

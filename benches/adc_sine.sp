@@ -19,16 +19,17 @@ adc_sine: whole converter on transistors, short coherent sine record from reset 
 .param amplitude={0.5*10**(-1/20)}
 
 * SUPPLIES
+.param vddd={vdd}
 vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_source 0 {vref}
 rref vref_source vref_bond 10
 lref vref_bond vref 1n
 
 * CLOCK AND RESET
-vclock clock_source 0 pulse(0 {vdd} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+vclock clock_source 0 pulse(0 {vddd} {period/2} 0.2n 0.2n {period/2-0.2n} {period})
 rclock clock_source clock 50
-vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
+vreset reset_source 0 pwl(0 0 {release} 0 {release+0.2n} {vddd})
 rreset reset_source reset 1k
 
 * INPUT SOURCES

@@ -5,7 +5,7 @@
 * INPUT BRIDGES
 * Every bridge is referred to node 0, so vss must be the bench ground.
 abridge_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] logic_in
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 
 * LOGIC
 * Node order of each list follows the wrapper's vectors from the most significant bit down.
@@ -20,7 +20,7 @@ abridge_out [sample_d clkc_en_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d 
 + code2_d code1_d code0_d valid_d] [sample_a clkc_en_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a
 + dp1_a dp0_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a code9_a code8_a code7_a code6_a
 + code5_a code4_a code3_a code2_a code1_a code0_a valid_a] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
+.model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=150p t_fall=150p
 
 * OUTPUT BUFFERS
 * A bridge is an ideal source, so every output leaves through a kit cell on vddd.

@@ -46,7 +46,8 @@ def waves(inputs, codes, valid_from=1, i_vdda=-10e-6, i_vref=-2e-6, start=0.4e-6
             begin = start + number * PERIOD + (4 + decision + 0.5) * step
             clkc[(time >= begin) & (time < begin + step / 2)] = VDD
     table = {"time": time, "sample": sample, "valid": valid, "i_vdda": np.full_like(time, i_vdda),
-             "i_vref": np.full_like(time, i_vref), "vinp": vinp, "vinn": vinn, "clkc": clkc}
+             "i_vref": np.full_like(time, i_vref), "vinp": vinp, "vinn": vinn, "clkc": clkc,
+             "vddd": np.full_like(time, VDD)}
     for bit in range(10):
         table[f"code{bit}"] = ((shown >> bit) & 1) * VDD
     return table
@@ -61,7 +62,7 @@ INPUTS = list(np.linspace(-0.9, 0.9, 8))
 
 def test_ideal_converter_reads_back():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
-    figures, found = adc_dc.measure(table, VDD)
+    figures, found = adc_dc.measure(table)
     assert [code for _, code in found] == [ideal_code(value) for value in INPUTS]
     assert figures["max_error_lsb"] < 1.0
     assert figures["gain"] == pytest.approx(1.0, abs=0.005)
@@ -71,7 +72,7 @@ def test_ideal_converter_reads_back():
 
 def test_half_gain_is_seen():
     codes = [int(512 + value * 256) for value in INPUTS]
-    figures, _ = adc_dc.measure(waves(INPUTS, codes), VDD)
+    figures, _ = adc_dc.measure(waves(INPUTS, codes))
     assert figures["gain"] == pytest.approx(0.5, abs=0.005)
     assert figures["gain_error_pct"] == pytest.approx(50, abs=0.5)
 
@@ -79,7 +80,7 @@ def test_half_gain_is_seen():
 def test_falling_codes_fail():
     codes = [1023 - ideal_code(value) for value in INPUTS]
     with pytest.raises(SimulationError, match="do not rise"):
-        adc_dc.measure(waves(INPUTS, codes), VDD)
+        adc_dc.measure(waves(INPUTS, codes))
 
 
 def residual_by_hand(inputs, errors):
@@ -92,7 +93,7 @@ def residual_by_hand(inputs, errors):
 def test_worst_residual_in_either_order(errors):
     codes = [80 + 123 * index for index in range(8)]  # exactly linear, so only the planted errors remain
     inputs = [(code - 512) / 512 for code in codes]
-    figures, _ = adc_dc.measure(waves(inputs, [code + error for code, error in zip(codes, errors)]), VDD)
+    figures, _ = adc_dc.measure(waves(inputs, [code + error for code, error in zip(codes, errors)]))
     assert figures["max_error_lsb"] == pytest.approx(residual_by_hand(inputs, errors), abs=1e-6)
     assert figures["max_error_lsb"] > 4
 
@@ -100,7 +101,7 @@ def test_worst_residual_in_either_order(errors):
 def test_first_conversion_must_be_valid():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS], valid_from=2)
     with pytest.raises(SimulationError, match="conversion 1: valid is low"):
-        adc_dc.measure(table, VDD)
+        adc_dc.measure(table)
 
 
 def test_input_moving_inside_a_conversion_fails():
@@ -108,20 +109,20 @@ def test_input_moving_inside_a_conversion_fails():
     inside = (table["time"] > 0.4e-6 + 3 * PERIOD + 0.5e-6) & (table["time"] < 0.4e-6 + 3 * PERIOD + 0.6e-6)
     table["vinp"][inside] += 0.01
     with pytest.raises(SimulationError, match="conversion 4: the input moved"):
-        adc_dc.measure(table, VDD)
+        adc_dc.measure(table)
 
 
 def test_too_few_conversions_fail():
     table = waves(INPUTS[:6], [ideal_code(value) for value in INPUTS[:6]])
     with pytest.raises(SimulationError, match="track phases"):
-        adc_dc.measure(table, VDD)
+        adc_dc.measure(table)
 
 
 def test_half_level_bit_fails():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
     table["code3"][:] = VDD / 2
     with pytest.raises(SimulationError, match="not a logic level"):
-        adc_dc.measure(table, VDD)
+        adc_dc.measure(table)
 
 
 def run_module(folder):
@@ -156,7 +157,7 @@ def test_module_fails_on_bad_file(tmp_path, case):
     (tmp_path / adc_dc.WAVES).write_text((CASES / case).read_text())
     done = run_module(tmp_path)
     assert done.returncode != 0
-    assert "expected 18 numbers" in done.stderr
+    assert "expected 19 numbers" in done.stderr
 
 
 def test_module_fails_on_truncated_run(tmp_path):
@@ -171,7 +172,7 @@ def test_first_conversion_left_out_of_current():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
     first = (table["time"] >= 0.4e-6) & (table["time"] < 0.4e-6 + 0.9 * PERIOD)
     table["i_vref"][first] = -30e-6
-    figures, _ = adc_dc.measure(table, VDD)
+    figures, _ = adc_dc.measure(table)
     assert figures["i_vref_ua"] == pytest.approx(2.0, rel=1e-6)
     assert figures["i_analog_ua"] == pytest.approx(12.0, rel=1e-6)
 
@@ -180,7 +181,7 @@ def test_first_conversion_left_out_of_current():
 def test_idle_current_is_read_in_reset(idle, running):
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
     table["i_vdda"] = np.where(table["time"] < 0.4e-6, idle, running)
-    figures, _ = adc_dc.measure(table, VDD)
+    figures, _ = adc_dc.measure(table)
     assert figures["i_idle_vdda_ua"] == pytest.approx(-idle * 1e6, rel=1e-6)
     assert figures["i_idle_analog_ua"] == pytest.approx(-idle * 1e6 + 2.0, rel=1e-6)
     assert figures["i_vdda_ua"] == pytest.approx(-running * 1e6, rel=1e-6)
@@ -189,11 +190,36 @@ def test_idle_current_is_read_in_reset(idle, running):
 def test_idle_window_before_the_record_fails():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS], start=0.1e-6)
     with pytest.raises(SimulationError, match="i_idle window"):
-        adc_dc.measure(table, VDD)
+        adc_dc.measure(table)
 
 
 def test_comparator_clock_in_reset_is_reported():
     table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
-    assert adc_dc.measure(table, VDD)[0]["clkc_reset_max_v"] == 0
+    assert adc_dc.measure(table)[0]["clkc_reset_max_v"] == 0
     table["clkc"][table["time"] < 31.6e-9] = VDD
-    assert adc_dc.measure(table, VDD)[0]["clkc_reset_max_v"] == pytest.approx(VDD)
+    assert adc_dc.measure(table)[0]["clkc_reset_max_v"] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("logic", [1.08, 1.32])
+def test_codes_read_at_the_logic_supply(logic):
+    codes = [ideal_code(value) for value in INPUTS]
+    table = waves(INPUTS, codes)
+    for name in ["sample", "valid", *(f"code{bit}" for bit in range(10))]:
+        table[name] = table[name] * logic / VDD
+    table["vddd"][:] = logic
+    _, found = adc_dc.measure(table)
+    assert [code for _, code in found] == codes
+
+
+def test_code_below_the_logic_supply_fails():
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
+    table["vddd"][:] = 1.9
+    with pytest.raises(SimulationError, match="not a logic level"):
+        adc_dc.measure(table)
+
+
+def test_missing_logic_supply_fails():
+    table = waves(INPUTS, [ideal_code(value) for value in INPUTS])
+    table["vddd"][:] = 0.0
+    with pytest.raises(SimulationError, match="vddd reads"):
+        adc_dc.measure(table)

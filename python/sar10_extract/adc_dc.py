@@ -11,7 +11,7 @@ CONVERSIONS = 8
 BITS = 10
 FULL_SCALE = 2.0  # volts peak-to-peak differential
 COLUMNS = ["time", "sample", "valid", *(f"code{bit}" for bit in range(BITS - 1, -1, -1)),
-           "i_vdda", "i_vref", "vinp", "vinn", "clkc"]
+           "i_vdda", "i_vref", "vinp", "vinn", "clkc", "vddd"]
 READ_DELAY = 10e-9  # after the next track phase starts, code and valid are stable
 INPUT_GUARD = 20e-9
 CYCLES = 16
@@ -49,9 +49,18 @@ def average(time, wave, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
-def conversions(waves, vdd, count=CONVERSIONS):
+def logic_supply(waves):
+    """vddd of the run, which sets the levels of sample, valid and the code; it may differ from vdda."""
+    level = float(np.median(waves["vddd"]))
+    if not 0.5 < level < 2.0:
+        raise SimulationError(f"vddd reads {level:.3f} V")
+    return level
+
+
+def conversions(waves, count=CONVERSIONS):
     """(differential input, code) of each conversion, and the start of every track phase from the first to the one
     after the last conversion."""
+    vdd = logic_supply(waves)
     time = waves["time"]
     starts = rising_edges(time, waves["sample"], vdd / 2)
     if len(starts) < count + 1:
@@ -93,8 +102,8 @@ def supply_currents(waves, start, stop, prefix):
     return {f"{prefix}_vdda_ua": vdda, f"{prefix}_vref_ua": vref, f"{prefix}_analog_ua": vdda + vref}
 
 
-def measure(waves, vdd):
-    found, starts = conversions(waves, vdd)
+def measure(waves):
+    found, starts = conversions(waves)
     inputs, codes = zip(*found)
     figures = best_fit(inputs, codes)
     figures["gain_error_pct"] = abs(1 - figures["gain"]) * 100
@@ -112,9 +121,9 @@ def main():
     runner = post_environment("adc_dc")
     if runner is None:
         return 2
-    folder, vdd = runner
+    folder, _ = runner
     try:
-        figures, found = measure(load(folder / WAVES), vdd)
+        figures, found = measure(load(folder / WAVES))
     except SimulationError as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1

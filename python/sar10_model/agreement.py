@@ -39,7 +39,7 @@ def transistor_codes(env):
     folder = Path(env["dir"]) / "transistors"
     (folder / adc_dc.WAVES).unlink(missing_ok=True)
     run(transistor_deck(env), folder, "adc_dc", timeout_s=TRANSISTOR_TIMEOUT_S)
-    found, _ = adc_dc.conversions(adc_dc.load(folder / adc_dc.WAVES), float(env["vdd"]))
+    found, _ = adc_dc.conversions(adc_dc.load(folder / adc_dc.WAVES))
     return found
 
 

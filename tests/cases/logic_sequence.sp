@@ -1,6 +1,7 @@
 sar10_logic_cosim sequence through two resets and five conversions
 
 .param vdd=1.2
+.param vddd={vdd}
 .lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "sar10_logic.spice"
