@@ -11,6 +11,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# The comparator's schematic is typed out by its generator from the sizes table, which
+# the layout script reads too. The result stays committed, and make test compares it.
+COMPARATOR_SIZES := xschem/sar10_comparator_sizes.txt
+xschem/sar10_comparator.sch: xschem/gen_comparator.py $(COMPARATOR_SIZES)
+	$(PYTHON) xschem/gen_comparator.py --table $(COMPARATOR_SIZES) --output $@
+
 # xschem exits 0 on some failures, so the netlist is checked for its .subckt line.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) build/xschem-home/.xschem

@@ -3,35 +3,34 @@
 
 # DEVICE TABLE
 # Each unit is a separate one-finger device, so that each draws its own mismatch.
-# Columns: sizes (um), units in the layout, nets of terminal a (always away from the
-# gate contact), gate and terminal b, and where b leaves: g toward the gate side, f
-# toward the far side. The d groups are the dummies, gate off and both terminals on
-# the common net of their row, as in the schematic. The second latch PMOS row and
-# every latch NMOS row close with dummies that the schematic does not have, all
-# terminals on the rail, which LVS drops.
+# Sizes and counts come from the sizes table that the schematic generator reads too.
+# Columns: table group, how many units are drawn (its units or dummies column, or a
+# number for layout-only fillers), nets of terminal a (always away from the gate
+# contact), gate and terminal b, and where b leaves: g toward the gate side, f toward
+# the far side. The d groups are the dummies, gate off and both terminals on the
+# common net of their row, as in the schematic. The second latch PMOS row and every
+# latch NMOS row close with dummies that the schematic does not have, all terminals
+# on the rail, which LVS drops.
 set groups {
-    clkp   sg13_lv_pmos 2.0 0.13 3  {vdda clkc clkb}  g
-    tail   sg13_lv_pmos 2.0 0.5  14 {vdda clkb tail}  f
-    inp    sg13_lv_pmos 2.0 0.5  12 {tail inp dn}     g
-    inn    sg13_lv_pmos 2.0 0.5  12 {tail inn dp}     g
-    dpair  sg13_lv_pmos 2.0 0.5  2  {tail vdda tail}  f
-    latpn  sg13_lv_pmos 2.0 0.5  16 {dn outp outn}    g
-    latpp  sg13_lv_pmos 2.0 0.5  16 {dp outn outp}    g
-    dlatpn sg13_lv_pmos 2.0 0.5  1  {dn vdda dn}      f
-    dlatpp sg13_lv_pmos 2.0 0.5  1  {dp vdda dp}      f
-    dlatpv sg13_lv_pmos 2.0 0.5  2  {vdda vdda vdda}  f
-    latnn  sg13_lv_nmos 1.0 1.0  16 {vss outp outn}   g
-    latnp  sg13_lv_nmos 1.0 1.0  16 {vss outn outp}   g
-    dlatn  sg13_lv_nmos 1.0 1.0  8  {vss vss vss}     f
-    rstdn  sg13_lv_nmos 1.0 0.13 1  {vss clkb dn}     f
-    rstdp  sg13_lv_nmos 1.0 0.13 1  {vss clkb dp}     f
-    rston  sg13_lv_nmos 1.0 0.13 1  {vss clkb outn}   f
-    rstop  sg13_lv_nmos 1.0 0.13 1  {vss clkb outp}   f
-    clkn   sg13_lv_nmos 1.0 0.13 3  {vss clkc clkb}   g
+    clkp   clock_p units   {vdda clkc clkb}  g
+    tail   tail    units   {vdda clkb tail}  f
+    inp    pair    units   {tail inp dn}     g
+    inn    pair    units   {tail inn dp}     g
+    dpair  pair    dummies {tail vdda tail}  f
+    latpn  latch_p units   {dn outp outn}    g
+    latpp  latch_p units   {dp outn outp}    g
+    dlatpn latch_p dummies {dn vdda dn}      f
+    dlatpp latch_p dummies {dp vdda dp}      f
+    dlatpv latch_p 2       {vdda vdda vdda}  f
+    latnn  latch_n units   {vss outp outn}   g
+    latnp  latch_n units   {vss outn outp}   g
+    dlatn  latch_n 8       {vss vss vss}     f
+    rstdn  reset   units   {vss clkb dn}     f
+    rstdp  reset   units   {vss clkb dp}     f
+    rston  reset   units   {vss clkb outn}   f
+    rstop  reset   units   {vss clkb outp}   f
+    clkn   clock_n units   {vss clkc clkb}   g
 }
-set cap_size 2.6                 ;# integration capacitors, cap_cmim square
-set cap_units 8                  ;# a side, in two rows of four
-set cap_pitch 4.4
 
 # FLOOR PLAN
 # Rows and routing channels from top to bottom. A row gives its gate side (+1 up,
@@ -56,14 +55,15 @@ set cap_pitch 4.4
 # of a differential pair see the same neighbours. A crosses over on Metal4 and B on
 # Metal5, and each pair is swapped an even number of times, as often each way round.
 # The middle three slots of rows that reach such a channel stay free for the
-# crossover. Clock tracks run over the whole width, with a vss track between them
+# crossover, apart from the pair row's dummies, whose gates stop on the vdda track
+# above it. Clock tracks run over the whole width, with a vss track between them
 # and the latch NMOS.
 set floor {
     channel top        {clkc clkb}
     row clock 1 1.4 1  {ntap clkp clkp clkp - - tail tail tail tail tail tail tail - tail tail tail tail tail tail tail - - - - - ntap}
     channel tail_up    {vdda tail}
     channel tail_down  {vdda tail}
-    row pair -1 1.4 1  {ntap d:dpair inn inp inp inn inp inn inn inp inp inn inn inp - - - inn inp inp inn inn inp inp inn inp inn inn inp d:dpair ntap}
+    row pair -1 1.4 1  {ntap d:dpair inn inp inp inn inp inn inn inp inp inn inn inp d:dpair d:dpair d:dpair inn inp inp inn inn inp inp inn inp inn inn inp d:dpair ntap}
     channel middle     {vdda - inp~inn - - dn~dp}
     row latchpa -1 1.4 -1 {ntap - - - d:dlatpp latpn latpp latpp latpn latpn latpp latpp latpn - - - latpp latpn latpn latpp latpp latpn latpn latpp d:dlatpn - - - ntap}
     channel out_up     {vdda outn~outp}
@@ -112,8 +112,37 @@ drc off
 cellname create $topcell
 load $topcell
 
-foreach {name type w l units nets leave} $groups {
-    dict set group $name [dict create type $type w $w l $l units $units nets $nets leave $leave]
+# SIZES TABLE
+set table_path [file normalize $here/../xschem/sar10_comparator_sizes.txt]
+set handle [open $table_path]
+set number 0
+while {[gets $handle line] >= 0} {
+    incr number
+    set text [string trim [lindex [split $line #] 0]]
+    if {$text eq ""} {
+        continue
+    }
+    if {[llength $text] != 6} {
+        error "$table_path:$number: [llength $text] columns, expected 6"
+    }
+    lassign $text name device w l units dummies
+    foreach value [list $w $l $units $dummies] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "$table_path:$number: not a size or count: $value"
+        }
+    }
+    dict set sizes $name [dict create device $device w $w l $l units $units dummies $dummies]
+}
+close $handle
+
+foreach {name entry count nets leave} $groups {
+    if {![dict exists $sizes $entry]} {
+        error "group $name: no $entry in $table_path"
+    }
+    set spec [dict get $sizes $entry]
+    set units [expr {[string is integer -strict $count] ? $count : [dict get $spec $count]}]
+    dict set group $name [dict create type [dict get $spec device] w [dict get $spec w] \
+        l [dict get $spec l] units $units nets $nets leave $leave]
 }
 
 # Every group must appear in the rows exactly as often as the table says.
@@ -291,47 +320,73 @@ foreach {x places} $spines {
 }
 
 # INTEGRATION CAPACITORS
-# Each side's units sit in two rows of four over its half of the input pair and the
-# latch PMOS, the dn side on the left. The rows straddle the upper dn~dp track: a
-# TopMetal1 bar joins the top plates of a row, a TopMetal1 strip joins the two rows
-# over the second column and drops through TopVia1 to the track between them. The
-# bottom plates of a row are one Metal5 plane, taken down to vss on a Metal4 spine
-# between the third and fourth columns, clear of every MIM. Magic's own rules refuse
-# any Via4 on a bottom plate (MIM.i in its report), the kit's deck accepts it there.
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size doports 0]
-load $topcell
-set plate [expr {$cap_size / 2.0 + 0.6}]
-set columns [expr {$cap_units / 2}]
-set y_vss [track_y reset_up vss 0]
-set index 0
-foreach {net sign} {dn -1 dp 1} {
-    set y_via [track_y middle $net $sign]
-    set rows_y [list [expr {$y_via + 0.8 + $plate}] [expr {$y_via - 0.8 - $plate}]]
-    set first [expr {$sign * (1.6 + $plate)}]
-    set last [expr {$sign * (1.6 + $plate + ($columns - 1) * $cap_pitch)}]
-    foreach y $rows_y {
-        for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$sign * (1.6 + $plate + $column * $cap_pitch)}]
-            box values 0 0 0 0
-            getcell $cap_cell child 0 0 parent $x $y
-            identify C[incr index]_$net
-        }
-        rect metal5 [expr {min($first, $last) - $plate}] [expr {$y - $plate}] \
-            [expr {max($first, $last) + $plate}] [expr {$y + $plate}]
-        rect metal6 [expr {min($first, $last)}] [expr {$y - 0.82}] [expr {max($first, $last)}] [expr {$y + 0.82}]
+# Two rows of units over the input pair and the latch PMOS, straddling the two
+# dn~dp tracks of the middle channel. Each column holds two units of one net, and
+# the columns run dn dp dp dn | dp dn dn dp, common-centroid and mirrored with the
+# sides exchanged like the device rows. A TopMetal1 strip joins a column's top
+# plates and drops through TopVia1 straight onto its net's track in the gap, so a
+# dn column on the left lands on the upper track and its mirror image, a dp column
+# on the right, on the upper track too. The bottom plates of each half row are one
+# Metal5 plane, taken down to vss on a Metal4 spine between the third and fourth
+# columns from the middle. Magic's MIM.i keeps every Via4 0.81 from a MIM, which
+# sets the column pitch.
+set cap_columns {dn dp dp dn dp dn dn dp}
+set cap_pitch 4.6
+set cap_gap 1.1                  ;# gap centre to the Metal5 plane edge
+
+set cint [dict get $sizes cint]
+set cap_w [dict get $cint w]
+set cap_l [dict get $cint l]
+foreach net {dn dp} {
+    set drawn [expr {2 * [llength [lsearch -all $cap_columns $net]]}]
+    if {$drawn != [dict get $cint units]} {
+        error "cint: [dict get $cint units] units of $net in the table, $drawn in the columns"
     }
+}
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_w l $cap_l doports 0]
+load $topcell
 
-    # top plates down to the track
-    set x_via [expr {$sign * (1.6 + $plate + $cap_pitch)}]
-    rect metal6 [expr {$x_via - 0.82}] [lindex $rows_y 1] [expr {$x_via + 0.82}] [lindex $rows_y 0]
-    rect via5 [expr {$x_via - 0.31}] [expr {$y_via - 0.31}] [expr {$x_via + 0.31}] [expr {$y_via + 0.31}]
-    via4 $x_via $y_via
-    via3 $x_via $y_via
-    rect metal4 [expr {$x_via - 0.2}] [expr {$y_via - 0.2}] [expr {$x_via + 0.2}] [expr {$y_via + 0.2}]
-    dict lappend ends middle/$net $x_via
+set plate_x [expr {$cap_w / 2.0 + 0.6}]
+set plate_y [expr {$cap_l / 2.0 + 0.6}]
+set y_upper [track_y middle dn -1]
+set y_lower [track_y middle dn 1]
+set y_gap [expr {($y_upper + $y_lower) / 2.0}]
+set rows_y [list [expr {$y_gap + $cap_gap + $plate_y}] [expr {$y_gap - $cap_gap - $plate_y}]]
+set half [expr {[llength $cap_columns] / 2}]
+set inner [expr {1.6 + $plate_x}]
+set y_vss [track_y reset_up vss 0]
 
-    # bottom plates to vss
-    set x_vss [expr {$sign * (1.6 + $plate + ($columns - 1.5) * $cap_pitch)}]
+# units and top plates
+set index 0
+for {set column 0} {$column < [llength $cap_columns]} {incr column} {
+    set net [lindex $cap_columns $column]
+    if {$column < $half} {
+        set x [expr {-($inner + ($half - 1 - $column) * $cap_pitch)}]
+    } else {
+        set x [expr {$inner + ($column - $half) * $cap_pitch}]
+    }
+    foreach y $rows_y {
+        box values 0 0 0 0
+        getcell $cap_cell child 0 0 parent $x $y
+        identify C[incr index]_$net
+    }
+    rect metal6 [expr {$x - 0.82}] [lindex $rows_y 1] [expr {$x + 0.82}] [lindex $rows_y 0]
+    set y [track_y middle $net $x]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    via4 $x $y
+    via3 $x $y
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    dict lappend ends middle/$net $x
+}
+
+# bottom plates to vss
+set outer [expr {$inner + ($half - 1) * $cap_pitch}]
+foreach sign {-1 1} {
+    foreach y $rows_y {
+        rect metal5 [expr {min($sign * ($inner - $plate_x), $sign * ($outer + $plate_x))}] [expr {$y - $plate_y}] \
+            [expr {max($sign * ($inner - $plate_x), $sign * ($outer + $plate_x))}] [expr {$y + $plate_y}]
+    }
+    set x_vss [expr {$sign * ($inner + 2.5 * $cap_pitch)}]
     foreach y $rows_y {
         via4 $x_vss $y
     }

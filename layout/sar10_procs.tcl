@@ -135,16 +135,19 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # CHECK AND WRITE
-# Magic's own DRC is only printed, because the kit's KLayout deck is the one that judges.
+# The build reads the total line and fails on anything but zero, or on no total.
 proc write_checked {out topcell} {
     global env
     select top cell
     drc on
     drc catchup
+    set total 0
     foreach {why boxes} [drc listall why] {
         puts "magic drc: [llength $boxes] x $why"
         if {[info exists env(LAYOUT_DEBUG)]} { puts $boxes }
+        incr total [llength $boxes]
     }
+    puts "magic drc total: $total"
     file mkdir $out
     gds write $out/$topcell.gds
     puts "wrote $out/$topcell.gds"

@@ -11,11 +11,17 @@ all: layout
 test: rules symmetry
 layout: $(LAYOUTS)
 
+# Magic's own DRC must report a total of zero errors, and a log without the total fails too.
 build/gds/%.gds: layout/%.tcl layout/sar10_procs.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@grep -q '^wrote .*$*.gds' $(@D)/$*.log && test -f $@ || { cat $(@D)/$*.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
+	@count=$$(sed -n 's/^magic drc total: \([0-9][0-9]*\)$$/\1/p' $(@D)/$*.log); \
+	  if [ -z "$$count" ]; then echo "magic reported no DRC total in $(@D)/$*.log"; rm -f $@; exit 1; fi; \
+	  if [ "$$count" != 0 ]; then grep '^magic drc' $(@D)/$*.log; echo "magic drc: $$count errors in $*"; rm -f $@; exit 1; fi
+
+build/gds/sar10_comparator.gds: $(COMPARATOR_SIZES)
 
 # OWN RULE CHECKS
 rules: $(LAYOUTS)

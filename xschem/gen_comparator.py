@@ -5,21 +5,66 @@ import argparse
 import json
 from pathlib import Path
 
-# Unit sizes (um), units a side and the reason for each. Every matched device is a row of separate unit
-# instances, because the kit draws its 2 nm length and 4 nm width mismatch once per instance.
-SIZES = {
-    "clock_p": {"w": 2.0, "l": 0.13, "units": 3},
-    "clock_n": {"w": 1.0, "l": 0.13, "units": 3},
-    "tail": {"w": 2.0, "l": 0.5, "units": 14},
-    "pair": {"w": 2.0, "l": 0.5, "units": 12, "bulk": "vdda"},
-    "latch_p": {"w": 2.0, "l": 0.5, "units": 16, "bulk": "vdda"},
-    "latch_n": {"w": 1.0, "l": 1.0, "units": 16},
-    "reset": {"w": 1.0, "l": 0.13},
-    "cint": {"size": 2.6, "units": 8},
-    # The cell is drawn, so its wiring comes from extraction. For a sizing run on the schematic alone,
-    # give estimated loads here, for example {"dp": 3, "dn": 3, "tail": 3, "outp": 3, "outn": 3, "clkb": 5}.
-    "wire_ff": {},
-}
+TABLE = Path(__file__).with_name("sar10_comparator_sizes.txt")
+COLUMNS = ["group", "device", "w", "l", "units", "dummies"]
+
+DEVICES = {"clock_p": "sg13_lv_pmos", "clock_n": "sg13_lv_nmos", "tail": "sg13_lv_pmos", "pair": "sg13_lv_pmos",
+           "latch_p": "sg13_lv_pmos", "latch_n": "sg13_lv_nmos", "reset": "sg13_lv_nmos", "cint": "cap_cmim"}
+
+# PMOS bulks
+BULK = {"pair": "vdda", "latch_p": "vdda"}
+
+# The cell is drawn, so its wiring comes from extraction. For a sizing run on the schematic alone, give
+# estimated loads in a sizes file, for example {"wire_ff": {"dp": 3, "dn": 3, "tail": 3, "clkb": 5}}.
+WIRE_FF = {}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_table(path=TABLE):
+    """Groups of the sizes table as {group: {device, w, l, units, dummies}}, sizes in um."""
+    groups = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != len(COLUMNS):
+            raise TableError(f"{path}:{number}: {len(fields)} columns, expected {len(COLUMNS)}: {line}")
+        group, device, width, length, units, dummies = fields
+        if group in groups:
+            raise TableError(f"{path}:{number}: group {group} given twice")
+        try:
+            entry = {"device": device, "w": float(width), "l": float(length), "units": int(units),
+                     "dummies": int(dummies)}
+        except ValueError as error:
+            raise TableError(f"{path}:{number}: {error}") from error
+        if entry["w"] <= 0 or entry["l"] <= 0 or entry["units"] < 1 or entry["dummies"] < 0:
+            raise TableError(f"{path}:{number}: sizes and unit counts must be positive: {line}")
+        groups[group] = entry
+    missing = [group for group in DEVICES if group not in groups]
+    if missing:
+        raise TableError(f"{path}: no group {', '.join(missing)}")
+    for group, device in DEVICES.items():
+        if groups[group]["device"] != device:
+            raise TableError(f"{path}: group {group} is a {groups[group]['device']}, the schematic draws a {device}")
+    return groups
+
+
+def load_sizes(path=TABLE, overrides=None):
+    sizes = read_table(path)
+    for group, bulk in BULK.items():
+        sizes[group]["bulk"] = bulk
+    sizes["wire_ff"] = dict(WIRE_FF)
+    for group, entry in (overrides or {}).items():
+        if isinstance(entry, dict) and group in sizes and group != "wire_ff":
+            sizes[group].update(entry)
+        else:
+            sizes[group] = entry
+    return sizes
+
 
 NOTES = {
     "clock": "clock inverter: drives the tail and reset gates. A stronger one was no faster after extraction, "
@@ -37,7 +82,7 @@ NOTES = {
                "latch turns on, so they get area too",
     "reset": "reset NMOS: clear dp, dn, outp and outn within the low half cycle",
     "cint": "integration capacitors: with the tail they set the noise, about 100 fF a side with the junctions of the latch PMOS sources",
-    "dummy": "dummies at both ends of each matched row, gate off, drain and source on the row's common net",
+    "dummy": "dummies at both ends of each matched row and in the pair row's centre, gate off, drain and source on the row's common net",
     "wire": "wire loads of a common-centroid placement of the unit rows",
 }
 
@@ -69,7 +114,7 @@ def devices(sizes):
     for side, gate, drain in (("P", "inp", "dn"), ("N", "inn", "dp")):
         for unit in range(pair["units"]):
             rows.append((f"MIN{side}{unit}", "pmos", pair["w"], pair["l"], drain, gate, "tail", pair["bulk"]))
-    for end in range(2):
+    for end in range(pair["dummies"]):
         dummies.append((f"MDIN{end}", "pmos", pair["w"], pair["l"], "tail", "vdda", "tail", pair["bulk"]))
 
     latch_p = sizes["latch_p"]
@@ -78,25 +123,29 @@ def devices(sizes):
         for unit in range(latch_p["units"]):
             rows.append((f"MLATP{side}{unit}", "pmos", latch_p["w"], latch_p["l"], drain, gate, source, bulk))
         # each side's well is its own, so the dummies sit in it
-        dummies.append((f"MDLATP{side}", "pmos", latch_p["w"], latch_p["l"], source, "vdda" if bulk == "vdda" else source,
-                        source, bulk))
+        for unit in range(latch_p["dummies"]):
+            name = f"MDLATP{side}" if latch_p["dummies"] == 1 else f"MDLATP{side}{unit}"
+            dummies.append((name, "pmos", latch_p["w"], latch_p["l"], source, "vdda" if bulk == "vdda" else source,
+                            source, bulk))
 
     latch_n = sizes["latch_n"]
     for side, drain, gate in (("P", "outp", "outn"), ("N", "outn", "outp")):
         for unit in range(latch_n["units"]):
             rows.append((f"MLATN{side}{unit}", "nmos", latch_n["w"], latch_n["l"], drain, gate, "vss", "vss"))
-    for end in range(2):
+    for end in range(latch_n["dummies"]):
         dummies.append((f"MDLATN{end}", "nmos", latch_n["w"], latch_n["l"], "vss", "vss", "vss", "vss"))
 
     reset = sizes["reset"]
     for net in ("dp", "dn", "outp", "outn"):
-        rows.append((f"MRST{net.upper()}", "nmos", reset["w"], reset["l"], net, "clkb", "vss", "vss"))
+        for unit in range(reset["units"]):
+            name = f"MRST{net.upper()}" if reset["units"] == 1 else f"MRST{net.upper()}{unit}"
+            rows.append((name, "nmos", reset["w"], reset["l"], net, "clkb", "vss", "vss"))
     return rows, dummies
 
 
 def capacitors(sizes):
     cint = sizes["cint"]
-    return [(f"CINT{side.upper()}{unit}", cint["size"], side, "vss")
+    return [(f"CINT{side.upper()}{unit}", cint["w"], cint["l"], side, "vss")
             for side in ("dp", "dn") for unit in range(cint["units"])]
 
 
@@ -110,7 +159,8 @@ def spice(sizes):
     rows, dummies = devices(sizes)
     lines = [f".subckt sar10_comparator {' '.join(PORTS)}"]
     lines += [spice_line(row) for row in rows + dummies]
-    lines += [f"X{name} {plus} {minus} cap_cmim w={size:g}e-6 l={size:g}e-6" for name, size, plus, minus in capacitors(sizes)]
+    lines += [f"X{name} {plus} {minus} cap_cmim w={width:g}e-6 l={length:g}e-6"
+              for name, width, length, plus, minus in capacitors(sizes)]
     lines += [f"XCW{net.upper()} {net} vss cparasitic C={value:g}f" for net, value in sizes["wire_ff"].items()]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -140,9 +190,9 @@ class Sheet:
         self.label(x + 20, y + 30, bottom, 1)
         self.label(x + 20, y, bulk, 1)
 
-    def capacitor(self, name, x, y, size_um, plus, minus):
-        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={size_um:g}e-6\n"
-                          f"l={size_um:g}e-6\nspiceprefix=X\n{CAP_FORMAT}\n}}")
+    def capacitor(self, name, x, y, width_um, length_um, plus, minus):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={width_um:g}e-6\n"
+                          f"l={length_um:g}e-6\nspiceprefix=X\n{CAP_FORMAT}\n}}")
         self.label(x, y - 30, plus, 1)
         self.label(x, y + 30, minus, 1)
 
@@ -155,7 +205,7 @@ class Sheet:
 
 def describe(sizes, group):
     entry = sizes[group]
-    count = f"{entry['units']} units" if "units" in entry else ""
+    count = f"{entry['units']} units" if group != "reset" or entry["units"] > 1 else ""
     if group in ("pair", "latch_p", "latch_n"):
         count += " a side"
     return f"{entry['w']:g}u/{entry['l']:g}u {count}".strip()
@@ -164,7 +214,7 @@ def describe(sizes, group):
 def schematic(sizes):
     sheet = Sheet()
     sheet.text(-460, -760, "SAR10 PMOS-INPUT STRONGARM COMPARATOR", 0.5)
-    sheet.text(-460, -710, "Generated by gen_comparator.py beside this file. Edit the script, not this schematic.", 0.3)
+    sheet.text(-460, -710, "Generated by gen_comparator.py from sar10_comparator_sizes.txt, both beside this file. Edit those, not this schematic.", 0.3)
     sheet.text(-460, -670, "clkc high evaluates, clkc low resets outp, outn, dp and dn to vss.", 0.3)
     for index, (port, symbol) in enumerate(zip(PORTS, ["iopin", "iopin", "ipin", "ipin", "ipin", "opin", "opin"])):
         sheet.lines.append(f"C {{{symbol}.sym}} -440 {-600 + 40 * index} 0 {1 if symbol == 'iopin' else 0} "
@@ -189,7 +239,7 @@ def schematic(sizes):
         y += 260
 
     sheet.text(-100, y - 110, "DUMMIES", 0.3)
-    sheet.text(-100, y - 80, f"{NOTES['dummy']}. MDIN: input pair row ends. MDLATPP, MDLATPN: latch PMOS, "
+    sheet.text(-100, y - 80, f"{NOTES['dummy']}. MDIN: input pair row ends and centre. MDLATPP, MDLATPN: latch PMOS, "
                              "one in each well. MDLATN: latch NMOS row ends. They carry no signal.")
     for index, row in enumerate(dummies):
         sheet.mos(row, 150 * index, y)
@@ -197,9 +247,9 @@ def schematic(sizes):
 
     sheet.text(-100, y - 110, "INTEGRATION CAPACITORS", 0.3)
     cint = sizes["cint"]
-    sheet.text(-100, y - 80, f"{NOTES['cint']}, {cint['units']} cap_cmim units of {cint['size']:g}u x {cint['size']:g}u a side")
-    for index, (name, size, plus, minus) in enumerate(capacitors(sizes)):
-        sheet.capacitor(name, 150 * index, y, size, plus, minus)
+    sheet.text(-100, y - 80, f"{NOTES['cint']}, {cint['units']} cap_cmim units of {cint['w']:g}u x {cint['l']:g}u a side")
+    for index, (name, width, length, plus, minus) in enumerate(capacitors(sizes)):
+        sheet.capacitor(name, 150 * index, y, width, length, plus, minus)
     y += 260
 
     if sizes["wire_ff"]:
@@ -213,12 +263,15 @@ def schematic(sizes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=Path(__file__).with_name("sar10_comparator.sch"))
-    parser.add_argument("--sizes", type=Path, help="JSON file whose groups replace those above, for sizing runs")
+    parser.add_argument("--table", type=Path, default=TABLE, help="sizes table shared with the layout script")
+    parser.add_argument("--sizes", type=Path, help="JSON file whose groups are merged over the table's, for sizing runs")
     parser.add_argument("--spice", action="store_true", help="write the subcircuit as SPICE instead")
     arguments = parser.parse_args()
-    sizes = dict(SIZES)
-    if arguments.sizes:
-        sizes.update(json.loads(arguments.sizes.read_text()))
+    overrides = json.loads(arguments.sizes.read_text()) if arguments.sizes else None
+    try:
+        sizes = load_sizes(arguments.table, overrides)
+    except (OSError, TableError) as error:
+        raise SystemExit(f"gen_comparator: {error}")
     arguments.output.write_text(spice(sizes) if arguments.spice else schematic(sizes))
 
 
