@@ -74,14 +74,19 @@ by up to 5 LSB and which the best-fit DC rows hide as gain (design review M1 and
 
 The comparator and its SR latch are drawn by short Magic Tcl scripts (`layout/sar10_comparator.tcl`,
 `layout/sar10_srlatch.tcl`, with shared procs in `layout/sar10_procs.tcl`). `make` writes their GDS into `build/gds/`.
+The comparator's unit sizes and counts are in `xschem/sar10_comparator_sizes.txt`, which the layout script and the
+schematic generator both read, and `make` types the schematic out again whenever the table or the generator changes.
 Every matched device is a row of separate one-finger units, so the extracted netlist keeps each unit's own mismatch
-draw as the schematic does. The input pair and the latch rows are common-centroid between dummies, each half of a row
-is the mirror image of the other with the sides exchanged, and the two tracks of each differential net swap halves in
-the middle of the cell, so that dp and dn, and outp and outn, carry the same wiring.
+draw as the schematic does. The input pair and the latch rows are common-centroid between dummies, and three more
+dummies fill the centre of the pair row. Each half of a row is the mirror image of the other with the sides exchanged,
+and the two tracks of each differential net swap halves in the middle of the cell, so that dp and dn, and outp and
+outn, carry the same wiring. The integration capacitors are two rows of eight units over the input pair and the latch
+PMOS. Each column holds two units of one net, in the order dn dp dp dn dp dn dn dp, so the two nets are
+common-centroid and mirrored in the same way, and each column drops straight onto its own net's track between the rows.
 
 | Cell | Drawn size | Area | Devices |
 |---|---|---|---|
-| sar10_comparator | 43.20 x 41.79 um | 1805 um2 | 118 transistors in the schematic (6 of them dummies), 16 cap_cmim units |
+| sar10_comparator | 43.20 x 41.79 um | 1805 um2 | 121 transistors in the schematic (9 of them dummies), 16 cap_cmim units |
 | sar10_srlatch | 12.00 x 6.93 um | 83 um2 | 16 transistors |
 
 ![Drawn comparator](doc/img/sar10_comparator.png)
@@ -91,7 +96,8 @@ the middle of the cell, so that dp and dn, and outp and outn, carry the same wir
 The pictures are made by `make images` from the GDS that `make` builds.
 
 Both cells pass the kit's DRC with zero errors and match their schematics in LVS, in `signoff/sar10_comparator.toml`
-(kind analog, capacitance-only extraction). In `signoff/sar10.toml` both cells carry their layout key, so every
+(kind analog, capacitance-only extraction). Magic's own DRC runs as each cell is written, and `make` fails unless its
+total in `build/gds/CELL.log` is zero. In `signoff/sar10.toml` both cells carry their layout key, so every
 comparator row and the converter bench run on the extracted netlists. Three checks of our own run in `make test`:
 
 | Check | What it measures |
@@ -101,7 +107,7 @@ comparator row and the converter bench run on the extracted netlists. Three chec
 | `make symmetry` | dp against dn and outp against outn in the extracted comparator within 1 %, and each clock's coupling to dp or dn at most 0.1 fF |
 
 The planted layout fault (`tests/faults/comparator_clock_spine.patch`) runs the clkb spine over the input pair and the
-dn capacitors. DRC and LVS stay clean, and the balance check fails on it.
+dn and dp tracks between the capacitor rows. DRC and LVS stay clean, and the balance check fails on it.
 
 ## Interface
 
