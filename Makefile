@@ -6,7 +6,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sar10_bootstrap sar10_cdac sar10_comparator sar10_srlatch
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists test sine clean
+.PHONY: all setup netlists test sine datasheet-runs clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -34,6 +34,10 @@ test: all
 # Short transistor sine record at tt, about 80 minutes on one thread, so it stays out of all, test and CI
 sine: all
 	signoff sim benches/sine.toml adc_sine --corner tt --out build/sine
+
+# Datasheet figures that no row holds, at every corner, outside CI
+datasheet-runs: all
+	signoff sim benches/datasheet.toml bootstrap_ron comparator_decision --corner tt,ss,ff --out build/datasheet
 
 clean:
 	rm -rf build

@@ -7,6 +7,9 @@ adc_sine: whole converter on transistors, short coherent sine record from reset 
 * At -40 C the held top plates and the comparator's zero-bias latch nodes have no DC path, and the operating point is
 * singular. 1 Tohm to ground from every node gives it one and leaks 1 pA at 1 V, about 0.0001 LSB over a hold.
 .option rshunt=1e12
+* The logic's code model makes XSPICE cut trtol to 1, which only shrinks the analog steps. trtol 7, as in every block
+* bench, with reltol 1e-3 runs the converter about three times faster (note on the converter bench's time step).
+.option xtrtol=7 reltol=1e-3
 
 .param period=62.5n
 .param release=332.5n

@@ -143,7 +143,8 @@ A fresh machine needs these, all found on PATH or at the default paths below:
 | ngspice 45 with d_cosim | PATH |
 | d_cosim generator (`vlnggen`) | ngspice's own script, `/usr/local/share/ngspice/scripts/vlnggen`; set `VLNGGEN` to move it |
 | Verilator, xschem | PATH |
-| numpy, scipy, pytest | PyPI, installed by `make setup` from `python/requirements.txt` |
+| Magic, netgen, KLayout | PATH; Magic draws the cells and runs its own DRC, netgen and KLayout serve signoff's LVS and DRC |
+| numpy, scipy, pytest, the klayout module | PyPI, installed by `make setup` from `python/requirements.txt`; `make test` imports klayout for the rule scripts |
 | Icarus Verilog, OpenROAD flow scripts | PATH, and `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow |
 | matplotlib | PyPI, only for `doc/plots.py` |
 
