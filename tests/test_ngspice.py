@@ -15,6 +15,11 @@ def test_error_after_blank_line_is_found():
     assert first_error(text).startswith("Error: measure  tt")
 
 
+def test_unknown_command_is_an_error():
+    text = (CASES / "ngspice_no_such_command.log").read_text()
+    assert first_error(text) == "measx: no such command available in ngspice"
+
+
 def test_clean_output_has_no_error():
     assert first_error("\nNo. of Data Rows : 232\n\nok = 1.5e-09\n") == ""
 
@@ -68,13 +73,22 @@ def test_figure_repeated_with_one_value_is_read():
     assert found["t_int"] == [1.41e-9, 1.41e-9]
 
 
+def test_figure_cut_in_its_exponent_raises():
+    text = (CASES / "figure_cut_in_exponent.log").read_text()
+    assert not text.endswith("\n")
+    with pytest.raises(SimulationError, match="cut"):
+        values(text, ["t_int"])
+    assert values(text + "\n", ["t_int"])["t_int"] == [1.41]
+
+
 def test_figure_never_printed_raises():
     with pytest.raises(SimulationError, match="never printed"):
         values("x =\n", ["x"])
 
 
-@pytest.mark.parametrize("name", ["comparator_decision_nan.log", "comparator_decision_inf.log"])
-def test_decision_reader_refuses_nonfinite(name):
+@pytest.mark.parametrize("name", ["comparator_decision_nan.log", "comparator_decision_inf.log",
+                                  "comparator_decision_cut_in_exponent.log"])
+def test_decision_reader_refuses_unreadable_levels(name):
     with pytest.raises(SimulationError):
         comparator.read_decision((CASES / name).read_text(), 1.2)
 

@@ -154,7 +154,8 @@ class Undecided(SimulationError):
     """Both output levels were read, but neither output had won by the time they were taken."""
 
 
-DECISION = re.compile(r"^decision_levels\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+# Both levels and the line end must be printed, so that a reply cut inside its last number is refused.
+DECISION = re.compile(r"^decision_levels[ \t]+(\S+)[ \t]+(\S+)[ \t]*\r?\n", re.MULTILINE)
 
 
 def read_decision(text, vdd):

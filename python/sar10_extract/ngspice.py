@@ -15,7 +15,7 @@ class SimulationError(RuntimeError):
 ERROR_LINE = re.compile(
     r"^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such vector|unable to open|could not find|too (few|many) parameters|undefined parameter|"
-    r"\bfailed!\s*$|is not available or has zero length",
+    r"\bfailed!\s*$|is not available or has zero length|no such command available",
     re.IGNORECASE,
 )
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -85,15 +85,20 @@ def number(word, name="value"):
 
 
 def values(text, names):
-    """{name: [numbers]} of the lines 'name = number'.
+    """{name: [numbers]} of the whole lines 'name = number'.
 
-    A name never printed, printed as no finite number, or printed twice with two values raises, so a list
-    holds one value or repeats of it.
+    A name never printed, printed as no finite number, printed twice with two values or printed without its
+    line end raises, so a list holds one value or repeats of it.
     """
     wanted = {name.lower(): [] for name in names}
-    for line in text.splitlines():
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
         match = VALUE_LINE.match(line)
         if match and match[1].lower() in wanted:
+            # A reply cut inside its last number can leave a prefix that still reads (1.41e-0), so a figure
+            # counts only when its line end was printed too.
+            if index == len(lines) - 1:
+                raise SimulationError(f"{match[1]} = {match[2]}: cut before the end of its line")
             found = wanted[match[1].lower()]
             found.append(number(match[2], match[1]))
             if found[-1] != found[0]:
