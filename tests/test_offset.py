@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -36,6 +37,65 @@ def test_bisection_counts_decisions():
     calls = []
     offset.bisect_offset(lambda differential: calls.append(differential) or differential > 0)
     assert len(calls) == offset.STEPS + 2
+
+
+# TRACKING
+@pytest.mark.parametrize("threshold", [0.3e-3, -0.99e-3, 0.999e-3, -0.2e-6, 1.7e-3, -3.1e-3])
+def test_tracking_finds_known_offset(threshold):
+    calls = []
+    found = offset.track_offset(lambda d: calls.append(d) or d > threshold, 0.0, 1e-3)
+    assert abs(found - threshold) <= offset.RESOLUTION_V / 2 + 1e-12
+    assert (found > 0) == (threshold > 0)
+    assert len(calls) <= 18
+
+
+def test_tracking_costs_one_short_bisection_inside_the_window():
+    calls = []
+    offset.track_offset(lambda d: calls.append(d) or d > 0.4e-3, 0.3e-3, offset.HALF_WIDTH_V)
+    assert len(calls) == math.ceil(math.log2(2 * offset.HALF_WIDTH_V / offset.RESOLUTION_V)) == 6
+
+
+def test_tracking_follows_the_center():
+    found = offset.track_offset(lambda d: d > 5.02e-3, 5.0e-3, 1e-3)
+    assert found == pytest.approx(5.02e-3, abs=offset.RESOLUTION_V / 2)
+
+
+def test_tracking_catches_swapped_sign_and_far_offsets():
+    with pytest.raises(SimulationError):
+        offset.track_offset(lambda d: d < 0.3e-3, 0.0, 1e-3)
+    with pytest.raises(SimulationError, match="widenings"):
+        offset.track_offset(lambda d: d > 0.3, 0.0, 1e-3)
+
+
+def known_offsets(points, rising):
+    """Offsets that move by 2 mV over the common modes, up or down towards the lowest."""
+    low = min(points.values())
+    return {cm: (1 if rising else -1) * 2e-3 * (0.5 - cm) / (0.5 - low) - 0.8e-3 for cm in points.values()}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_common_modes_are_tracked_from_the_top(rising):
+    points = offset.common_modes()
+    truth = known_offsets(points, rising)
+    visited = []
+
+    def decider(cm):
+        visited.append(cm)
+        return lambda differential: differential > truth[cm]
+
+    found = offset.track_common_modes(decider, points)
+    assert visited == sorted(set(visited), reverse=True) and len(visited) == len(points) - 1
+    for label, cm in points.items():
+        assert abs(found[label] - truth[cm]) <= offset.RESOLUTION_V / 2 + 1e-12
+    figures = offset.summarize(found)
+    assert figures["offset_change_all_mv"] == pytest.approx(2.0, abs=0.03)
+    assert figures["offset_cm_10_mv"] == pytest.approx(1.2 if rising else -2.8, abs=0.02)
+
+
+def test_tracking_order_takes_each_common_mode_once():
+    order = offset.tracking_order(offset.common_modes())
+    assert order[:4] == ["0p5", "2", "3", "4"]
+    assert "1" not in order and order[-1] == "10" and order.index("0p05") == order.index("5") - 1
 
 
 # WORST-CASE PICKS
