@@ -47,7 +47,8 @@ XBN0 dn0 0 vdda 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(topp) v(topn) v(sample)
-tran 1n 63.7u
+* The holds are quiet, so the largest step is 10 ns, and the track phases are resolved by the truncation error.
+tran 1n 63.7u 0 10n
 
 * HELD VALUES
 * Each sample is read 100 ns into its hold phase, after the 500 ns falling edge of the first.

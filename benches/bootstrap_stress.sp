@@ -40,7 +40,8 @@ set num_threads=1
 save v(vdda) v(sample) v(vin1) v(vin2) v(top1) v(top2)
 + v(x1.y) v(x1.x) v(x1.g) v(x1.p) v(x1.gd1) v(x1.gd) v(x1.sampleb) v(x1.late_n) v(x1.late_c) v(x1.xdis) v(x1.tee) v(x1.sd) v(x1.nor_mid) v(x1.dis) v(x1.dis_mid)
 + v(x2.y) v(x2.x) v(x2.g) v(x2.p) v(x2.gd1) v(x2.gd) v(x2.sampleb) v(x2.late_n) v(x2.late_c) v(x2.xdis) v(x2.tee) v(x2.sd) v(x2.nor_mid) v(x2.dis) v(x2.dis_mid)
-tran 0.05n 3u 0 0.05n
+* The edges are resolved by the truncation error, so the largest step only has to cover the quiet holds.
+tran 0.05n 3u 0 0.2n
 
 * LARGEST TERMINAL SPAN PER DEVICE
 * The span of a device is its highest terminal minus its lowest at each time point, so it
