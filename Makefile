@@ -37,7 +37,7 @@ sine: all
 
 # Datasheet figures that no row holds, at every corner, outside CI
 datasheet-runs: all
-	signoff sim benches/datasheet.toml bootstrap_ron comparator_decision --corner tt,ss,ff --out build/datasheet
+	signoff sim benches/datasheet.toml bootstrap_ron comparator_input comparator_decision --corner tt,ss,ff --out build/datasheet
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ adc_sine: whole converter on transistors, short coherent sine record from reset 
 * singular. 1 Tohm to ground from every node gives it one and leaks 1 pA at 1 V, about 0.0001 LSB over a hold.
 .option rshunt=1e12
 * The logic's code model makes XSPICE cut trtol to 1, which only shrinks the analog steps. trtol 7, as in every block
-* bench, with reltol 1e-3 runs the converter about three times faster (note on the converter bench's time step).
+* bench, reltol 1e-3 and a 2 ns largest step run the converter about three times faster (note on the converter
+* bench's time step).
 .option xtrtol=7 reltol=1e-3
 
 .param period=62.5n
@@ -53,7 +54,7 @@ xlogic vddd 0 clock_buffered reset_buffered cmp sample_l clkc_en_l
 
 .save v(xcore.sample) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0)
-.tran 0.5n {first + conversions*16*period + 40n}
+.tran 0.5n {first + conversions*16*period + 40n} 0 2n
 
 .control
 set num_threads=1
