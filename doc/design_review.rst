@@ -456,3 +456,90 @@ timing. Case K5 points at a change of the comparator's topology, which is not bu
        It is not built, and it needs this review first.
      - Note on the offset-change attempts. Rows ``dnl``, ``offset_vs_cm`` and ``offset_all_decisions`` stay open
        with their best figures.
+
+Review of the second and third landings
+---------------------------------------
+
+A second review read the landed converter as at a design review, with four measurements of its own beside it. Its
+cases N1 to N8 are below with what this release did about each. Cases N9 and N10 of the same review concern the
+model's DNL against the transistors and the transistor sine record at ss and ff, and are not built in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The offset change over 0.05 to 0.5 V cannot reach 1.0 mV with this comparator. Below about 0.05 V the pair
+       leaves saturation before the latch PMOS turn on, so their threshold mismatch reaches the input at about
+       1 mV/mV against 0.16 at 0.5 V, and 1.0 mV in 8 samples at ff would take about five times every matched area
+       and five times the current, past the analog current row.
+     - high
+     - The row keeps its 1.0 mV limit and carries out_of_reach with three attempts' records in the locked limits.
+       It stays open with its best figures. A latch well on a diode-referenced bias, which cut the latch threshold
+       term by 13 to 17 % in a probe, is left for the DNL work.
+     - ``comparator_offset`` (row ``offset_vs_cm``), printed unmet at every corner. Note on offset drift at low
+       common mode.
+   * - N2
+     - Codes 511 and 512 carry three terms (the bit-pattern kick, the offset change and bit 8 reading short at ff),
+       and no one of them closes the DNL row.
+     - high
+     - Not built in this release. The row stays open with its best figures.
+     - ``model`` (row ``dnl``).
+   * - N3
+     - CI took 81 of its 120 minutes on 8 cores, 42 of them the DAC fault rerunning 24 model runs. A 2-core machine
+       could not land a change.
+     - high
+     - The offset bench tracks its window down the common modes (154 to 71 decisions), the switch benches take a
+       larger step through the holds, the converter bench steps with trtol 7, reltol 1e-3 and a 2 ns largest step,
+       and the model's block runs measure at the resolution the model needs. The DAC fault runs on a project row,
+       ``dnl_nominal``, one model run at ff without mismatch.
+     - The timed clean-clone run of ``.ci/run`` in the README, with each bench's and fault's CPU minutes. Notes on
+       the converter bench's time step, the offset tracking cost, the switch benches' step and the model's
+       parameters.
+   * - N4
+     - The drawn configuration's decision testbench sampled through the switch, which is not drawn, so its row could
+       not run from layout.
+     - medium
+     - A testbench of its own holds each plate on 3.27 pF through 1 Gohm, and the configuration lists only the
+       drawn cells. It reads 7.383 ns at ss, -40 C and 6.518 ns at 125 C.
+     - ``signoff/sar10_comparator.toml``, row ``decision_time``. Note on the decision time on held plates.
+   * - N5
+     - Magic's DRC reported 12 Via4 too close to a MIM, the dn and dp integration capacitors sat on opposite halves
+       of the cell, and the pair row's centre gap left its inner units without a neighbour.
+     - medium
+     - The capacitor columns are 4.6 um apart and interleaved common-centroid, three dummies fill the pair row's
+       centre, and the build fails on a nonzero or missing Magic DRC total. One sizes table feeds the schematic
+       generator and the layout script, so the tail-length fault changes one line.
+     - Kit DRC and LVS in ``signoff/sar10_comparator.toml``, the Magic total in ``make``, ``make symmetry``
+       (dn against dp within 0.10 %). Note on the capacitor matching and Magic's DRC.
+   * - N6
+     - vdda and vddd were never run at opposite ends of their range, though clkc, sample and cmp cross between them
+       with no level shifter.
+     - medium
+     - The converter benches take vddd apart from vdda, and the logic's bridges and the post script follow vddd.
+       Both ways at ss and ff the worst error after best fit is 0.39 to 1.09 LSB, so the whole range is allowed
+       on each supply.
+     - Rows ``supplies_apart_analog_low`` and ``supplies_apart_analog_high`` on ``adc_dc``. Note on the supplies
+       apart.
+   * - N7
+     - A reply cut inside its last number that still parsed was read as a figure, and ngspice's "no such command
+       available" line was not an error.
+     - low
+     - A figure must end its line, and that message is an error line.
+     - pytest cases in ``tests/test_ngspice.py`` and ``tests/test_offset.py``, each of which fails on the earlier
+       reader.
+   * - N8
+     - The README named neither Magic, netgen, KLayout nor the klayout module, the datasheet's switch
+       on-resistance was from an earlier sizing and several of its figures named no run, the sizes lived in two
+       tables, the open items ran to 700 characters, and the model's SystemVerilog reader took a decision_t0 of zero.
+     - low
+     - The README's tool table and ``python/requirements.txt`` name them. ``make datasheet-runs`` measures the
+       switch's on-resistance, the comparator's input capacitance and its current at every corner, and the
+       datasheet names that run. One sizes table (case N5). Each open item is one sentence with its best figures.
+       The SystemVerilog reader refuses a decision_t0 of zero or less.
+     - ``make datasheet-runs``, ``signoff/pending`` and a pytest case on the model's reader.

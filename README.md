@@ -171,10 +171,10 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 
 | Bench | Kind | Prints |
 |---|---|---|
-| adc_dc | deck with the logic in d_cosim, post script | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua over conversions 2 to 8, i_idle_analog_ua in reset, clkc_reset_max_v |
+| adc_dc | deck with the logic in d_cosim, post script; vddd follows vdda unless a row sets it | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua over conversions 2 to 8, i_idle_analog_ua in reset, clkc_reset_max_v |
 | comparator_offset | Python command, one ngspice session a run | offset at 0.05 V, 0.5 V and each decision common mode, offset_change_mv, offset_change_all_mv |
 | comparator_noise | Python command, `.noise` along the integration | noise at 0.5 V and at the last decision's common mode, noise_mv (estimate) |
-| comparator_decision | deck, top plates sampled on 3.27 pF through the switch | t_decision_ns, worse of both common-mode ends and polarities, i_comparator_ua |
+| comparator_decision | deck, top plates sampled on 3.27 pF through the switch; in `signoff/sar10_comparator.toml` the plates are held on 3.27 pF through 1 Gohm without the switch | t_decision_ns, worse of both common-mode ends and polarities, i_comparator_ua |
 | comparator_kickback | deck, top plates sampled at a real conversion's levels | kickback_lsb during integration |
 | bootstrap_sine | deck, post script | thd_dbc, hd2_dbc, hd3_dbc, sfdr_db |
 | bootstrap_hold | deck | droop_lsb, worst of six held tops |
@@ -184,6 +184,10 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 | model_agreement | Python command: the adc_dc deck on transistors, then the same block runs and the model with noise off | each pair of codes, max_code_diff_lsb |
 | logic | make targets, no corners | reset_unknown_outputs (Icarus), bench_failures (self-checking bench around the model) |
 | flow | `flow/run_flow.sh`, no corners | worst_setup_slack_ns, worst_hold_slack_ns, route_violations |
+
+`make datasheet-runs` runs three more benches of `benches/datasheet.toml` at tt, ss and ff for figures that no row
+holds: the switch's on-resistance over the input range (`bootstrap_ron`), the comparator's input capacitance in reset
+(`comparator_input`) and the comparator's current at ten decisions a microsecond (`comparator_decision`).
 
 The whole of `.ci/run` took 81 minutes on 8 cores in the run of e3ac1ef, above the 30 minutes that CI aims at. The converter configuration's specification rows took 37 minutes and its planted faults 42, most of that the DAC fault, whose inl row reruns 24 model runs, two at a time.
 
