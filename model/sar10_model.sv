@@ -303,10 +303,10 @@ module sar10_model #(
 
     // Interpolation needs ordered grids, and the noise and kT/C terms need a positive root.
     task automatic check_parameters(string path);
-        if (vref <= 0.0 || temperature < 0.0 || ctop[P] <= 0.0 || ctop[N] <= 0.0)
-            $fatal(1, "sar10_model: %s: vref and ctop must be positive and temperature not negative", path);
-        if (decision_t0 < 0.0 || decision_tau < 0.0)
-            $fatal(1, "sar10_model: %s: decision_t0 and decision_tau must not be negative", path);
+        if (vref <= 0.0 || temperature <= 0.0 || ctop[P] <= 0.0 || ctop[N] <= 0.0)
+            $fatal(1, "sar10_model: %s: vref, temperature and ctop must be positive", path);
+        if (decision_t0 <= 0.0 || decision_tau <= 0.0)
+            $fatal(1, "sar10_model: %s: decision_t0 and decision_tau must be positive", path);
         for (int k = 1; k <= 10; k++)
             if (noise_rms[k] < 0.0)
                 $fatal(1, "sar10_model: %s: noise_%0d is negative", path, k);

@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 
 from sar10_extract.ngspice import SimulationError
+from sar10_model import parameters
+from sar10_model.parameters import ParameterError
 from sar10_model.record import (CODES, RAMP_CONVERSIONS, SINE_CONVERSIONS, SINE_CYCLES, code_density,
                                 linearity_figures, read_record, sine_figures)
 from sar10_model.simulate import BINARY, dc_codes, model_figures, run_record
@@ -15,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_ideal.params"
 EXAMPLE = CASES / "model_example.params"
+T0_ZERO = CASES / "model_decision_t0_zero.params"
 ICARUS = ROOT / "build" / "model" / "sar10_model_tb.vvp"
 LSB = 1.0 / 512
 IDEAL_SNDR_DB = 6.02 * 10 + 1.76 - 1.0  # -1 dBFS sine on a 10-bit quantiser
@@ -326,6 +329,8 @@ def broken_files():
         "two_spaces": text.replace("vref 1.", "vref  1."),
         "capital": text.replace("vref 1.", "Vref 1."),
         "cm_rising": text.replace("cm_2 2.5", "cm_2 7.5"),
+        "decision_t0_zero": T0_ZERO.read_text(),
+        "decision_tau_zero": text.replace("decision_tau 1.000000000e-15", "decision_tau 0.000000000e+00"),
         "empty": "",
     }
 
@@ -338,7 +343,7 @@ def test_bad_parameter_file_stops_verilator(tmp_path, case):
         run_record(path, "sine", tmp_path, noise=False)
 
 
-@pytest.mark.parametrize("case", ["missing", "repeated", "nan", "cut_exponent"])
+@pytest.mark.parametrize("case", ["missing", "repeated", "nan", "cut_exponent", "decision_t0_zero"])
 def test_bad_parameter_file_stops_icarus(tmp_path, case):
     if not ICARUS.is_file():
         pytest.fail(f"{ICARUS} missing, run make first")
@@ -350,6 +355,15 @@ def test_bad_parameter_file_stops_icarus(tmp_path, case):
                            f"+out={tmp_path / 'out.txt'}"], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert not (tmp_path / "out.txt").exists() or "end" not in (tmp_path / "out.txt").read_text()
+
+
+def test_both_readers_refuse_a_zero_decision_time(tmp_path):
+    with pytest.raises(ParameterError, match="decision_t0"):
+        parameters.read(T0_ZERO)
+    assert parameters.read(IDEAL)["decision_t0"] > 0
+    assert read_parameters(T0_ZERO) == read_parameters(IDEAL) | {"decision_t0": 0.0}
+    with pytest.raises(SimulationError, match="decision_t0"):
+        run_record(T0_ZERO, "sine", tmp_path, noise=False)
 
 
 def test_example_parameter_file_has_every_name():
