@@ -14,14 +14,22 @@ def noise_seed(env):
     return int(seed) if seed else 1
 
 
+def write_seconds(path, timer):
+    """CPU and wall seconds of each part of the run, for the cost table of the model parameters."""
+    lines = [f"{name} {timer.cpu_seconds[name]:.2f} {timer.seconds[name]:.2f}\n" for name in timer.seconds]
+    Path(path).write_text("part cpu_s wall_s\n" + "".join(lines))
+
+
 def main():
     try:
         env = environment()
         folder = Path(env["dir"])
-        values = blocks.measure(env)
+        timer = blocks.Timer()
+        values = blocks.measure(env, timer=timer)
         path = folder / "model.params"
         parameters.write(path, values)
-        figures = simulate.model_figures(path, folder / "records", seed=noise_seed(env))
+        figures = timer.part("records", simulate.model_figures, path, folder / "records", noise_seed(env))
+        write_seconds(folder / "seconds.txt", timer)
         sources, sndr_budget = budget(values)
     except (SimulationError, parameters.ParameterError) as error:
         print(f"model: {error}", file=sys.stderr)

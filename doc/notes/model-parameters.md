@@ -1,6 +1,6 @@
 # Model parameters from block runs
 
-The real-number model takes its parameters from block simulations that the model bench runs itself, at the corner and mismatch sample that the bench runner hands it, through its header and netlist. `python -m sar10_model.blocks` runs them, writes `model.params` in the run folder and prints summary figures with the seconds of each part. Nothing is cached between benches. Every deck runs on one ngspice thread, reads every value through a checked `meas` or a wrdata file and the strict reader of sar10_extract.ngspice, and a failed run or reading exits non-zero. The comparator and SR latch are the extracted cells, as in every other bench of the configuration. The switch and the arrays run from their netlists. Kit buffers on a vddd supply drive the sample clock, the bit inputs and clkc.
+The real-number model takes its parameters from block simulations that the model bench runs itself, at the corner and mismatch sample that the bench runner hands it, through its header and netlist. Each block's runs have a module of their own in `sar10_model` (`steps`, `sampled_error`, `leakage`, `kick`, `kick_pattern`, `offsets`, `decision_time` and `noise`), the deck parts they share are in `deck`, and the offset tracking is in `offset_tracking`. `python -m sar10_model.blocks` runs them all, writes `model.params` in the run folder and prints summary figures with the seconds of each part. The model bench writes the CPU and wall seconds of each part to `seconds.txt` in its run folder. Nothing is cached between benches. Every deck runs on one ngspice thread, reads every value through a checked `meas` or a wrdata file and the strict reader of sar10_extract.ngspice, and a failed run or reading exits non-zero. The comparator and SR latch are the extracted cells, as in every other bench of the configuration. The switch and the arrays run from their netlists. Kit buffers on a vddd supply drive the sample clock, the bit inputs and clkc.
 
 Note that a mismatch sample draws each instance in the order the deck parses it. The comparator testbenches of the offset, noise and decision-time parts are those of the comparator benches, so they draw the same comparator as those benches at the same sample. The p and n switches and arrays of the other parts are the bench's own instances, so they are one draw of the sample's statistics and not the draw that the converter bench gets.
 
@@ -11,9 +11,9 @@ Note that a mismatch sample draws each instance in the order the deck parses it.
 | step_p_i, step_n_i | both switches with the 1 kohm source at 1.0 V, both arrays, the comparator in reset with its SR latch | track 250 ns, hold, then bits 8 to 0 rise one at a time 40 ns apart on both sides, and each plate is read 2 ns before the next bit |
 | ctop_p, ctop_n | the same run | a known charge, 2 uA for 10 ns (20 fC), into each held plate before bit 8, divided by the plate's rise |
 | cm_k | from the figures | cm_1 is 0.5 V plus the mean c0 of the two sampled-error fits, and each later decision lowers the mean by a quarter of the sum of that bit's two steps |
-| offset_k | comparator, SR latch and buffer, stiff sources through 100 ohm (the offset bench's testbench) | bisection over noiseless decisions at each cm_k, each window centred on the previous decision's offset |
-| noise_k | the noise bench's two circuits | the estimate of the noise bench at each cm_k |
-| decision_t0, decision_tau | the offset testbench with a 40 ns clock | five evaluations at cm_10 plus the lift of code 511's pattern at decision 10, with the offset interpolated there plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 (note on the lifted common mode) |
+| offset_k | comparator, SR latch and buffer, stiff sources through 100 ohm (the offset bench's testbench) | bisection over noiseless decisions at cm_1 to cm_6 and cm_10, each window centred on the previous measured offset, and offset_7 to offset_9 linear in common mode between cm_6 and cm_10 |
+| noise_k | the noise bench's two circuits | the estimate of the noise bench at cm_1, cm_2, cm_4 and cm_10, and the others linear in common mode between them |
+| decision_t0, decision_tau | the offset testbench with a 20 ns clock | five evaluations at cm_10 plus the lift of code 511's pattern at decision 10, with the offset interpolated there plus -10, +1, -1, +10 and -10 mV in turn, timed from clkc through vdd/2 to q or qb through vdd/2 (note on the lifted common mode) |
 | sample_*_c0 to c3, s0 to s2 | both switches with the 1 kohm source, both arrays with every bit low | held plate 10 ns after the fall of `sample` minus the source at that fall, at 32 instants, fitted by least squares |
 | leak_p_I_J, leak_n_I_J | 15 switches a side, each plate on a source at its level | mean current over the hold into the plate source, plus the comparator's input current, over ctop of that side |
 | kick_bit_i_at_k, lift_bit_i_at_k, kick_n_bit_i_at_k, lift_n_bit_i_at_k, lift_at_k | comparator, SR latch and buffer on both real arrays, plates at cm_k on 1 Gohm for k of 2, 3, 4, 7 and 10, every bit at vref and then each bit i switched before decision k alone at vss, first on the p array and then on the n array | the kick as for kick_I_J and the common mode of the plates averaged over the same window, less its value 0.3 ns before clkc (the lift), each bit's change of both from its value with every bit at vref, and that lift itself (notes on the bit-pattern kick against common mode and on the lifted common mode) |
@@ -26,11 +26,11 @@ The sampling instant of the fit is `sample` (the output of the kit buffer that d
 - Steps are read with the plates sampled at 1.0 V, so every bit can fall in turn and the plate ends near 20 mV. A plate sampled at 0.5 V is driven below vss by bit 6 (note on steps below ground).
 - ctop comes from a known charge and not from a small-signal run, because a held plate has no operating point of its own. The ideal current source is a probe on the plate and carries nothing between blocks.
 - The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 11.2 us record, with a rising zero crossing at the envelope's peak. At its 32 instants the p side covers 0.01 to 0.99 V and -1.42 to +1.42 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). Each instant tracks for 250 ns, as the converter does, and holds for 100 ns. A 100 ns track missed most of the switch's third-order distortion (note on the sampled-error track time). The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
-- Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources.
-- Offsets use a window of +-16 mV at cm_1 and +-1 mV around the previous offset after that, and stop at 40 uV. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. That costs 10 decisions at cm_1 and 6 at each later one, 64 in all. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
-- Noise is the noise bench's estimate at each cm_k, with both of its circuits kept loaded in two ngspice sessions and the transients stopped at 4 ns once the window has closed 1 ns before the stop (at 8 ns, and at the noise bench's 15 ns, where it closes later). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
-- Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
-- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff.
+- Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources. Most of the mean comes from the first 70 ns of the hold, where the switch's inner nodes settle after turn-off, so the window is not shortened. The run takes a 5 ns largest step, which against 2 ns moved no rate by more than 1 V/s at tt sample 1 and 1.4 V/s at ff sample 1.
+- Offsets use a window of +-8 mV at cm_1 and +-0.25 mV around the previous offset after that, and stop at 40 uV. Both widths are a 31.25 uV cell times a power of two, so a window that brackets the offset ends in the cell that the earlier +-16 mV and +-1 mV windows gave, with one decision fewer at cm_1 and two fewer at each later common mode. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. Decisions 7 to 9 lie within 7 mV of cm_10, so their offsets are taken linearly in common mode between cm_6 and cm_10. Over the parameter files of tt and ff samples 1 and 2 of 94b680f that reads them within 18 uV of their own bisection, and the model gives the same sndr, sfdr, dnl and inl to the fourth decimal with them. That makes 9 decisions at cm_1 and 4 at each of the other six, 33 in all. Each decision runs to 8 ns and again to 14 and 30 ns only while the outputs are still apart by less than vdd/2. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
+- Noise is the noise bench's estimate at cm_1, cm_2, cm_4 and cm_10, with both of its circuits kept loaded in two ngspice sessions. The other decisions are taken linearly in common mode between those. All ten measured at tt sample 1 of 94b680f read decisions 5 to 9 that way within 0.3 % and decision 3 within 1.3 %. The integration testbench clocks at 0.3 ns in place of 1 ns and skips the direct Newton attempt of its operating point, which left the measured noise within 0.01 %. Its transients stop at 2.3 ns once the window has closed 1 ns before the stop (at 3.3, 7.3 and 14.3 ns where it closes later, the noise bench's 3, 4, 8 and 15 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
+- Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The clock runs at 20 ns with 10 ns high, where a 40 ns clock with 20 ns high read t0 0.1 % and tau 0.3 % higher at tt sample 1. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
+- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff. Each evaluation first runs to 3 ns, about 1 ns after the outputs trip at tt, and only one whose outputs have not tripped runs again to 16 ns. In the bit-pattern tables every evaluation after the first at a common mode stops 0.3 ns after that first one's trip. The stop leaves the kicks the same to the last printed digit, because the time steps up to it are the same. The kick decks keep their solver settings and clock, because changing either moved the lift tables at ff (note on the bit-pattern lift and the operating point).
 
 ## Cost
 
