@@ -9,7 +9,8 @@ from sar10_model.deck import READ_PREFIX, head, read_values
 KICK_V = (0.0, 0.25, 0.5, 0.75, 1.0)
 PLATE_WL = "w=46.7u l=46.7u"
 # The outputs trip within 1 ns of clkc at tt, so a short run sees nearly every window close. A point that did not
-# trip runs again to the long stop, so that a slow evaluation is not taken for none.
+# trip runs again to the long stop, so that a slow evaluation is not taken for none. A run that stops before the
+# outputs have latched moves the next run's lift (note on the bit-pattern lift and the operating point).
 STOP_NS = 3
 LONG_STOP_NS = 16
 SUM_V = 1.25

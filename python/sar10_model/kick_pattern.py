@@ -6,8 +6,6 @@ from sar10_extract import comparator
 from sar10_extract.ngspice import SimulationError
 from sar10_model import kick, parameters
 
-TRIP_MARGIN_NS = 0.3
-
 
 def held_arrays():
     """Both arrays, each bit on its own source (vbpI and vbnI, 0 for vref)."""
@@ -38,16 +36,14 @@ def measure(env, common_modes):
     try:
         for k in parameters.KICK_DECISIONS:
             cm = common_modes[k]
-            base_kick, bases[k], trip = kick.evaluate(session, cm, cm)
-            # A single bit moves the trip by picoseconds, so the others stop shortly after the base's trip.
-            stop_ns = min(kick.STOP_NS, trip * 1e9 + TRIP_MARGIN_NS)
+            base_kick, bases[k], _ = kick.evaluate(session, cm, cm)
             kicks[k], lifts[k] = {side: {} for side in parameters.SIDES}, {side: {} for side in parameters.SIDES}
             # Only bits switched before decision k are measured there, on each array, because no conversion
             # reaches decision k with a later bit at vss.
             for side in parameters.SIDES:
                 for bit in parameters.switched_bits(k):
                     session.command([f"alter vb{side}{bit} dc={vdd:.6f}"])
-                    change, lift, _ = kick.evaluate(session, cm, cm, stop_ns)
+                    change, lift, _ = kick.evaluate(session, cm, cm)
                     session.command([f"alter vb{side}{bit} dc=0"])
                     kicks[k][side][bit] = change - base_kick
                     lifts[k][side][bit] = lift - bases[k]

@@ -29,6 +29,11 @@ from 0.795 to 0.734 LSB. A session of the bit-pattern runs up to decision 7 on t
 94b680f, repeats -2.573 mV exactly, both with the 16 ns stop and with the 3 ns one. Sample 2 moved by as much in
 common mode and kept every table entry within 0.1 uV.
 
+The stop of each run matters too once it falls before the outputs have latched. Stopping every single-bit run 0.3 ns
+after the trip of the first run at its common mode, about 2.2 ns in place of 3 ns, left every cm_k as it was and
+moved `lift_bit_6_at_4` at ff sample 2 by 0.20 mV, and the model bench moved DNL there from 0.581 to 0.635 LSB.
+Runs stopped at 3 ns, where the outputs have latched, repeat the 16 ns runs on all four samples at tt and ff.
+
 ## Cause
 
 Not traced to a node. Either change alone gives the same other answer, and the last row shows that the block runs'
@@ -42,6 +47,6 @@ the scatter between neighbouring decisions that the note on the n array's own ta
 
 The kick decks keep their solver settings, clock and order of evaluations, and the steps and sampled-error runs keep
 their time steps, so that every cm_k and with it every table repeats the earlier runs to the last printed digit.
-Only the kick decks' stop was moved, which gives the same numbers. The dependence itself is
+Only the kick decks' stop was moved, to 3 ns, which gives the same numbers. The dependence itself is
 left open. A measurement of the lift that does not depend on the solver's start would need each plate's operating
 point pinned, which changes the deck and so the tables, and it has to go through the model bench at every corner.
