@@ -55,28 +55,20 @@ class FakeSession:
         return self.answers[stop]
 
 
-EVALUATED = "got_kick = -5.4e-3\ngot_lift = 2.9e-2\ngot_trip = 1.87e-9\n"
+EVALUATED = "got_kick = -5.4e-3\ngot_lift = 2.9e-2\n"
 NONE = "echo no_evaluation\nno_evaluation\n"
 
 
 def test_evaluate_stops_short_when_the_outputs_trip():
     session = FakeSession({kick.STOP_NS: EVALUATED})
-    assert kick.evaluate(session, 0.25, 0.5) == (-5.4e-3, 2.9e-2, 1.87e-9)
+    assert kick.evaluate(session, 0.25, 0.5) == (-5.4e-3, 2.9e-2)
     assert session.stops == [kick.STOP_NS]
 
 
 def test_evaluate_runs_to_the_long_stop_before_calling_a_point_dead():
     late = FakeSession({kick.STOP_NS: NONE, kick.LONG_STOP_NS: EVALUATED})
-    assert kick.evaluate(late, 0.25, 0.5) == (-5.4e-3, 2.9e-2, 1.87e-9)
+    assert kick.evaluate(late, 0.25, 0.5) == (-5.4e-3, 2.9e-2)
     assert late.stops == [kick.STOP_NS, kick.LONG_STOP_NS]
     assert kick.evaluate(FakeSession({kick.STOP_NS: NONE, kick.LONG_STOP_NS: NONE}), 1.0, 0.25) is None
     with pytest.raises(SimulationError, match="did not evaluate"):
         kick.evaluate(FakeSession({kick.STOP_NS: NONE, kick.LONG_STOP_NS: NONE}), 0.5, 0.5)
-
-
-def test_evaluate_takes_the_stop_it_is_given_and_needs_the_trip():
-    session = FakeSession({2.2: EVALUATED})
-    assert kick.evaluate(session, 0.01, 0.01, 2.2)[2] == pytest.approx(1.87e-9)
-    assert session.stops == [2.2]
-    with pytest.raises(SimulationError):
-        kick.evaluate(FakeSession({kick.STOP_NS: "got_kick = -5.4e-3\ngot_lift = 2.9e-2\n"}), 0.01, 0.01)

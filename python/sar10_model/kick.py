@@ -41,7 +41,6 @@ def commands(vp, vn, stop_ns):
         "let lift = during_common - base_common",
         f"echo {READ_PREFIX}kick = $&kick",
         f"echo {READ_PREFIX}lift = $&lift",
-        f"echo {READ_PREFIX}trip = $&trip",
         "else",
         "echo no_evaluation",
         "end",
@@ -65,18 +64,12 @@ def read(text, vp, vn):
     return found["kick"], found["lift"]
 
 
-def trip_time(text):
-    """Instant (s) at which the mean output left 0.1 vdd in an evaluation that commands() ran."""
-    return read_values(text, ["trip"])["trip"]
-
-
-def evaluate(session, vp, vn, stop_ns=STOP_NS):
-    """(kick, lift, trip) of one evaluation, or None as read() gives it, run to the long stop only if needed."""
-    text = session.command(commands(vp, vn, stop_ns))
+def evaluate(session, vp, vn):
+    """(kick, lift) of one evaluation, or None as read() gives it, run to the long stop only if needed."""
+    text = session.command(commands(vp, vn, STOP_NS))
     if not evaluated(text):
         text = session.command(commands(vp, vn, LONG_STOP_NS))
-    found = read(text, vp, vn)
-    return None if found is None else found + (trip_time(text),)
+    return read(text, vp, vn)
 
 
 def points():

@@ -36,14 +36,14 @@ def measure(env, common_modes):
     try:
         for k in parameters.KICK_DECISIONS:
             cm = common_modes[k]
-            base_kick, bases[k], _ = kick.evaluate(session, cm, cm)
+            base_kick, bases[k] = kick.evaluate(session, cm, cm)
             kicks[k], lifts[k] = {side: {} for side in parameters.SIDES}, {side: {} for side in parameters.SIDES}
             # Only bits switched before decision k are measured there, on each array, because no conversion
             # reaches decision k with a later bit at vss.
             for side in parameters.SIDES:
                 for bit in parameters.switched_bits(k):
                     session.command([f"alter vb{side}{bit} dc={vdd:.6f}"])
-                    change, lift, _ = kick.evaluate(session, cm, cm)
+                    change, lift = kick.evaluate(session, cm, cm)
                     session.command([f"alter vb{side}{bit} dc=0"])
                     kicks[k][side][bit] = change - base_kick
                     lifts[k][side][bit] = lift - bases[k]
