@@ -34,6 +34,10 @@ after the trip of the first run at its common mode, about 2.2 ns in place of 3 n
 moved `lift_bit_6_at_4` at ff sample 2 by 0.20 mV, and the model bench moved DNL there from 0.581 to 0.635 LSB.
 Runs stopped at 3 ns, where the outputs have latched, repeat the 16 ns runs on all four samples at tt and ff.
 
+The model bench runs of this note are `signoff sim signoff/sar10.toml model --corner C --samples 2` on working copies
+of this branch, the first two before 64c01b8 and the last between 64c01b8 and 27ffcdd, each against 94b680f. The
+single evaluations are sessions of the block runs' own deck on the header of those runs.
+
 ## Cause
 
 Not traced to a node. Either change alone gives the same other answer, and the last row shows that the block runs'

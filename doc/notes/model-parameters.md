@@ -28,30 +28,69 @@ The sampling instant of the fit is `sample` (the output of the kit buffer that d
 - The sampled-error source is a 489 kHz sine whose amplitude swells from zero to 0.49 V and back over the 11.2 us record, with a rising zero crossing at the envelope's peak. At its 32 instants the p side covers 0.01 to 0.99 V and -1.42 to +1.42 V/us, and the n side the same with the opposite sign. A sum of a slow and a fast sine left 0.12 mV of residual (note on the sampled-error residual). Each instant tracks for 250 ns, as the converter does, and holds for 100 ns. A 100 ns track missed most of the switch's third-order distortion (note on the sampled-error track time). The held value is read 10 ns after the fall, where leakage has moved the plate by less than 12 uV at ff.
 - Leakage is read as the current that a source at the plate's level takes, so every grid point sits exactly on its levels and no run waits for a droop to build up. The input moves from the plate's level to its own within 10 ns of the switch opening, and the mean runs from 520 to 1250 ns. cap_cmim has no leakage path, so the arrays are left out of this run. The comparator's input current in reset comes from a DC sweep of both inputs over the leak_vtop grid, because 15 comparators in the transient tripled the run and changed no rate by more than 0.1 %. At ff and 0.25 V a free plate on its own array droops at -1183 V/s with the input at 0.25 V and -1162 V/s with it at 1.0 V, against -1194 and -1112 V/s from the sources. Most of the mean comes from the first 70 ns of the hold, where the switch's inner nodes settle after turn-off, so the window is not shortened. The run takes a 5 ns largest step, which against 2 ns moved no rate by more than 1 V/s at tt sample 1 and 1.4 V/s at ff sample 1.
 - Offsets use a window of +-8 mV at cm_1 and +-0.25 mV around the previous offset after that, and stop at 40 uV. Both widths are a 31.25 uV cell times a power of two, so a window that brackets the offset ends in the cell that the earlier +-16 mV and +-1 mV windows gave, with one decision fewer at cm_1 and two fewer at each later common mode. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. Decisions 7 to 9 lie within 7 mV of cm_10, so their offsets are taken linearly in common mode between cm_6 and cm_10. Over the parameter files of tt and ff samples 1 and 2 of 94b680f that reads them within 18 uV of their own bisection, and the model gives the same sndr, sfdr, dnl and inl to the fourth decimal with them. That makes 9 decisions at cm_1 and 4 at each of the other six, 33 in all. Each decision runs to 8 ns and again to 14 and 30 ns only while the outputs are still apart by less than vdd/2. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
-- Noise is the noise bench's estimate at cm_1, cm_2, cm_4 and cm_10, with both of its circuits kept loaded in two ngspice sessions. The other decisions are taken linearly in common mode between those. All ten measured at tt sample 1 of 94b680f read decisions 5 to 9 that way within 0.3 % and decision 3 within 1.3 %. The integration testbench clocks at 0.3 ns in place of 1 ns and skips the direct Newton attempt of its operating point, which left the measured noise within 0.01 %. Its transients stop at 2.3 ns once the window has closed 1 ns before the stop (at 3.3, 7.3 and 14.3 ns where it closes later, the noise bench's 3, 4, 8 and 15 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
+- Noise is the noise bench's estimate at cm_1, cm_2, cm_4 and cm_10, with both of its circuits kept loaded in two ngspice sessions. The other decisions are taken linearly in common mode between those. Against all ten as 94b680f measured them at tt and ff samples 1 and 2, decisions 5 to 9 read that way within 0.3 % and decision 3 within 2.0 %. The integration testbench clocks at 0.3 ns in place of 1 ns and skips the direct Newton attempt of its operating point, which left the measured noise within 0.01 %. Its transients stop at 2.3 ns once the window has closed 1 ns before the stop (at 3.3, 7.3 and 14.3 ns where it closes later, the noise bench's 3, 4, 8 and 15 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
 - Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The clock runs at 20 ns with 10 ns high, where a 40 ns clock with 20 ns high read t0 0.1 % and tau 0.3 % higher at tt sample 1. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
 - The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff. Each evaluation first runs to 3 ns, about 1 ns after the outputs trip at tt, and only one whose outputs have not tripped runs again to 16 ns. The stop leaves the kicks the same to the last printed digit, because the time steps up to it are the same and the outputs have latched by then. The kick decks keep their solver settings and clock, because changing either moved the lift tables at ff (note on the bit-pattern lift and the operating point).
 
 ## Cost
 
-Seconds of each part on one ngspice thread at one corner without mismatch, from `signoff sim signoff/sar10.toml model_parameters --corner C` (tt and ff ran side by side, ss beside `make test`):
+The CPU seconds of each part below are those of the Python process and the ngspice runs it ended, as the model bench
+writes them to `seconds.txt`. Before is 94b680f with that timer added in a scratch clone, after is 27ffcdd. Both ran
+side by side, each as `signoff sim signoff/sar10.toml model --corner tt --samples 0 -j 1`, because on this shared
+machine the same part of the same code took up to 37 % more CPU time in one run than in another.
 
-| Part | tt | ss | ff |
+| Part | Before (s) | After (s) | Change |
 |---|---|---|---|
-| steps and ctop | 10.5 | 10.8 | 10.7 |
-| sampled error | 28.4 | 28.7 | 28.1 |
-| leakage | 14.1 | 15.1 | 14.0 |
-| kick | 10.9 | 10.7 | 9.5 |
-| kick of the bit pattern (26 evaluations on the arrays) | 31 | | |
-| kick of the bit pattern, both arrays (47 evaluations) | 57 to 73 | | 51 to 63 |
-| offsets (64 decisions) | 31.6 | 31.0 | 27.4 |
-| decision time | 8.1 | 8.4 | 8.5 |
-| noise | 29.2 | 36.6 | 27.6 |
-| total | 132.7 | 141.2 | 125.8 |
+| steps and ctop | 12.8 | 14.3 | none |
+| sampled error | 33.8 | 32.7 | none |
+| leakage | 17.3 | 12.4 | 5 ns largest step |
+| kick, 19 evaluations | 11.2 | 7.6 | runs stop at 3 ns |
+| kick of the bit pattern, 47 evaluations | 62.0 | 33.3 | runs stop at 3 ns |
+| offsets | 36.3 (64 decisions) | 15.5 (33 decisions) | narrower windows on the same cells, 8 ns stop, decisions 7 to 9 along common mode |
+| decision time | 11.1 | 5.2 | 20 ns clock |
+| noise | 33.6 | 11.0 | 4 of the 10 common modes, clock at 0.3 ns, gmin stepping, 2.3 ns stop |
+| model records | 4.5 | 4.2 | none |
+| whole bench (`/usr/bin/time`, user and system) | 225.4 | 139.1 | |
 
-The kick of the bit pattern took 12 s for its 10 evaluations at cm_10 before the tables in common mode, and is not in the totals above. Its 31 s at tt is from `signoff sim signoff/sar10.toml model --corner tt --samples 0`, in which the whole set took 168 s against 151 s before. With the n array's own tables it takes 51 to 73 s, read from the run folders of `signoff sim signoff/sar10.toml model --corner C --samples 8` at tt and ff, which ran side by side (note on the n array's own bit-pattern tables).
+Without noise (noise=False, for the model-agreement bench) the set takes the noise part less. The kick of the bit
+pattern is still the largest part, then the sampled error. Neither can be cut further without moving the lift
+tables, which jump at ff with a microvolt of common mode, a change of the solver's start or a run that stops before
+the outputs latch (note on the bit-pattern lift and the operating point). So one run at tt stays above the 100 s
+that CI needs.
 
-The table is of the earlier 5.6 us sampled-error run with 28 instants. Run alone at tt and ff without mismatch, the 11.2 us run with 32 instants took 38.1 and 36.7 s against 31.5 and 30.1 s for the earlier one on the same machine. With `--samples 2` the two samples ran side by side in 135.0 to 138.6 s at tt and 153.5 to 153.8 s at ss. Without noise (noise=False, for the model-agreement bench) the set takes 28 to 37 s less. At ss the window of cm_1 closes at 4.4 ns, so that common mode's transients run to 8 ns.
+We also tried these and kept none of them:
+
+| Change | What it saved | What it did |
+|---|---|---|
+| kick tables at cm_7 taken along common mode from cm_4 and cm_10 | 15 of 47 evaluations | INL at ff sample 1 from 0.795 to 0.752 LSB |
+| bits 5 to 3 at cm_7 taken from cm_10 | 6 of 47 evaluations | INL at ff sample 1 from 0.795 to 0.752 LSB |
+| 2 ns largest step in the steps run, 5 ns in the sampled-error run | 9.5 against 14.2 s and 28.3 against 42.7 s | cm_k moved by about 1 uV, INL at ff sample 1 from 0.795 to 0.734 LSB |
+| gmin stepping in the kick decks | 0.52 against 0.62 s an evaluation | lift tables moved at ff |
+| clock at 0.3 ns in the kick decks | not timed alone | lift tables moved at ff |
+| bit-pattern runs stopped 0.3 ns after the first run's trip | not timed alone | DNL at ff sample 2 from 0.581 to 0.635 LSB |
+| leakage averaged from 520 to 800 ns | not run | on the currents of tt sample 1 the mean moves by up to 3.1 times its value |
+
+The first two rows come from the parameter files of `signoff sim signoff/sar10.toml model --corner C --samples 2` on
+94b680f at tt and ff, with those entries replaced and the records run again by `sar10_model.simulate` at the sample's
+seed. The seconds of the third row are single runs of those parts at tt sample 1 from a scratch script, and of the
+fourth three evaluations in one session at cm_10. The figures come from working copies between 64c01b8 and 27ffcdd
+run with the same command as below.
+
+## Figures before and after
+
+`signoff sim signoff/sar10.toml model --corner C --samples 2 -j 2` (tt) and `-j 1` (ff), on 94b680f and on 27ffcdd:
+
+| Corner, sample | sndr_db | sfdr_db | dnl_lsb | inl_lsb |
+|---|---|---|---|---|
+| tt, 1 | 58.1035, 58.1035 | 67.2424, 67.2424 | 0.7186, 0.7263 | 0.5893, 0.5893 |
+| tt, 2 | 58.5357, 58.5357 | 68.4114, 68.4114 | 0.6255, 0.6255 | 0.5796, 0.5796 |
+| ff, 1 | 57.4804, 57.4804 | 67.6010, 67.6010 | 0.6736, 0.6736 | 0.7947, 0.7947 |
+| ff, 2 | 57.7781, 57.7712 | 67.2750, 67.2640 | 0.5805, 0.5805 | 0.6120, 0.6120 |
+
+Every ctop, step, sampled-error term and kick table entry is the same as before to the last printed digit. The
+measured offsets are the same, offset_10 moves by half a cell (15.6 uV) because its window is now centred on
+offset_6, and offset_7 to offset_9 by up to 28 uV. noise_3 reads 0.8 to 2.0 % higher, noise_5 to noise_9 move by
+0.29 % or less, decision_t0 and decision_tau by 0.22 % or less, and no leakage rate by more than 1.2 V/s.
 
 ## Figures
 
