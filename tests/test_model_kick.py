@@ -55,7 +55,8 @@ class FakeSession:
         return self.answers[stop]
 
 
-EVALUATED = "got_kick = -5.4e-3\ngot_lift = 2.9e-2\n"
+EVALUATED = "got_kick = -5.4e-3\ngot_lift = 2.9e-2\ngot_trip = 1.87e-9\n"
+LATE = EVALUATED.replace("1.87e-9", "2.61e-9")
 NONE = "echo no_evaluation\nno_evaluation\n"
 
 
@@ -72,3 +73,17 @@ def test_evaluate_runs_to_the_long_stop_before_calling_a_point_dead():
     assert kick.evaluate(FakeSession({kick.STOP_NS: NONE, kick.LONG_STOP_NS: NONE}), 1.0, 0.25) is None
     with pytest.raises(SimulationError, match="did not evaluate"):
         kick.evaluate(FakeSession({kick.STOP_NS: NONE, kick.LONG_STOP_NS: NONE}), 0.5, 0.5)
+
+
+def test_evaluate_runs_a_late_trip_again_to_the_long_stop():
+    session = FakeSession({kick.STOP_NS: LATE, kick.LONG_STOP_NS: EVALUATED})
+    assert kick.evaluate(session, 0.75, 0.5) == (-5.4e-3, 2.9e-2)
+    assert session.stops == [kick.STOP_NS, kick.LONG_STOP_NS]
+    early = FakeSession({kick.STOP_NS: LATE.replace("2.61e-9", "2.49e-9")})
+    kick.evaluate(early, 0.75, 0.5)
+    assert early.stops == [kick.STOP_NS]
+
+
+def test_evaluate_needs_the_trip():
+    with pytest.raises(SimulationError):
+        kick.evaluate(FakeSession({kick.STOP_NS: "got_kick = -5.4e-3\ngot_lift = 2.9e-2\n"}), 0.01, 0.01)

@@ -8,11 +8,13 @@ from sar10_model.deck import READ_PREFIX, head, read_values
 
 KICK_V = (0.0, 0.25, 0.5, 0.75, 1.0)
 PLATE_WL = "w=46.7u l=46.7u"
-# The outputs trip within 1 ns of clkc at tt, so a short run sees nearly every window close. A point that did not
+# The outputs trip within 1.5 ns of clkc at tt, so a short run sees nearly every window close. A point that did not
 # trip runs again to the long stop, so that a slow evaluation is not taken for none. A run that stops before the
-# outputs have latched moves the next run's lift (note on the bit-pattern lift and the operating point).
+# outputs have latched moves the next run's lift (note on the bit-pattern lift and the operating point), so a point
+# that trips within LATCH_NS of the short stop runs again to the long one as well.
 STOP_NS = 3
 LONG_STOP_NS = 16
+LATCH_NS = 0.5
 SUM_V = 1.25
 
 
@@ -41,6 +43,7 @@ def commands(vp, vn, stop_ns):
         "let lift = during_common - base_common",
         f"echo {READ_PREFIX}kick = $&kick",
         f"echo {READ_PREFIX}lift = $&lift",
+        f"echo {READ_PREFIX}trip = $&trip",
         "else",
         "echo no_evaluation",
         "end",
@@ -64,10 +67,15 @@ def read(text, vp, vn):
     return found["kick"], found["lift"]
 
 
+def latched(text):
+    """Whether an evaluation that commands() ran to STOP_NS tripped early enough to have latched by then."""
+    return evaluated(text) and read_values(text, ["trip"])["trip"] <= (STOP_NS - LATCH_NS) * 1e-9
+
+
 def evaluate(session, vp, vn):
     """(kick, lift) of one evaluation, or None as read() gives it, run to the long stop only if needed."""
     text = session.command(commands(vp, vn, STOP_NS))
-    if not evaluated(text):
+    if not latched(text):
         text = session.command(commands(vp, vn, LONG_STOP_NS))
     return read(text, vp, vn)
 

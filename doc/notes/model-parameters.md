@@ -30,7 +30,7 @@ The sampling instant of the fit is `sample` (the output of the kit buffer that d
 - Offsets use a window of +-8 mV at cm_1 and +-0.25 mV around the previous offset after that, and stop at 40 uV. Both widths are a 31.25 uV cell times a power of two, so a window that brackets the offset ends in the cell that the earlier +-16 mV and +-1 mV windows gave, with one decision fewer at cm_1 and two fewer at each later common mode. The window's ends are decided only when every step of the bisection fell to one side, and a window that does not bracket widens four times, at most three times. Decisions 7 to 9 lie within 7 mV of cm_10, so their offsets are taken linearly in common mode between cm_6 and cm_10. Over the parameter files of tt and ff samples 1 and 2 of 94b680f that reads them within 18 uV of their own bisection, and the model gives the same sndr, sfdr, dnl and inl to the fourth decimal with them. That makes 9 decisions at cm_1 and 4 at each of the other six, 33 in all. Each decision runs to 8 ns and again to 14 and 30 ns only while the outputs are still apart by less than vdd/2. The transient runs with a 100 ps largest step in place of the offset bench's 20 ps. At tt sample 2 both give the same offsets within 31 uV (-0.359 mV at cm_1 and -0.750 mV at cm_10), and the offset bench gives -0.356 and -0.747 mV at its own common modes.
 - Noise is the noise bench's estimate at cm_1, cm_2, cm_4 and cm_10, with both of its circuits kept loaded in two ngspice sessions. The other decisions are taken linearly in common mode between those. Against all ten as 94b680f measured them at tt and ff samples 1 and 2, decisions 5 to 9 read that way within 0.3 % and decision 3 within 2.0 %. The integration testbench clocks at 0.3 ns in place of 1 ns and skips the direct Newton attempt of its operating point, which left the measured noise within 0.01 %. Its transients stop at 2.3 ns once the window has closed 1 ns before the stop (at 3.3, 7.3 and 14.3 ns where it closes later, the noise bench's 3, 4, 8 and 15 ns). At tt it gives 0.1715 / 0.2768 mV at -40 C and 0.2641 / 0.3512 mV at 125 C at the noise bench's two common modes, the noise bench's own figures. At ss sample 1 the 8 ns and 15 ns stops give the same noise_1 to eight digits.
 - Decision time takes the slower of the two polarities for t0 and for tau. The first evaluation only sets the SR latch against the second. The clock runs at 20 ns with 10 ns high, where a 40 ns clock with 20 ns high read t0 0.1 % and tau 0.3 % higher at tt sample 1. The transient's largest step is 50 ps, which reads t0 0.7 % and tau 1 % below a 20 ps run.
-- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff. Each evaluation first runs to 3 ns, about 1 ns after the outputs trip at tt, and only one whose outputs have not tripped runs again to 16 ns. The stop leaves the kicks the same to the last printed digit, because the time steps up to it are the same and the outputs have latched by then. The kick decks keep their solver settings and clock, because changing either moved the lift tables at ff (note on the bit-pattern lift and the operating point).
+- The kick is measured at the 19 grid points with vp + vn at most 1.25 V, and the other six carry the value down the diagonal (note on the kick with both plates high). A measured point above 1.0 V that does not evaluate is filled in the same way, and one at or below 1.0 V fails the run. Every one of the 19 evaluated at tt, ss and ff. Each evaluation first runs to 3 ns, and one whose outputs have not tripped by 2.5 ns runs again to 16 ns, so that every run ends with the outputs latched. At tt and ff every trip came by 2.43 ns. The stop leaves the kicks the same to the last printed digit, because the time steps up to it are the same and the outputs have latched by then. The kick decks keep their solver settings and clock, because changing either moved the lift tables at ff (note on the bit-pattern lift and the operating point).
 
 ## Cost
 
