@@ -52,7 +52,10 @@ machine the same part of the same code took up to 37 % more CPU time in one run 
 | model records | 4.5 | 4.2 | none |
 | whole bench (`/usr/bin/time`, user and system) | 225.4 | 139.1 | |
 
-Without noise (noise=False, for the model-agreement bench) the set takes the noise part less. The kick of the bit
+At ss without mismatch the same pair of runs (`--corner ss --samples 0 -j 1`, on 94b680f and on 6f61dec side by
+side) took 249.3 and 176.5 s for the whole bench. There the noise windows close later, 9 of the 42 offset runs went
+on to 14 ns and 3 of the 19 points of the kick on bare plates to 16 ns, and the part costs 20.8 s against 11.0 s at
+tt. Without noise (noise=False, for the model-agreement bench) the set takes the noise part less. The kick of the bit
 pattern is still the largest part, then the sampled error. Neither can be cut further without moving the lift
 tables, which jump at ff with a microvolt of common mode, a change of the solver's start or a run that stops before
 the outputs latch (note on the bit-pattern lift and the operating point). So one run at tt stays above the 100 s
@@ -86,6 +89,10 @@ run with the same command as below.
 | tt, 2 | 58.5357, 58.5357 | 68.4114, 68.4114 | 0.6255, 0.6255 | 0.5796, 0.5796 |
 | ff, 1 | 57.4804, 57.4804 | 67.6010, 67.6010 | 0.6736, 0.6736 | 0.7947, 0.7947 |
 | ff, 2 | 57.7781, 57.7712 | 67.2750, 67.2640 | 0.5805, 0.5805 | 0.6120, 0.6120 |
+
+At ss without mismatch both give sndr 59.2793 dB, sfdr 69.5480 dB, DNL 0.5117 LSB and INL 0.5120 LSB.
+`signoff sim signoff/sar10.toml model_agreement --corner tt -j 1` on 27ffcdd reads max_code_diff_lsb 1 (limit 1 LSB),
+as before, with the model one code off the transistors at four of the eight inputs.
 
 Every ctop, step, sampled-error term and kick table entry is the same as before to the last printed digit. The
 measured offsets are the same, offset_10 moves by half a cell (15.6 uV) because its window is now centred on
