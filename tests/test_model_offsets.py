@@ -2,34 +2,7 @@ import pytest
 
 from sar10_extract.ngspice import SimulationError
 from sar10_model import offsets
-from sar10_model.offset_tracking import RESOLUTION_V, track_offset
-
-
-# OFFSET
-@pytest.mark.parametrize("threshold", [0.3e-3, -0.99e-3, 0.999e-3, -0.2e-6, 1.7e-3, -3.1e-3])
-def test_tracking_finds_known_offset(threshold):
-    calls = []
-    found = track_offset(lambda d: calls.append(d) or d > threshold, 0.0, 1e-3)
-    assert abs(found - threshold) <= RESOLUTION_V / 2 + 1e-12
-    assert len(calls) <= 16
-
-
-def test_tracking_costs_six_decisions_inside_the_window():
-    calls = []
-    track_offset(lambda d: calls.append(d) or d > 0.4e-3, 0.1e-3, 1e-3)
-    assert len(calls) == 6
-
-
-def test_tracking_follows_the_center():
-    found = track_offset(lambda d: d > 5.02e-3, 5.0e-3, 1e-3)
-    assert found == pytest.approx(5.02e-3, abs=RESOLUTION_V / 2)
-
-
-def test_tracking_catches_swapped_sign_and_far_offsets():
-    with pytest.raises(SimulationError):
-        track_offset(lambda d: d < 0.3e-3, 0.0, 1e-3)
-    with pytest.raises(SimulationError, match="widenings"):
-        track_offset(lambda d: d > 0.3, 0.0, 1e-3)
+from sar10_extract.offset import track_offset
 
 
 # WINDOWS
@@ -37,9 +10,9 @@ def test_tracking_catches_swapped_sign_and_far_offsets():
 def test_narrow_window_ends_in_the_cell_of_the_wide_one(threshold):
     center = -0.359375e-3
     decide = lambda d: d > center + threshold
-    wide = track_offset(decide, center, 1e-3)
+    wide = track_offset(decide, center, 1e-3, offsets.RESOLUTION_V)
     calls = []
-    narrow = track_offset(lambda d: calls.append(d) or decide(d), center, offsets.HALF_WIDTH_V)
+    narrow = track_offset(lambda d: calls.append(d) or decide(d), center, offsets.HALF_WIDTH_V, offsets.RESOLUTION_V)
     assert narrow == pytest.approx(wide, abs=1e-12)
     assert len(calls) == 4
 
@@ -47,14 +20,14 @@ def test_narrow_window_ends_in_the_cell_of_the_wide_one(threshold):
 @pytest.mark.parametrize("threshold", [-7.3e-3, -0.359e-3, 0.0e-3, 5.02e-3])
 def test_first_window_ends_in_the_cell_of_the_earlier_one(threshold):
     calls = []
-    found = track_offset(lambda d: calls.append(d) or d > threshold, 0.0, offsets.FIRST_HALF_WIDTH_V)
-    assert found == pytest.approx(track_offset(lambda d: d > threshold, 0.0, 16e-3), abs=1e-12)
+    found = track_offset(lambda d: calls.append(d) or d > threshold, 0.0, offsets.FIRST_HALF_WIDTH_V, offsets.RESOLUTION_V)
+    assert found == pytest.approx(track_offset(lambda d: d > threshold, 0.0, 16e-3, offsets.RESOLUTION_V), abs=1e-12)
     assert len(calls) == 9
 
 
 def test_narrow_window_widens_to_a_far_offset():
-    found = track_offset(lambda d: d > 0.9e-3, 0.0, offsets.HALF_WIDTH_V)
-    assert found == pytest.approx(0.9e-3, abs=RESOLUTION_V / 2)
+    found = track_offset(lambda d: d > 0.9e-3, 0.0, offsets.HALF_WIDTH_V, offsets.RESOLUTION_V)
+    assert found == pytest.approx(0.9e-3, abs=offsets.RESOLUTION_V / 2)
 
 
 # STOPS

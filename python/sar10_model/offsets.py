@@ -4,11 +4,12 @@ from pathlib import Path
 
 from sar10_extract import comparator
 from sar10_extract.ngspice import SimulationError
-from sar10_model.offset_tracking import track_offset
+from sar10_extract.offset import track_offset
 from sar10_model.steps import fill_decisions
 
 # Both widths are the resolution's cell times a power of two, so every window's cells fall on one grid around
 # its centre and a narrower window that brackets the offset ends in the cell that a wider one would.
+RESOLUTION_V = 40e-6
 FIRST_HALF_WIDTH_V = 8e-3
 HALF_WIDTH_V = 0.25e-3
 LARGEST_STEP_PS = 100  # against 20 ps in the offset bench
@@ -55,7 +56,7 @@ def measure(env, common_modes):
         offsets = {}
         center, half_width = 0.0, FIRST_HALF_WIDTH_V
         for k in DECISIONS:
-            offsets[k] = track_offset(decider(common_modes[k]), center, half_width)
+            offsets[k] = track_offset(decider(common_modes[k]), center, half_width, RESOLUTION_V)
             center, half_width = offsets[k], HALF_WIDTH_V
     finally:
         session.close()

@@ -1,6 +1,6 @@
 # Model parameters from block runs
 
-The real-number model takes its parameters from block simulations that the model bench runs itself, at the corner and mismatch sample that the bench runner hands it, through its header and netlist. Each block's runs have a module of their own in `sar10_model` (`steps`, `sampled_error`, `leakage`, `kick`, `kick_pattern`, `offsets`, `decision_time` and `noise`), the deck parts they share are in `deck`, and the offset tracking is in `offset_tracking`. `python -m sar10_model.blocks` runs them all, writes `model.params` in the run folder and prints summary figures with the seconds of each part. The model bench writes the CPU and wall seconds of each part to `seconds.txt` in its run folder. Nothing is cached between benches. Every deck runs on one ngspice thread, reads every value through a checked `meas` or a wrdata file and the strict reader of sar10_extract.ngspice, and a failed run or reading exits non-zero. The comparator and SR latch are the extracted cells, as in every other bench of the configuration. The switch and the arrays run from their netlists. Kit buffers on a vddd supply drive the sample clock, the bit inputs and clkc.
+The real-number model takes its parameters from block simulations that the model bench runs itself, at the corner and mismatch sample that the bench runner hands it, through its header and netlist. Each block's runs have a module of their own in `sar10_model` (`steps`, `sampled_error`, `leakage`, `kick`, `kick_pattern`, `offsets`, `decision_time` and `noise`), the deck parts they share are in `deck`, and the offset tracking is the offset bench's own (`sar10_extract.offset`), at 40 uV. `python -m sar10_model.blocks` runs them all, writes `model.params` in the run folder and prints summary figures with the seconds of each part. The model bench writes the CPU and wall seconds of each part to `seconds.txt` in its run folder. Nothing is cached between benches. Every deck runs on one ngspice thread, reads every value through a checked `meas` or a wrdata file and the strict reader of sar10_extract.ngspice, and a failed run or reading exits non-zero. The comparator and SR latch are the extracted cells, as in every other bench of the configuration. The switch and the arrays run from their netlists. Kit buffers on a vddd supply drive the sample clock, the bit inputs and clkc.
 
 Note that a mismatch sample draws each instance in the order the deck parses it. The comparator testbenches of the offset, noise and decision-time parts are those of the comparator benches, so they draw the same comparator as those benches at the same sample. The p and n switches and arrays of the other parts are the bench's own instances, so they are one draw of the sample's statistics and not the draw that the converter bench gets.
 
