@@ -16,7 +16,7 @@ mismatch sample.
 
 | Parameter | Value |
 |---|---|
-| Supplies vdda, vddd | 1.08 to 1.32 V (1.2 V typical) |
+| Supplies vdda, vddd | 1.08 to 1.32 V each (1.2 V typical), either at one end while the other is at the other end |
 | Reference vref | 1.0 V, fed through 10 ohm and 1 nH on the bench |
 | Temperature | -40 to 125 C |
 | Clock | 16 MHz, 16 cycles a conversion, 4 of them tracking |
@@ -48,18 +48,24 @@ mismatch sample.
 | Top-plate droop over the 750 ns hold | worst of six held tops, one of them at 0.25 V | 0.020 | 0.041 | 0.451 | LSB |
 | Switch device voltage over vdda | edges included | 120 | 105 | 118 | mV |
 
-The comparator takes most of the analog current. At tt it draws 16.2 uA at -40 C and 18.6 uA at 125 C at ten
-decisions a microsecond (decision bench, a run outside CI), against 2.5 uA before the offset work. The kickback is
+The comparator takes most of the analog current. At ten decisions a microsecond it draws 16.3 / 18.8 uA at tt,
+13.1 / 15.3 uA at ss and 19.8 / 22.9 uA at ff, at -40 / 125 C. The kickback is
 worst at decision 1, where 0.45 V lies between the sides, and is 0.007 LSB at the last decision on that bench. In
 the converter the kick also follows the array's bit pattern, because the bottom plates answer it through their
 drivers, and it reaches several millivolts at the last decisions (design review M1). The model carries that term.
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
 1 + Cp/C. The measured plate capacitance puts the top-plate parasitic at 2.2 % of the array at tt, and the kick of
-the bit pattern takes the measured gain error down to 0.99 %. Two figures
-come from short runs outside the sign-off benches. The comparator's input capacitance at tt is about 12 fF in reset
-and rises to 45 fF during evaluation at the lowest common mode. The switch's on-resistance over a 0 to 1 V input is
-172 to 205 ohm at tt, 208 to 266 ohm at ss and 186 to 222 ohm at ff.
+the bit pattern takes the measured gain error down to 0.99 %. The comparator's
+current above, its input capacitance and the switch's on-resistance come from `make datasheet-runs` on commit
+8ce3ab5, outside CI. In reset each comparator input loads its plate with 51 fF at a 0.5 V common mode and 50 fF at
+0.05 V (tt, 47.9 to 51.1 fF over the corners). The switch's on-resistance over a 0 to 1 V input, tracking onto one
+array's 3.27 pF, is 242 to 299 ohm at tt, 305 to 404 ohm at ss and 253 to 320 ohm at ff.
+
+The offset change over 0.05 to 0.5 V is out of reach for this comparator. Below about 0.05 V the input pair leaves
+saturation before the latch PMOS turn on, so their threshold mismatch reaches the input at about 1 mV/mV, and 1.0 mV
+in eight samples at ff would take about five times the area of every matched group and five times the current. The
+row keeps its limit and is printed unmet with its best figures (design review N1).
 
 ![Error after best fit of the eight DC inputs](img/adc_dc_error.png)
 

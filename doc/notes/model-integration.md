@@ -73,12 +73,12 @@ on anything else:
 
 - `cm_1` to `cm_10` strictly falling,
 - `leak_vtop_*`, `leak_vin_*` and `kick_v_*` strictly rising,
-- `vref`, `ctop_p` and `ctop_n` positive, `temperature`, `noise_*`, `decision_t0` and `decision_tau` not negative,
+- `vref`, `ctop_p`, `ctop_n`, `temperature`, `decision_t0` and `decision_tau` positive, `noise_*` not negative,
 - every `lift_at_*` above zero, also with any single bit's change of either plate added, unless every bit term is
   zero.
 
 `tests/cases/model_ideal.params` is the ideal converter (steps of vref 2^i / 512, `cm_k = 2^-k`, every error,
-offset, noise, leakage, kick and lift zero, decision time zero). `tests/cases/model_example.params` is a non-ideal example
+offset, noise, leakage, kick and lift zero, decision_t0 and decision_tau 1 fs). `tests/cases/model_example.params` is a non-ideal example
 with a 2 % top-plate parasitic, 0.5 % unit mismatch, an offset that rises by 0.66 mV from decision 1 to decision 10,
 0.30 to 0.35 mV rms of comparator noise, a sampling pedestal near -1.8 mV, an even slope term of 20 ps/V^2 on each
 side, leakage, kick and a lift of 23 to 27 mV without a bit-pattern kick. Its numbers are made up to exercise every
