@@ -543,3 +543,13 @@ model's DNL against the transistors and the transistor sine record at ss and ff,
        datasheet names that run. One sizes table (case N5). Each open item is one sentence with its best figures.
        The SystemVerilog reader refuses a decision_t0 of zero or less.
      - ``make datasheet-runs``, ``signoff/pending`` and a pytest case on the model's reader.
+   * - N3a
+     - Found while cutting the model's block runs, not by the review. At ff the bit-pattern lift tables jump by up to
+       0.6 mV when a plate's common mode moves by about 1 uV, when the operating point skips its direct Newton step,
+       or when the clock edge moves, and the model's DNL and INL follow by up to 0.09 LSB. Each held plate's
+       operating point is fixed only to the solver's tolerance and starts from the previous run in the session.
+     - medium
+     - The kick decks keep their solver settings, clock and order, and the steps and sampled-error runs keep their
+       time steps, so every table repeats the earlier runs. This holds the model bench at about 140 CPU seconds at
+       tt. Pinning each plate's operating point is left to the work on the model's kick (case N9).
+     - ``model``. Note on the bit-pattern lift and the solver's operating point.
