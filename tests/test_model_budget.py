@@ -90,3 +90,19 @@ def test_transistor_deck_has_no_relative_path(tmp_path):
     assert deck.splitlines()[0].startswith("adc_dc:")
     assert "../" not in deck and "$ROOT" not in (tmp_path / "transistors" / "sar10_logic.spice").read_text()
     assert ".include /corner/header.spice" in deck and ".include /corner/cells.spice" in deck
+
+
+def test_transistor_deck_keeps_the_configuration_reltol(tmp_path):
+    env = {"dir": str(tmp_path), "header": "/corner/header.spice", "netlist": "/corner/cells.spice"}
+    deck = agreement.transistor_deck(env)
+    assert "reltol=1e-3" not in deck
+    assert deck.count(".option xtrtol=7\n") == 1
+
+
+def test_transistor_deck_without_the_converter_option_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "adc_dc.sp"
+    deck.write_text(agreement.DECK.read_text().replace(agreement.CONVERTER_OPTION, ".option xtrtol=7 reltol=1e-2"))
+    monkeypatch.setattr(agreement, "DECK", deck)
+    env = {"dir": str(tmp_path / "run"), "header": "/corner/header.spice", "netlist": "/corner/cells.spice"}
+    with pytest.raises(SimulationError, match="expected one"):
+        agreement.transistor_deck(env)

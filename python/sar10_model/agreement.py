@@ -12,6 +12,10 @@ from sar10_model import blocks, parameters, simulate
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "adc_dc.sp"
 TRANSISTOR_TIMEOUT_S = 2400
+# The converter deck runs at reltol 1e-3, which its DC rows' 2 LSB allow. Codes compared one for one need the
+# configuration's 1e-4, because at tt the input of +0.66 V reads 852 at 1e-3 and 853 at 1e-4.
+CONVERTER_OPTION = ".option xtrtol=7 reltol=1e-3"
+AGREEMENT_OPTION = ".option xtrtol=7"
 
 
 def transistor_deck(env):
@@ -28,6 +32,9 @@ def transistor_deck(env):
     body = "\n".join(lines)
     body = body.replace(".include ../spice/sar10_logic.spice", f".include {logic}")
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
+    if body.count(CONVERTER_OPTION) != 1:
+        raise SimulationError(f"{DECK}: expected one '{CONVERTER_OPTION}'")
+    body = body.replace(CONVERTER_OPTION, AGREEMENT_OPTION)
     if re.search(r"^\.include\s+\.\./", body, re.MULTILINE):
         raise SimulationError(f"{DECK}: an include is still relative")
     return "\n".join([title, f".include {env['header']}", f".include {env['netlist']}",

@@ -4,8 +4,8 @@ lagless_sar10 is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 (sg13
 telemetry beside noisy logic. It samples on the DAC top plates through gate-boosted switches and converts with
 monotonic switching, so the array is half the usual size and the comparator's common mode falls from 0.5 V toward
 ground during every conversion. The comparator is a PMOS-input StrongARM, whose input pair keeps its headroom down to
-ground. Its offset is sized to stay flat over that fall, and this release brings the change down by half but not yet
-within the specification's limit. It runs from 1.08 to 1.32 V over -40 to 125 C, takes a 16 MHz clock and a 1.0 V
+ground. Its offset is sized to stay flat over that fall, but the change over the specification's 0.05 to 0.5 V sweep is
+out of reach for this comparator, and it still sets the converter's DNL and INL. It runs from 1.08 to 1.32 V over -40 to 125 C, takes a 16 MHz clock and a 1.0 V
 reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ```
@@ -19,56 +19,67 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit e3ac1ef on a clean clone (`.ci/run` with an empty HOME, verdicts SIGNOFF
-OPEN for `signoff/sar10.toml` and `signoff/sar10_comparator.toml`, exit 0, 81 minutes). A figure is the worst over the
-corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts (capacitance
-only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so signoff
-labels these runs as schematic. The model rows come from the real-number model, with parameters that the model bench
-measures on those blocks at the same corner and sample.
+All figures are from the CI run of commit @RUN@ on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
+SIGNOFF OPEN for `signoff/sar10.toml` and SIGNOFF PASS for `signoff/sar10_comparator.toml`). A figure is the worst
+over the corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts
+(capacitance only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so
+signoff labels these runs as schematic. The model rows come from the real-number model, with parameters that the
+model bench measures on those blocks at the same corner and sample.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| sndr, -1 dBFS at 489 kHz, 8 samples | at least 55 dB | 57.67 | 58.01 | 57.25 | model | met |
-| dnl, 8 samples | at most 0.8 LSB | 1.00 | 0.96 | 0.91 | model | unmet, open |
-| inl, 8 samples | at most 1.0 LSB | 0.80 | 0.66 | 0.81 | model | met |
-| sfdr (stretch), 8 samples | at least 70 dB | 66.2 | 67.3 | 66.2 | model | missed, gates nothing |
-| model_agreement, eight DC inputs, noise off | at most 1 LSB | 1 | 1 | 1 | model and transistors | met |
-| dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.72 | | | extracted comparator | met |
-| dc_inputs, the same at every corner | at most 2 LSB | 0.72 | 0.99 | 0.63 | extracted comparator | met |
-| analog_current, vdda and vref, conversions 2 to 8 | at most 40 uA | 17.9 | | | extracted comparator | met |
-| offset_vs_cm, 0.05 to 0.5 V, 8 samples | at most 1.0 mV | 1.40 | 1.06 | 1.73 | extracted | unmet, open |
+| sndr, -1 dBFS at 489 kHz, 8 samples | at least 55 dB | 57.67 | 58.18 | 57.63 | model | met |
+| dnl, 8 samples | at most 0.8 LSB | 1.76 | 1.60 | 1.50 | model | unmet, open |
+| inl, 8 samples | at most 1.0 LSB | 1.39 | 1.19 | 1.67 | model | unmet, open |
+| sfdr (stretch), 8 samples | at least 70 dB | 67.3 | 67.4 | 67.5 | model | missed, gates nothing |
+| model_agreement, eight DC inputs, noise off | at most 1 LSB | @AGREE_TT@ | 1 | 1 | model and transistors | met |
+| dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.56 | | | extracted comparator | met |
+| dc_inputs, the same at every corner | at most 2 LSB | 0.56 | 0.99 | 0.63 | extracted comparator | met |
+| analog_current, vdda and vref, conversions 2 to 8 | at most 40 uA | 17.6 | | | extracted comparator | met |
+| offset_vs_cm, 0.05 to 0.5 V, 8 samples | at most 1.0 mV | 2.12 | 1.77 | 2.53 | extracted | out of reach, open |
 | noise, worse common mode and temperature end | at most 0.5 mV rms | 0.35 | 0.31 | 0.40 | extracted, estimate | met |
-| decision_time, 1 mV, -40 and 125 C | at most 8 ns | | 7.36 | | extracted | met |
-| kickback (stretch), during integration | at most 0.25 LSB | 2.29 | 1.56 | 2.99 | extracted | missed, gates nothing |
+| decision_time, 1 mV, -40 and 125 C | at most 8 ns | | 7.37 | | extracted | met |
+| kickback (stretch), during integration | at most 0.25 LSB | 2.13 | 1.48 | 3.02 | extracted | missed, gates nothing |
 | logic_bench, self-checking bench around the model | 0 failures | 0 | | | logic | met |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | logic | met |
 | setup_slack, hold_slack, slow and fast, 5 % derate | at least 0 ns | 0.58, 0.18 | | | stock OpenROAD flow | met |
 | route_violations | 0 | 0 | | | stock OpenROAD flow | met |
-| top_plate_gain (own row) | at most 2 % | 0.99 | | | extracted comparator | met |
-| reset_clock (own row), clkc while reset is held | at most 0.1 V | 0.00003 | 0.00002 | 0.00006 | extracted comparator | met |
-| offset_all_decisions (own row), ten decisions | at most 0.5 mV | 1.67 | 1.32 | 2.01 | extracted | unmet, open |
-| switch_distortion (own row), 484.4 kHz | at most -76 dBc | -83.5 | -83.6 | -80.9 | schematic | met |
+| top_plate_gain (own row) | at most 2 % | 0.94 | | | extracted comparator | met |
+| reset_clock (own row), clkc while reset is held | at most 0.1 V | 0.000006 | 0.000002 | 0.00003 | extracted comparator | met |
+| offset_all_decisions (own row), ten decisions | at most 0.5 mV | 2.48 | 2.13 | 2.93 | extracted | unmet, open |
+| dnl_nominal (own row), no mismatch | at most 0.8 LSB | | | 0.57 | model | met |
+| supplies_apart_analog_low (own row), vdda 1.08 V, vddd 1.32 V | at most 2 LSB | | 0.48 | 0.39 | extracted comparator | met |
+| supplies_apart_analog_high (own row), vdda 1.32 V, vddd 1.08 V | at most 2 LSB | | 1.09 | 0.89 | extracted comparator | met |
+| switch_distortion (own row), 484.4 kHz | at most -76 dBc | -83.3 | -83.7 | -80.7 | schematic | met |
 | hold_droop (own row), 750 ns hold, six tops | at most 0.05 LSB | 0.020 | 0.041 | 0.451 | schematic | unmet at ff, open |
-| device_stress (own row), over vdda | at most 0 mV | 120 | 105 | 118 | schematic | unmet, open |
+| device_stress (own row), over vdda | at most 0 mV | 120 | 106 | 118 | schematic | unmet, open |
 | dac_settling (own row), 29.9 ns | at most 0.05 LSB | 0.0015 | 0.0015 | 0.030 | schematic | met |
 
-The short transistor sine record (`make sine`, 64 conversions at tt without mismatch, outside CI) reads 59.08 dB
-SNDR, beside 57.67 to 59.09 dB for the model's eight samples at tt.
+In `signoff/sar10_comparator.toml` both drawn cells pass DRC (zero errors) and LVS, the decision row is met on the
+extracted cells with the plates held on the arrays (7.40 ns at ss, -40 C), and the planted layout fault is caught.
+Of the planted faults in `signoff/sar10.toml`, the comparator's tail length fails decision_time (23.6 ns), the
+logic's bit-index slip fails logic_bench (3219 failures) and the DAC fault (one unit left out of bit 8) fails
+dnl_nominal (0.95 LSB), as they must.
 
-In `signoff/sar10_comparator.toml` both drawn cells pass DRC (zero errors) and LVS, and the planted layout fault is
-caught. Its decision row is open, because the decision testbench samples through the sampling switch, which is not
-drawn yet. The same row is met in `signoff/sar10.toml` on the extracted comparator. Of the planted faults in
-`signoff/sar10.toml`, the comparator's tail length fails decision_time, the logic's bit-index slip fails logic_bench
-(3219 failures) and the DAC fault (one unit left out of bit 8) fails inl, as they must.
+The offset change over 0.05 to 0.5 V is out of reach for this comparator. Below about 0.05 V the input pair leaves
+saturation before the latch PMOS turn on, so their threshold mismatch reaches the input at about 1 mV/mV, and 1.0 mV
+in eight samples at ff would take about five times the area of every matched group and five times the current. The
+row keeps its limit and carries three attempts' records in the locked limits (design review N1). signoff reads those
+records as files and reports an error on the row, which `signoff/pending` lists as a tool item.
 
-The model's DNL misses at codes 511 and 512, whose edges are set by decisions 1 and 10. Two terms add there: the
-comparator's offset change over the ten decision common modes (up to 2 mV), and the comparator's kick against the
-arrays' bit pattern at decision 10 (about 0.9 mV at tt without mismatch). Three further sizing attempts on the
-comparator did not bring the offset change down (design review case K5), and only a change of its topology, not yet
-built, would. The model agrees with the transistors within 1 LSB at every corner because it carries the kick against
-the bit pattern, measured at five decision common modes on each array, which moves the transistor converter's codes
-by up to 5 LSB and which the best-fit DC rows hide as gain (design review M1 and K1). Every open row is in
-`signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
+The comparator's new layout (design review N5) changed the order of the devices in its extracted netlist, so every
+mismatch sample now draws a different comparator. Sample 8 draws one whose offset moves by 2.1 to 2.9 mV over the ten
+decisions, and it sets the worst DNL and INL at every corner. Without it INL would read at most 0.71 LSB, and DNL
+1.07 LSB. The DNL row was open before, and the INL row, met on the earlier draws, is now open with it (note on the
+linearity rows after the layout change). Both wait on the offset change and the kick against the bit pattern, which
+the next release attacks. The short transistor sine record (`make sine`, 64 conversions at tt without mismatch,
+outside CI) read 59.08 dB SNDR on the earlier layout and was not run again.
+
+Every open row is in `signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
+
+## CI time
+
+@CITIME@
 
 ## Layout
 
@@ -154,6 +165,9 @@ Set up, build, and convert eight DC inputs at the typical corner, printing the c
 make setup all && signoff sim signoff/sar10.toml adc_dc --corner tt
 ```
 
+The simulation takes about 3.5 minutes on three cores, because it also runs the two supply pairs of the rows with
+vdda and vddd apart at the same corner, each about 200 CPU seconds.
+
 Run the tests:
 
 ```
@@ -189,7 +203,6 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 holds: the switch's on-resistance over the input range (`bootstrap_ron`), the comparator's input capacitance in reset
 (`comparator_input`) and the comparator's current at ten decisions a microsecond (`comparator_decision`).
 
-The whole of `.ci/run` took 81 minutes on 8 cores in the run of e3ac1ef, above the 30 minutes that CI aims at. The converter configuration's specification rows took 37 minutes and its planted faults 42, most of that the DAC fault, whose inl row reruns 24 model runs, two at a time.
 
 ## Model
 

@@ -41,3 +41,19 @@ adc_dc and adc_sine set `.option xtrtol=7 reltol=1e-3` and a 2 ns largest step, 
 benches do. With the option in the deck, `signoff sim signoff/sar10.toml adc_dc --corner C` (0.5 ns largest step
 still) gave at ss and ff exactly the eight codes of the earlier deck (45 180 320 455 578 714 854 978 and 43 179 319
 455 579 714 855 980), and the analog current moved by 0.3 % at ss and 2.2 % at ff.
+
+## The model-agreement row
+
+The first CI run with these options (commit b46a53b) read model_agreement 2 LSB at tt: the model put +0.66 V at code
+854 and the transistors at 852. The same tt deck on the new comparator layout, run again by ngspice alone, read:
+
+| trtol | reltol | largest step | CPU s | code of +0.66 V |
+|---|---|---|---|---|
+| 1 | 1e-5 | 0.5 ns | 1185 | 853 |
+| 1 | 1e-4 | 0.5 ns | 652 | 853 |
+| 7 | 1e-4 | 2 ns | 337 | 853 |
+| 7 | 1e-3 | 2 ns | 171 (CI mean) | 852 |
+
+So that input lies within the numerical error of reltol 1e-3 from its edge, and the tightest run agrees with 853. The DC rows allow 2 LSB and keep the
+faster deck, while the model-agreement bench, which compares codes one for one, drops reltol 1e-3 from its copy of the
+deck and runs at the configuration's 1e-4, with trtol 7 and the 2 ns largest step.
