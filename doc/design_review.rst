@@ -498,15 +498,15 @@ model's DNL against the transistors and the transistor sine record at ss and ff,
        larger step through the holds, the converter bench steps with trtol 7, reltol 1e-3 and a 2 ns largest step,
        and the model's block runs measure at the resolution the model needs. The DAC fault runs on a project row,
        ``dnl_nominal``, one model run at ff without mismatch.
-     - The timed clean-clone run of ``.ci/run`` in the README, with each bench's and fault's CPU minutes. Notes on
-       the converter bench's time step, the offset tracking cost, the switch benches' step and the model's
-       parameters.
+     - The clean-clone run of fd32d3a took 21.1 minutes on 8 cores and 143.6 CPU minutes, recorded in the README
+       with each bench's and fault's CPU minutes. Notes on the converter bench's time step, the offset tracking
+       cost, the switch benches' step and the model's parameters.
    * - N4
      - The drawn configuration's decision testbench sampled through the switch, which is not drawn, so its row could
        not run from layout.
      - medium
      - A testbench of its own holds each plate on 3.27 pF through 1 Gohm, and the configuration lists only the
-       drawn cells. It reads 7.383 ns at ss, -40 C and 6.518 ns at 125 C.
+       drawn cells. It reads 7.40 ns at ss, -40 C and 6.54 ns at 125 C in the CI run of fd32d3a.
      - ``signoff/sar10_comparator.toml``, row ``decision_time``. Note on the decision time on held plates.
    * - N5
      - Magic's DRC reported 12 Via4 too close to a MIM, the dn and dp integration capacitors sat on opposite halves
@@ -553,3 +553,21 @@ model's DNL against the transistors and the transistor sine record at ss and ff,
        time steps, so every table repeats the earlier runs. This holds the model bench at about 140 CPU seconds at
        tt. Pinning each plate's operating point is left to the work on the model's kick (case N9).
      - ``model``. Note on the bit-pattern lift and the solver's operating point.
+   * - N3b
+     - Found in the first CI run of the faster converter deck (b46a53b), not by the review. At reltol 1e-3 the
+       transistors read +0.66 V as code 852 at tt, where runs at reltol 1e-4 and 1e-5 read 853, and the model
+       (854) then missed the model-agreement row by 2 LSB.
+     - medium
+     - The model-agreement bench runs its copy of the converter deck at the configuration's reltol of 1e-4, with
+       trtol 7 and the 2 ns step, which costs about 3 CPU minutes a corner. The DC rows, which allow 2 LSB, keep
+       reltol 1e-3.
+     - ``model_agreement`` at every corner, 1 LSB in the CI run of fd32d3a. Note on the converter bench's time step.
+   * - N5a
+     - Found after the layout change of case N5, not by the review. The extracted comparator lists its devices in a
+       new order, so every mismatch sample draws a new comparator. Sample 8 moves its offset by 2.1 to 2.9 mV over
+       the ten decisions and reads INL 1.39 / 1.19 / 1.67 LSB at tt / ss / ff, where the INL row was met on the
+       earlier draws.
+     - high
+     - None in this release. The layout was not rearranged to draw other samples. The INL row is open beside the
+       DNL row, and both wait on the offset change (cases N1 and N2).
+     - ``model`` (rows ``dnl`` and ``inl``). Note on the linearity rows after the layout change.

@@ -19,7 +19,7 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit @RUN@ on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
+All figures are from the CI run of commit fd32d3a on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
 SIGNOFF OPEN for `signoff/sar10.toml` and SIGNOFF PASS for `signoff/sar10_comparator.toml`). A figure is the worst
 over the corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts
 (capacitance only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so
@@ -32,7 +32,7 @@ model bench measures on those blocks at the same corner and sample.
 | dnl, 8 samples | at most 0.8 LSB | 1.76 | 1.60 | 1.50 | model | unmet, open |
 | inl, 8 samples | at most 1.0 LSB | 1.39 | 1.19 | 1.67 | model | unmet, open |
 | sfdr (stretch), 8 samples | at least 70 dB | 67.3 | 67.4 | 67.5 | model | missed, gates nothing |
-| model_agreement, eight DC inputs, noise off | at most 1 LSB | @AGREE_TT@ | 1 | 1 | model and transistors | met |
+| model_agreement, eight DC inputs, noise off | at most 1 LSB | 1 | 1 | 1 | model and transistors | met |
 | dc_inputs_tt, eight DC inputs after best fit | at most 2 LSB | 0.56 | | | extracted comparator | met |
 | dc_inputs, the same at every corner | at most 2 LSB | 0.56 | 0.99 | 0.63 | extracted comparator | met |
 | analog_current, vdda and vref, conversions 2 to 8 | at most 40 uA | 17.6 | | | extracted comparator | met |
@@ -71,15 +71,48 @@ The comparator's new layout (design review N5) changed the order of the devices 
 mismatch sample now draws a different comparator. Sample 8 draws one whose offset moves by 2.1 to 2.9 mV over the ten
 decisions, and it sets the worst DNL and INL at every corner. Without it INL would read at most 0.71 LSB, and DNL
 1.07 LSB. The DNL row was open before, and the INL row, met on the earlier draws, is now open with it (note on the
-linearity rows after the layout change). Both wait on the offset change and the kick against the bit pattern, which
-the next release attacks. The short transistor sine record (`make sine`, 64 conversions at tt without mismatch,
+linearity rows after the layout change). Both wait on the offset change and the kick against the bit pattern. The short transistor sine record (`make sine`, 64 conversions at tt without mismatch,
 outside CI) read 59.08 dB SNDR on the earlier layout and was not run again.
 
 Every open row is in `signoff/pending` with its best figure, and `doc/notes/` holds every attempt.
 
 ## CI time
 
-@CITIME@
+The clean-clone run of fd32d3a (`time bash .ci/run` with an empty HOME and CI=true, on 8 cores) took 21.1 minutes
+of wall time and 143.6 CPU minutes (142.4 user and 1.2 system), against CI's aim of 30 minutes and a budget of 160
+CPU minutes, so a 2-core machine needs about 75 minutes of its 120. Both configurations run side by side, and
+`signoff run` uses every core.
+
+Each bench run is one ngspice thread, so its wall time is its CPU time. The table sums the time from each run's
+command file to its last written file in that run's folder. The remaining 10 minutes or so are the build, `make test`,
+the extraction of the drawn cells and signoff itself.
+
+| Bench or fault | Runs | CPU minutes | Seconds a run |
+|---|---|---|---|
+| model | 25 | 62.8 | 151 |
+| model_agreement | 3 | 24.7 | 493 |
+| adc_dc | 7 | 20.6 | 177 |
+| comparator_offset | 24 | 16.9 | 42 |
+| bootstrap_sine | 3 | 3.5 | 71 |
+| comparator_noise | 6 | 2.6 | 26 |
+| comparator_kickback | 3 | 2.3 | 47 |
+| comparator_decision | 2 | 1.2 | 37 |
+| flow | 1 | 1.2 | 75 |
+| bootstrap_stress | 3 | 1.1 | 22 |
+| bootstrap_hold | 3 | 0.9 | 17 |
+| cdac_settle | 3 | 0.3 | 6 |
+| logic | 1 | 0.0 | 1 |
+| fault cdac_missing_unit, on dnl_nominal (one model run at ff) | 1 | 2.0 | 118 |
+| fault comparator_tail_length, on decision_time (ss, both ends) | 2 | 1.1 | 32 |
+| fault logic_bit_index, on logic_bench | 1 | 0.0 | 1 |
+| `signoff/sar10_comparator.toml`, decision_time on held plates (ss, both ends) | 2 | 0.4 | 11 |
+
+The DAC fault runs on its own row, one model run at ff without mismatch, where the missing unit of bit 8 moves DNL
+from 0.57 to 0.95 LSB. At tt the same fault read 0.59 LSB against 0.44 on the earlier layout, inside the limit,
+because the comparator's kick against the bit pattern widens codes 511 and 512 there. Before this release the fault
+reran all 24 model runs of the inl row, and `.ci/run` took 81 minutes on 8 cores (run of e3ac1ef). The notes on the
+converter bench's time step, on the offset bench's tracking window, on the switch benches' steps and on the model's
+parameters give each cut with its figures.
 
 ## Layout
 
@@ -175,7 +208,7 @@ make test
 ```
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on every configuration in
-`signoff/`.
+`signoff/`, side by side.
 
 ## Benches
 

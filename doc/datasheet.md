@@ -6,7 +6,7 @@ then drops one bottom plate from vref to vss after each decision, so both top pl
 StrongARM with a NOR SR latch decides ten times per conversion. The sequencer and SAR register are synthesisable
 SystemVerilog.
 
-Every figure below is from the CI run of commit e3ac1ef on a clean clone (`signoff run` on both configurations in
+Every figure below is from the CI run of commit fd32d3a on a clean clone (`signoff run` on both configurations in
 `signoff/`), unless it says otherwise. The comparator and its SR latch are drawn and run from their extracted layouts
 (capacitance only). The other blocks run from schematic netlists with junction areas. The SNDR, SFDR, DNL and INL
 rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner and
@@ -27,26 +27,33 @@ mismatch sample.
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| SNDR (model) | -1 dBFS at 489.0 kHz, 4096-point coherent record, worst of 8 mismatch samples | 57.67 | 58.01 | 57.25 | dB |
-| SFDR (model) | as above | 66.2 | 67.3 | 66.2 | dB |
-| DNL (model) | ramp code density, about 131 hits a code, worst of 8 samples | 1.00 | 0.96 | 0.91 | LSB |
-| INL (model) | end-point line, worst of 8 samples | 0.80 | 0.66 | 0.81 | LSB |
+| SNDR (model) | -1 dBFS at 489.0 kHz, 4096-point coherent record, worst of 8 mismatch samples | 57.67 | 58.18 | 57.63 | dB |
+| SFDR (model) | as above | 67.3 | 67.4 | 67.5 | dB |
+| DNL (model) | ramp code density, about 131 hits a code, worst of 8 samples | 1.76 | 1.60 | 1.50 | LSB |
+| INL (model) | end-point line, worst of 8 samples | 1.39 | 1.19 | 1.67 | LSB |
+| DNL (model) | the same, without mismatch | | | 0.57 | LSB |
 | Model against transistors | eight DC inputs, model with noise off, largest code difference | 1 | 1 | 1 | LSB |
-| SNDR (transistors) | -1 dBFS at 484.4 kHz, 64 conversions, no mismatch, `make sine` outside CI | 59.08 | | | dB |
-| Worst DC error after best-fit offset and gain | eight inputs over ±0.9 V, first conversion after reset included | 0.72 | 0.99 | 0.63 | LSB |
-| Gain error | codes per volt over the ideal 512 | 0.99 | 1.23 | 1.61 | % |
-| Analog current, vdda and vref | 1 MS/s, conversions 2 to 8 | 17.9 | 14.6 | 23.3 | uA |
-| Comparator's own current | ten decisions a microsecond, -40 / 125 C | | 13.1 / 15.2 | | uA |
+| SNDR (transistors) | -1 dBFS at 484.4 kHz, 64 conversions, no mismatch, `make sine` outside CI, earlier layout | 59.08 | | | dB |
+| Worst DC error after best-fit offset and gain | eight inputs over ±0.9 V, first conversion after reset included | 0.56 | 0.99 | 0.63 | LSB |
+| The same, vdda 1.08 V and vddd 1.32 V | | | 0.48 | 0.39 | LSB |
+| The same, vdda 1.32 V and vddd 1.08 V | | | 1.09 | 0.89 | LSB |
+| Gain error | codes per volt over the ideal 512 | 0.94 | 1.23 | 1.61 | % |
+| Analog current, vdda and vref | 1 MS/s, conversions 2 to 8 | 17.6 | 14.5 | 22.8 | uA |
+| Comparator's own current | ten decisions a microsecond, -40 / 125 C | | 13.1 / 15.3 | | uA |
 | Idle current in reset | vdda and vref | 0.006 | 0.0006 | 0.44 | uA |
-| Comparator offset change, 0.05 to 0.5 V | worst of 8 mismatch samples, extracted | 1.40 | 1.06 | 1.73 | mV |
-| Comparator offset change, ten decisions | worst of 8 mismatch samples, extracted | 1.67 | 1.32 | 2.01 | mV |
+| Comparator offset change, 0.05 to 0.5 V | worst of 8 mismatch samples, extracted | 2.12 | 1.77 | 2.53 | mV |
+| Comparator offset change, ten decisions | worst of 8 mismatch samples, extracted | 2.48 | 2.13 | 2.93 | mV |
 | Comparator noise (.noise estimate) | last decision's common mode, worse of -40 and 125 C | 0.35 | 0.31 | 0.40 | mV rms |
 | Comparator noise (.noise estimate) | 0.5 V common mode, worse of -40 and 125 C | 0.26 | 0.21 | 0.30 | mV rms |
-| Decision time, 1 mV | worse common-mode end, -40 / 125 C, extracted | | 7.36 / 6.54 | | ns |
-| Kickback during integration | top plates sampled at a conversion's levels, worst decision | 2.29 | 1.56 | 2.99 | LSB |
-| Switch distortion | -1 dBFS at 484.4 kHz through 1 kohm, harmonics 2 to 5 | -83.5 | -83.6 | -80.9 | dBc |
+| Decision time, 1 mV | worse common-mode end, -40 / 125 C, extracted | | 7.37 / 6.56 | | ns |
+| Kickback during integration | top plates sampled at a conversion's levels, worst decision | 2.13 | 1.48 | 3.02 | LSB |
+| Switch distortion | -1 dBFS at 484.4 kHz through 1 kohm, harmonics 2 to 5 | -83.3 | -83.7 | -80.7 | dBc |
 | Top-plate droop over the 750 ns hold | worst of six held tops, one of them at 0.25 V | 0.020 | 0.041 | 0.451 | LSB |
-| Switch device voltage over vdda | edges included | 120 | 105 | 118 | mV |
+| Switch device voltage over vdda | edges included | 120 | 106 | 118 | mV |
+
+The worst DNL and INL come from mismatch sample 8 at every corner, whose comparator offset moves by 2.1 to 2.9 mV
+over the ten decisions. The other seven samples read at most 1.07 LSB of DNL and 0.71 LSB of INL (note on the
+linearity rows after the layout change).
 
 The comparator takes most of the analog current. At ten decisions a microsecond it draws 16.3 / 18.8 uA at tt,
 13.1 / 15.3 uA at ss and 19.8 / 22.9 uA at ff, at -40 / 125 C. The kickback is
@@ -56,7 +63,7 @@ drivers, and it reaches several millivolts at the last decisions (design review 
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
 1 + Cp/C. The measured plate capacitance puts the top-plate parasitic at 2.2 % of the array at tt, and the kick of
-the bit pattern takes the measured gain error down to 0.99 %. The comparator's
+the bit pattern takes the measured gain error down to 0.94 %. The comparator's
 current above, its input capacitance and the switch's on-resistance come from `make datasheet-runs` on commit
 8ce3ab5, outside CI. In reset each comparator input loads its plate with 51 fF at a 0.5 V common mode and 50 fF at
 0.05 V (tt, 47.9 to 51.1 fF over the corners). The switch's on-resistance over a 0 to 1 V input, tracking onto one
@@ -86,22 +93,24 @@ the spread of the ten decisions' offsets over the square root of 12, and the cap
 the measured steps add after a best fit of offset and gain. There is no trim, so every offset is untrimmed. The table
 takes at each corner the sample whose model SNDR is lowest.
 
-| Source (mV rms) | tt, sample 5 | ss, sample 7 | ff, sample 7 |
+| Source (mV rms) | tt, sample 1 | ss, sample 7 | ff, sample 7 |
 |---|---|---|---|
 | Quantisation | 0.564 | 0.564 | 0.564 |
 | kT/C, both sides | 0.050 | 0.042 | 0.061 |
-| Comparator noise, worst decision | 0.304 | 0.241 | 0.404 |
-| Offset change over the ten decisions | 0.090 | 0.063 | 0.068 |
-| Capacitor mismatch, measured steps | 0.384 | 0.309 | 0.555 |
-| Sum, as SNDR (dB) | 58.4 | 59.2 | 57.0 |
-| Model SNDR (dB) | 57.7 | 58.0 | 57.3 |
+| Comparator noise, worst decision | 0.302 | 0.241 | 0.401 |
+| Offset change over the ten decisions | 0.374 | 0.013 | 0.199 |
+| Capacitor mismatch, measured steps | 0.390 | 0.311 | 0.553 |
+| Sum, as SNDR (dB) | 57.5 | 59.2 | 56.8 |
+| Model SNDR (dB) | 57.7 | 58.2 | 57.6 |
 
-For the sample with the lowest model SNDR the model reads 0.7 and 1.2 dB below the sum at tt and ss, and 0.3 dB above it at ff. The sum leaves out the comparator's kick against the arrays' bit pattern, and the model's worst SNDR at tt fell by about 0.9 dB when it took that kick at five decision common modes (note on the bit-pattern kick against common mode). Over all
-samples the sum is lowest where the offset change is largest (56.7 / 57.8 / 55.0 dB at tt / ss / ff), and there the
-model reads higher, because the sum counts the spread of the offsets in full at every code, while in a conversion
-each code's edges see only the offsets of the decisions that set them. Switch distortion (-80.9 dBc
-worst, 0.06 mV rms) and reference settling are below every line of the table and are not in the sum. Hold leakage at ff (0.45 LSB over a hold for a top at 0.25 V) is in the model but
-not in the sum.
+For the sample with the lowest model SNDR the model reads 0.2 and 0.8 dB above the sum at tt and ff, and 1.0 dB
+below it at ss. The sum leaves out the comparator's kick against the arrays' bit pattern, and the model's worst SNDR
+at tt fell by about 0.9 dB when it took that kick at five decision common modes (note on the bit-pattern kick against
+common mode). Over all samples the sum is lowest where the offset change is largest, on sample 8 (55.7 / 56.7 /
+54.2 dB at tt / ss / ff), and there the model reads 58.7 / 59.2 / 58.0 dB, because the sum counts the spread of the
+offsets in full at every code, while in a conversion each code's edges see only the offsets of the decisions that set
+them. Switch distortion (-80.7 dBc worst, 0.06 mV rms) and reference settling are below every line of the table and
+are not in the sum. Hold leakage at ff (0.45 LSB over a hold for a top at 0.25 V) is in the model but not in the sum.
 
 ## Area
 
