@@ -218,7 +218,7 @@ Each bench is a plain ngspice deck or a Python command under `benches/` and `pyt
 
 | Bench | Kind | Prints |
 |---|---|---|
-| adc_dc | deck with the logic in d_cosim, post script; vddd follows vdda unless a row sets it | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua over conversions 2 to 8, i_idle_analog_ua in reset, clkc_reset_max_v |
+| adc_dc | deck with the logic in d_cosim, post script; vddd follows vdda unless a row sets it | each code, max_error_lsb, gain, gain_error_pct, i_analog_ua over conversions 2 to 8, i_idle_analog_ua in reset with both top plates near ground after the operating point, clkc_reset_max_v |
 | comparator_offset | Python command, one ngspice session a run | offset at 0.05 V, 0.5 V and each decision common mode, offset_change_mv, offset_change_all_mv |
 | comparator_noise | Python command, `.noise` along the integration | noise at 0.5 V and at the last decision's common mode, noise_mv (estimate) |
 | comparator_decision | deck, top plates sampled on 3.27 pF through the switch; in `signoff/sar10_comparator.toml` the plates are held on 3.27 pF through 1 Gohm without the switch | t_decision_ns, worse of both common-mode ends and polarities, i_comparator_ua |

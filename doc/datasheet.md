@@ -40,7 +40,7 @@ mismatch sample.
 | Gain error | codes per volt over the ideal 512 | 0.94 | 1.23 | 1.61 | % |
 | Analog current, vdda and vref | 1 MS/s, conversions 2 to 8 | 17.6 | 14.5 | 22.8 | uA |
 | Comparator's own current | ten decisions a microsecond, -40 / 125 C | | 13.1 / 15.3 | | uA |
-| Idle current in reset | vdda and vref | 0.006 | 0.0006 | 0.44 | uA |
+| Idle current in reset | vdda and vref, both top plates near ground (after the bench's operating point) | 0.006 | 0.0006 | 0.44 | uA |
 | Comparator offset change, 0.05 to 0.5 V | worst of 8 mismatch samples, extracted | 2.12 | 1.77 | 2.53 | mV |
 | Comparator offset change, ten decisions | worst of 8 mismatch samples, extracted | 2.48 | 2.13 | 2.93 | mV |
 | Comparator noise (.noise estimate) | last decision's common mode, worse of -40 and 125 C | 0.35 | 0.31 | 0.40 | mV rms |
@@ -60,6 +60,10 @@ The comparator takes most of the analog current. At ten decisions a microsecond 
 worst at decision 1, where 0.45 V lies between the sides, and is 0.007 LSB at the last decision on that bench. In
 the converter the kick also follows the array's bit pattern, because the bottom plates answer it through their
 drivers, and it reaches several millivolts at the last decisions (design review M1). The model carries that term.
+
+After a supply ramp the top plates float up towards vref, and a reset asserted during use leaves them at the sampled
+input; each sampling switch, off in reset, then draws through its middle-node follower a current that rises with its
+plate's voltage, so the idle current in reset is in the microamp range, not the figure in the table.
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
 1 + Cp/C. The measured plate capacitance puts the top-plate parasitic at 2.2 % of the array at tt, and the kick of
