@@ -572,8 +572,8 @@ model's DNL against the transistors and the transistor sine record at ss and ff,
        DNL row, and both wait on the offset change (cases N1 and N2).
      - ``model`` (rows ``dnl`` and ``inl``). Note on the linearity rows after the layout change.
    * - L5a
-     - Not found by the review. The idle current in reset holds only with both top plates near ground; floating
-       plates after power-up or a reset in use draw microamps.
+     - Not found by the review. The idle current in reset holds only with both top plates near ground, and
+       plates floating after power-up or a reset in use draw microamps.
      - low
-     - The datasheet and README state the condition.
+     - Datasheet and README state the condition.
      - Documents only.

@@ -19,8 +19,10 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 
 ## Results
 
-All figures are from the CI run of commit fd32d3a on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
-SIGNOFF OPEN for `signoff/sar10.toml` and SIGNOFF PASS for `signoff/sar10_comparator.toml`). A figure is the worst
+All figures are from the CI run of commit a7bdb93 on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
+SIGNOFF OPEN for `signoff/sar10.toml`, 19 of 25 spec items passed, and SIGNOFF PASS for
+`signoff/sar10_comparator.toml`). Every figure and fault reading equals that of the run of fd32d3a, and no deck,
+netlist or script changed between the two commits. A figure is the worst
 over the corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts
 (capacitance only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so
 signoff labels these runs as schematic. The model rows come from the real-number model, with parameters that the
@@ -78,34 +80,38 @@ Every open row is in `signoff/pending` with its best figure, and `doc/notes/` ho
 
 ## CI time
 
-The clean-clone run of fd32d3a (`time bash .ci/run` with an empty HOME and CI=true, on 8 cores) took 21.1 minutes
-of wall time and 143.6 CPU minutes (142.4 user and 1.2 system), against CI's aim of 30 minutes and a budget of 160
-CPU minutes, so a 2-core machine needs about 75 minutes of its 120. Both configurations run side by side, and
-`signoff run` uses every core.
+The clean-clone run of a7bdb93 (`time bash .ci/run` with an empty HOME and CI=true, on 8 cores of 2.0 GHz) took
+48.5 minutes of wall time and 335.5 CPU minutes (333.4 user and 2.1 system). That is past CI's aim of 30 minutes and
+its budget of 160 CPU minutes, and a 2-core machine of the same speed would need about 170 minutes, past CI's 120.
+The clean-clone run of fd32d3a, on the same decks and scripts, took 21.1 minutes and 143.6 CPU minutes (142.4 user
+and 1.2 system), within both. Every bench run of a7bdb93 took 2.0 to 3.1 times as long as the same run of fd32d3a,
+and `cdac_settle` at tt through `signoff sim` alone on the idle machine took 12 s against 6 s, so the difference is
+the machine, not the work. Both configurations run side by side, and `signoff run` uses
+every core.
 
 Each bench run is one ngspice thread, so its wall time is its CPU time. The table sums the time from each run's
-command file to its last written file in that run's folder. The remaining 10 minutes or so are the build, `make test`,
-the extraction of the drawn cells and signoff itself.
+command file to its last written file in that run's folder, for both runs. The rest is the build, `make test`, the
+extraction of the drawn cells and signoff itself.
 
-| Bench or fault | Runs | CPU minutes | Seconds a run |
-|---|---|---|---|
-| model | 25 | 62.8 | 151 |
-| model_agreement | 3 | 24.7 | 493 |
-| adc_dc | 7 | 20.6 | 177 |
-| comparator_offset | 24 | 16.9 | 42 |
-| bootstrap_sine | 3 | 3.5 | 71 |
-| comparator_noise | 6 | 2.6 | 26 |
-| comparator_kickback | 3 | 2.3 | 47 |
-| comparator_decision | 2 | 1.2 | 37 |
-| flow | 1 | 1.2 | 75 |
-| bootstrap_stress | 3 | 1.1 | 22 |
-| bootstrap_hold | 3 | 0.9 | 17 |
-| cdac_settle | 3 | 0.3 | 6 |
-| logic | 1 | 0.0 | 1 |
-| fault cdac_missing_unit, on dnl_nominal (one model run at ff) | 1 | 2.0 | 118 |
-| fault comparator_tail_length, on decision_time (ss, both ends) | 2 | 1.1 | 32 |
-| fault logic_bit_index, on logic_bench | 1 | 0.0 | 1 |
-| `signoff/sar10_comparator.toml`, decision_time on held plates (ss, both ends) | 2 | 0.4 | 11 |
+| Bench or fault | Runs | CPU minutes, fd32d3a | Seconds a run, fd32d3a | CPU minutes, a7bdb93 | Seconds a run, a7bdb93 |
+|---|---|---|---|---|---|
+| model | 25 | 62.8 | 151 | 140.3 | 337 |
+| model_agreement | 3 | 24.7 | 493 | 62.4 | 1248 |
+| adc_dc | 7 | 20.6 | 177 | 53.3 | 457 |
+| comparator_offset | 24 | 16.9 | 42 | 36.8 | 92 |
+| bootstrap_sine | 3 | 3.5 | 71 | 8.8 | 177 |
+| comparator_noise | 6 | 2.6 | 26 | 5.6 | 56 |
+| comparator_kickback | 3 | 2.3 | 47 | 5.8 | 117 |
+| comparator_decision | 2 | 1.2 | 37 | 2.9 | 88 |
+| flow | 1 | 1.2 | 75 | 3.1 | 186 |
+| bootstrap_stress | 3 | 1.1 | 22 | 2.9 | 58 |
+| bootstrap_hold | 3 | 0.9 | 17 | 2.6 | 53 |
+| cdac_settle | 3 | 0.3 | 6 | 0.7 | 15 |
+| logic | 1 | 0.0 | 1 | 0.0 | 2 |
+| fault cdac_missing_unit, on dnl_nominal (one model run at ff) | 1 | 2.0 | 118 | 4.0 | 240 |
+| fault comparator_tail_length, on decision_time (ss, both ends) | 2 | 1.1 | 32 | 2.4 | 73 |
+| fault logic_bit_index, on logic_bench | 1 | 0.0 | 1 | 0.0 | 2 |
+| `signoff/sar10_comparator.toml`, decision_time on held plates (ss, both ends) | 2 | 0.4 | 11 | 0.8 | 24 |
 
 The DAC fault runs on its own row, one model run at ff without mismatch, where the missing unit of bit 8 moves DNL
 from 0.57 to 0.95 LSB. At tt the same fault read 0.59 LSB against 0.44 on the earlier layout, inside the limit,
@@ -198,8 +204,9 @@ Set up, build, and convert eight DC inputs at the typical corner, printing the c
 make setup all && signoff sim signoff/sar10.toml adc_dc --corner tt
 ```
 
-The simulation takes about 3.5 minutes on three cores, because it also runs the two supply pairs of the rows with
-vdda and vddd apart at the same corner, each about 200 CPU seconds.
+The simulation takes about 3.5 minutes on three cores on the machine of the run of fd32d3a, because it also runs the
+two supply pairs of the rows with vdda and vddd apart at the same corner, each about 200 CPU seconds. On the slower
+machine of the run of a7bdb93 each adc_dc run took about 2.6 times as long (CI time).
 
 Run the tests:
 

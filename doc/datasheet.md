@@ -62,8 +62,8 @@ the converter the kick also follows the array's bit pattern, because the bottom 
 drivers, and it reaches several millivolts at the last decisions (design review M1). The model carries that term.
 
 After a supply ramp the top plates float up towards vref, and a reset asserted during use leaves them at the sampled
-input; each sampling switch, off in reset, then draws through its middle-node follower a current that rises with its
-plate's voltage, so the idle current in reset is in the microamp range, not the figure in the table.
+input, so each sampling switch, off in reset, draws through its middle-node follower a current that rises with its
+plate's voltage, and the idle current in reset is then in the microamp range, not the figure in the table.
 
 The measured gain is above 1 because each bit moves the top plate by vref Ci/(C + Cp), so the codes per volt rise by
 1 + Cp/C. The measured plate capacitance puts the top-plate parasitic at 2.2 % of the array at tt, and the kick of
