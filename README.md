@@ -22,11 +22,11 @@ reference, and has a full scale of 2.0 V peak-to-peak differential.
 All figures are from the CI run of commit a7bdb93 on a clean clone (`.ci/run` with an empty HOME, exit 0, verdicts
 SIGNOFF OPEN for `signoff/sar10.toml`, 19 of 25 spec items passed, and SIGNOFF PASS for
 `signoff/sar10_comparator.toml`). Every figure and fault reading equals that of the run of fd32d3a, and no deck,
-netlist or script changed between the two commits. A figure is the worst
-over the corner's samples or temperature ends. The comparator and SR latch run from their extracted layouts
-(capacitance only). The sampling switch, the arrays and the kit cells run from their netlists with junction areas, so
-signoff labels these runs as schematic. The model rows come from the real-number model, with parameters that the
-model bench measures on those blocks at the same corner and sample.
+netlist or script changed between the two commits. A figure is the worst over the corner's samples or temperature
+ends. The comparator and SR latch run from their extracted layouts (capacitance only). The sampling switch, the arrays
+and the kit cells run from their netlists with junction areas, so signoff labels these runs as schematic. The model
+rows come from the real-number model, with parameters that the model bench measures on those blocks at the same corner
+and sample.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -80,14 +80,13 @@ Every open row is in `signoff/pending` with its best figure, and `doc/notes/` ho
 
 ## CI time
 
-The clean-clone run of a7bdb93 (`time bash .ci/run` with an empty HOME and CI=true, on 8 cores of 2.0 GHz) took
-48.5 minutes of wall time and 335.5 CPU minutes (333.4 user and 2.1 system). That is past CI's aim of 30 minutes and
-its budget of 160 CPU minutes, and a 2-core machine of the same speed would need about 170 minutes, past CI's 120.
-The clean-clone run of fd32d3a, on the same decks and scripts, took 21.1 minutes and 143.6 CPU minutes (142.4 user
-and 1.2 system), within both. Every bench run of a7bdb93 took 2.0 to 3.1 times as long as the same run of fd32d3a,
-and `cdac_settle` at tt through `signoff sim` alone on the idle machine took 12 s against 6 s, so the difference is
-the machine, not the work. Both configurations run side by side, and `signoff run` uses
-every core.
+The clean-clone run of a7bdb93 (`time bash .ci/run` with an empty HOME and CI=true, on 8 cores of 2.0 GHz) took 48.5
+minutes of wall time and 335.5 CPU minutes (333.4 user and 2.1 system). That is past CI's aim of 30 minutes and its
+budget of 160 CPU minutes, and a 2-core machine of the same speed would need about 170 minutes, past CI's 120. The
+clean-clone run of fd32d3a, on the same decks and scripts, took 21.1 minutes and 143.6 CPU minutes (142.4 user and 1.2
+system), within both. Every bench run of a7bdb93 took 2.0 to 3.1 times as long as the same run of fd32d3a, and
+`cdac_settle` at tt through `signoff sim` alone on the idle machine took 12 s against 6 s, so the difference is the
+machine, not the work. Both configurations run side by side, and `signoff run` uses every core.
 
 Each bench run is one ngspice thread, so its wall time is its CPU time. The table sums the time from each run's
 command file to its last written file in that run's folder, for both runs. The rest is the build, `make test`, the
